@@ -1,0 +1,42 @@
+* First stage: 24 emitters at 13 mA, biased by a 1:8 replica
+.subckt stage1 IN OUT IB GND
+
+* DEVICES
+XQ1 OUT B1 GND GND npn13G2 Nx=8           ; 0.54 mA an emitter
+XQ2 OUT B2 GND GND npn13G2 Nx=8
+XQ3 OUT B3 GND GND npn13G2 Nx=8
+
+* SERIES BASE RESISTORS
+XRS1 IN B1 GND rppd w=20u l=0.5u          ; 10 ohm a cell
+XRS2 IN B2 GND rppd w=20u l=0.5u
+XRS3 IN B3 GND rppd w=20u l=0.5u
+
+* FEEDBACK
+* 75 ohm sets most of the chain's spare gain aside here, where it costs no
+* output power, and widens the input match.
+XRF OUT F GND rppd w=4u l=0.88u
+XCF F IN cap_cmim w=25.8u l=25.8u         ; 1 pF, DC block only
+
+* BALLAST
+XRB IB IN GND rsil w=1u l=5.98u           ; 50 ohm, 40/24 of the output stage's
+
+* REPLICA
+* Three Nx=1 units (K = 8) between the cells, each with 24 x 50 + 8 x 10 = 1280 ohm.
+XQR1 IB BR1 GND GND npn13G2 Nx=1
+XRR1 IB BR1 GND rsil w=0.5u l=8.72u b=9
+XQR2 IB BR2 GND GND npn13G2 Nx=1
+XRR2 IB BR2 GND rsil w=0.5u l=8.72u b=9
+XQR3 IB BR3 GND GND npn13G2 Nx=1
+XRR3 IB BR3 GND rsil w=0.5u l=8.72u b=9
+
+* REPLICA NODE BYPASS
+XCB1 IB GND cap_cmim w=18.2u l=18.2u      ; 0.5 pF units, below self-resonance at 60 GHz
+XCB2 IB GND cap_cmim w=18.2u l=18.2u
+XCB3 IB GND cap_cmim w=18.2u l=18.2u
+XCB4 IB GND cap_cmim w=18.2u l=18.2u
+
+* WIRE LOADS
+Cwire_in IN GND 6f
+Cwire_out OUT GND 8f
+Cwire_ib IB GND 3f
+.ends stage1

@@ -1,0 +1,56 @@
+* Output stage: 40 emitters at 23 mA into 7.5 ohm, biased by a 1:8 replica
+.subckt stage4 IN OUT IB GND
+
+* OUTPUT DEVICES
+* Four Nx=10 cells keep every device inside the model's Nx range and give
+* 0.57 mA an emitter, below the peak-fT density where the replica tracks.
+XQ1 OUT B1 GND GND npn13G2 Nx=10
+XQ2 OUT B2 GND GND npn13G2 Nx=10
+XQ3 OUT B3 GND GND npn13G2 Nx=10
+XQ4 OUT B4 GND GND npn13G2 Nx=10
+
+* SERIES BASE RESISTORS
+* 8 ohm a cell (2 ohm in all) moves mu above 1 near 60 GHz.
+XRS1 IN B1 GND rppd w=25u l=0.5u
+XRS2 IN B2 GND rppd w=25u l=0.5u
+XRS3 IN B3 GND rppd w=25u l=0.5u
+XRS4 IN B4 GND rppd w=25u l=0.5u
+
+* FEEDBACK
+* 150 ohm from collector to base holds mu above 1 from 1 to 120 GHz and costs
+* about 0.2 dB of output power against the 7.5 ohm load.
+XRF OUT F GND rppd w=2u l=0.9u
+XCF F IN cap_cmim w=25.8u l=25.8u         ; 1 pF, DC block only
+
+* BALLAST
+* 30 ohm drops 1.3 mV of base current at 27 C, well inside the 10 mV budget.
+XRB IB IN GND rsil w=1u l=3.06u
+
+* REPLICA
+* Five Nx=1 units (K = 8), placed between the output cells. Each ballast is
+* 40 x 30 + 10 x 8 = 1280 ohm, so a replica unit drops what an emitter of the
+* stage drops.
+XQR1 IB BR1 GND GND npn13G2 Nx=1
+XRR1 IB BR1 GND rsil w=0.5u l=8.72u b=9
+XQR2 IB BR2 GND GND npn13G2 Nx=1
+XRR2 IB BR2 GND rsil w=0.5u l=8.72u b=9
+XQR3 IB BR3 GND GND npn13G2 Nx=1
+XRR3 IB BR3 GND rsil w=0.5u l=8.72u b=9
+XQR4 IB BR4 GND GND npn13G2 Nx=1
+XRR4 IB BR4 GND rsil w=0.5u l=8.72u b=9
+XQR5 IB BR5 GND GND npn13G2 Nx=1
+XRR5 IB BR5 GND rsil w=0.5u l=8.72u b=9
+
+* REPLICA NODE BYPASS
+* Four 0.5 pF units rather than one 2 pF plate keep the lead inductance
+* of the bypass below resonance at 60 GHz.
+XCB1 IB GND cap_cmim w=18.2u l=18.2u
+XCB2 IB GND cap_cmim w=18.2u l=18.2u
+XCB3 IB GND cap_cmim w=18.2u l=18.2u
+XCB4 IB GND cap_cmim w=18.2u l=18.2u
+
+* WIRE LOADS
+Cwire_in IN GND 8f
+Cwire_out OUT GND 10f
+Cwire_ib IB GND 3f
+.ends stage4
