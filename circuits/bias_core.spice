@@ -75,19 +75,20 @@ XPD vg vg VCC VCC sg13_lv_pmos w=320u l=2u ng=32
 + as=63.8p ad=60.8p ps=352.76u pd=332.16u
 
 * OUTPUT MIRRORS
-* 5 uA a 10u x 2u finger, as in XPD: IB1 to IB4 = 325, 400, 475 and 575
-* fingers (1.625, 2.0, 2.375 and 2.875 mA). Rescale by the finger count.
+* 5 uA a 10u x 2u finger, as in XPD. The finger counts (306, 431, 446 and
+* 538) set each stage near 13, 16, 19 and 23 mA through its replica ratio
+* (8.50, 7.42, 8.53 and 8.55 with self-heating, at 27 C typical).
 * L = 2u keeps each output within -3.4% (slow_cold, Vsd 0.19 V) to +0.3%
 * (fast_hot, Vsd 0.5 V) of its finger ratio to XPD. L = 1u gave -6% at
 * slow_cold.
-XPO1 IB1 vg VCC VCC sg13_lv_pmos w=3250u l=2u ng=325
-+ as=619p ad=619p ps=3383.8u pd=3383.8u
-XPO2 IB2 vg VCC VCC sg13_lv_pmos w=4000u l=2u ng=400
-+ as=763p ad=760p ps=4172.6u pd=4152u
-XPO3 IB3 vg VCC VCC sg13_lv_pmos w=4750u l=2u ng=475
-+ as=904p ad=904p ps=4940.8u pd=4940.8u
-XPO4 IB4 vg VCC VCC sg13_lv_pmos w=5750u l=2u ng=575
-+ as=1094p ad=1094p ps=5978.8u pd=5978.8u
+XPO1 IB1 vg VCC VCC sg13_lv_pmos w=3060u l=2u ng=306
++ as=585.2p ad=581.4p ps=3197.04u pd=3176.28u
+XPO2 IB2 vg VCC VCC sg13_lv_pmos w=4310u l=2u ng=431
++ as=820.8p ad=820.8p ps=4484.16u pd=4484.16u
+XPO3 IB3 vg VCC VCC sg13_lv_pmos w=4460u l=2u ng=446
++ as=851.2p ad=847.4p ps=4650.24u pd=4629.48u
+XPO4 IB4 vg VCC VCC sg13_lv_pmos w=5380u l=2u ng=538
++ as=1026p ad=1022.2p ps=5605.2u pd=5584.44u
 
 * START-UP
 * XSU (1.0 to 2.6 uA over the corners) lifts su whenever the output gates

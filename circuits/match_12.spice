@@ -2,7 +2,7 @@
 .subckt match_12 IN OUT VCC GND
 
 * COLLECTOR FEED
-XFEED IN VCC line l=172.3p rdc=0.106
+XFEED IN VCC line l=21.2p rdc=0.031
 XLB1 VCC NB1 line l=10.8p rdc=0.57         ; lead and plate of each bypass unit
 XCB1 NB1 GND cap_cmim w=12.86u l=12.86u    ; 250 fF units, split below self-resonance
 XLB2 VCC NB2 line l=10.8p rdc=0.57
@@ -12,9 +12,17 @@ XCB3 NB3 GND cap_cmim w=12.86u l=12.86u
 XLB4 VCC NB4 line l=10.8p rdc=0.57
 XCB4 NB4 GND cap_cmim w=12.86u l=12.86u
 
-* SERIES RESONATOR
-* A small coupling capacitor tuned out by the series line passes 60 GHz and
-* cuts the chain's gain below 40 GHz, where the stages share the rail.
-XC1 IN N1 cap_cmim w=5.47u l=5.47u         ; 46 fF
-XLS N1 OUT line l=134.5p rdc=0.633         ; 126.9 pH of series line plus 7.6 pH of XC1's lead
+* LOCAL DAMPING
+* 5 pF behind 25 ohm gives the feed a resistive rail below a few GHz, where
+* an inductive collector load would turn the stage's input resistance
+* negative. Four of them in parallel damp the bond wire with Q near 1.
+XRD VCC ND GND rppd w=8u l=0.5u
+XCD1 ND GND cap_cmim w=40.6u l=40.6u       ; 2.5 pF units
+XCD2 ND GND cap_cmim w=40.6u l=40.6u
+
+* COUPLING
+* A small coupling capacitor cuts the chain's gain below 40 GHz, where the
+* stages share the rail.
+XC1 IN N1 cap_cmim w=12.14u l=12.14u       ; 223 fF
+XLS N1 OUT line l=16.9p rdc=0.592          ; 6.4 pH of series line plus 10.5 pH of XC1's lead
 .ends match_12

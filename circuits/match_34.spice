@@ -4,7 +4,7 @@
 * COLLECTOR FEED
 * 20 pH is the shortest feed that can be drawn, and the match wants the third
 * stage's collector pulled hard towards the output stage's low input.
-XFEED IN VCC line l=20p rdc=0.03
+XFEED IN VCC line l=20.0p rdc=0.030
 XLB1 VCC NB1 line l=10.8p rdc=0.57         ; lead and plate of each bypass unit
 XCB1 NB1 GND cap_cmim w=12.86u l=12.86u    ; 250 fF units, split below self-resonance
 XLB2 VCC NB2 line l=10.8p rdc=0.57
@@ -14,7 +14,15 @@ XCB3 NB3 GND cap_cmim w=12.86u l=12.86u
 XLB4 VCC NB4 line l=10.8p rdc=0.57
 XCB4 NB4 GND cap_cmim w=12.86u l=12.86u
 
+* LOCAL DAMPING
+* 5 pF behind 25 ohm gives the feed a resistive rail below a few GHz, where
+* an inductive collector load would turn the stage's input resistance
+* negative. Four of them in parallel damp the bond wire with Q near 1.
+XRD VCC ND GND rppd w=8u l=0.5u
+XCD1 ND GND cap_cmim w=40.6u l=40.6u       ; 2.5 pF units
+XCD2 ND GND cap_cmim w=40.6u l=40.6u
+
 * COUPLING
-XC1 IN N1 cap_cmim w=13.22u l=13.22u       ; 264 fF
-XLS N1 OUT line l=16p rdc=0.592            ; 5 pH of series line plus 11 pH of XC1's lead
+XC1 IN N1 cap_cmim w=10.68u l=10.68u       ; 173 fF
+XLS N1 OUT line l=15.6p rdc=0.587          ; 5.7 pH of series line plus 9.9 pH of XC1's lead
 .ends match_34

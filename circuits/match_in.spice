@@ -1,6 +1,6 @@
 * Input match: 50 ohm to the first stage's base, high-pass L section
 .subckt match_in IN OUT VCC GND
-XLSH IN GND line l=57.9p rdc=0.049         ; shunt arm, also the pad's DC path to ground
-XLEAD IN N1 line l=9.2p rdc=0.56           ; lead and plate of XC1
-XC1 N1 OUT cap_cmim w=9.18u l=9.18u        ; 128 fF series arm and DC block
+XLSH IN GND line l=56.6p rdc=0.048         ; shunt arm, also the pad's DC path to ground
+XLEAD IN N1 line l=9.4p rdc=0.56           ; lead and plate of XC1
+XC1 N1 OUT cap_cmim w=9.57u l=9.57u        ; 139 fF series arm and DC block
 .ends match_in

@@ -15,7 +15,7 @@ XRS3 IN B3 GND rppd w=20u l=0.5u
 * 75 ohm sets most of the chain's spare gain aside here, where it costs no
 * output power, and widens the input match.
 XRF OUT F GND rppd w=4u l=0.88u
-XCF F IN cap_cmim w=25.8u l=25.8u         ; 1 pF, DC block only
+XCF F IN cap_cmim w=51.6u l=51.6u         ; 4 pF, so the feedback still acts at 1 GHz
 
 * BALLAST
 XRB IB IN GND rsil w=1u l=5.98u           ; 50 ohm, 40/24 of the output stage's

@@ -16,7 +16,7 @@ XRS4 IN B4 GND rppd w=17.5u l=0.5u
 * FEEDBACK
 * 110 ohm trades 1 dB of this stage's gain for a flatter chain and more mu margin.
 XRF OUT F GND rppd w=2u l=0.58u
-XCF F IN cap_cmim w=25.8u l=25.8u         ; 1 pF, DC block only
+XCF F IN cap_cmim w=51.6u l=51.6u         ; 4 pF, so the feedback still acts at 1 GHz
 
 * BALLAST
 XRB IB IN GND rsil w=1u l=4.93u           ; 42.9 ohm, 40/28 of the output stage's

@@ -16,8 +16,8 @@ XRS3 IN B3 GND rppd w=20u l=0.5u
 XRS4 IN B4 GND rppd w=20u l=0.5u
 
 * FEEDBACK
-XRF OUT F GND rppd w=2u l=0.9u            ; 150 ohm, mu above 1 from 1 to 120 GHz
-XCF F IN cap_cmim w=25.8u l=25.8u         ; 1 pF, DC block only
+XRF OUT F GND rppd w=2u l=0.54u           ; 105 ohm, mu above 1 from 1 to 120 GHz
+XCF F IN cap_cmim w=51.6u l=51.6u         ; 4 pF, so the feedback still acts at 1 GHz
 
 * BALLAST
 XRB IB IN GND rsil w=1u l=4.15u           ; 37.5 ohm, 40/32 of the output stage's

@@ -10,17 +10,17 @@ XQ3 OUT B3 GND GND npn13G2 Nx=10
 XQ4 OUT B4 GND GND npn13G2 Nx=10
 
 * SERIES BASE RESISTORS
-* 8 ohm a cell (2 ohm in all) moves mu above 1 near 60 GHz.
-XRS1 IN B1 GND rppd w=25u l=0.5u
-XRS2 IN B2 GND rppd w=25u l=0.5u
-XRS3 IN B3 GND rppd w=25u l=0.5u
-XRS4 IN B4 GND rppd w=25u l=0.5u
+* 12 ohm a cell (3 ohm in all) lifts mu above 1 from 20 to 40 GHz.
+XRS1 IN B1 GND rppd w=16.7u l=0.5u
+XRS2 IN B2 GND rppd w=16.7u l=0.5u
+XRS3 IN B3 GND rppd w=16.7u l=0.5u
+XRS4 IN B4 GND rppd w=16.7u l=0.5u
 
 * FEEDBACK
-* 150 ohm from collector to base holds mu above 1 from 1 to 120 GHz and costs
-* about 0.2 dB of output power against the 7.5 ohm load.
-XRF OUT F GND rppd w=2u l=0.9u
-XCF F IN cap_cmim w=25.8u l=25.8u         ; 1 pF, DC block only
+* 105 ohm from collector to base holds mu above 1 from 1 to 120 GHz and costs
+* about 0.3 dB of output power against the 7.5 ohm load.
+XRF OUT F GND rppd w=2u l=0.54u
+XCF F IN cap_cmim w=51.6u l=51.6u         ; 4 pF, so the feedback still acts at 1 GHz
 
 * BALLAST
 * 30 ohm drops 1.3 mV of base current at 27 C, well inside the 10 mV budget.
@@ -28,18 +28,18 @@ XRB IB IN GND rsil w=1u l=3.06u
 
 * REPLICA
 * Five Nx=1 units (K = 8), placed between the output cells. Each ballast is
-* 40 x 30 + 10 x 8 = 1280 ohm, so a replica unit drops what an emitter of the
-* stage drops.
+* 40 x 30 + 10 x 12 = 1320 ohm, so a replica unit drops what an emitter of
+* the stage drops.
 XQR1 IB BR1 GND GND npn13G2 Nx=1
-XRR1 IB BR1 GND rsil w=0.5u l=8.72u b=9
+XRR1 IB BR1 GND rsil w=0.5u l=9.01u b=9
 XQR2 IB BR2 GND GND npn13G2 Nx=1
-XRR2 IB BR2 GND rsil w=0.5u l=8.72u b=9
+XRR2 IB BR2 GND rsil w=0.5u l=9.01u b=9
 XQR3 IB BR3 GND GND npn13G2 Nx=1
-XRR3 IB BR3 GND rsil w=0.5u l=8.72u b=9
+XRR3 IB BR3 GND rsil w=0.5u l=9.01u b=9
 XQR4 IB BR4 GND GND npn13G2 Nx=1
-XRR4 IB BR4 GND rsil w=0.5u l=8.72u b=9
+XRR4 IB BR4 GND rsil w=0.5u l=9.01u b=9
 XQR5 IB BR5 GND GND npn13G2 Nx=1
-XRR5 IB BR5 GND rsil w=0.5u l=8.72u b=9
+XRR5 IB BR5 GND rsil w=0.5u l=9.01u b=9
 
 * REPLICA NODE BYPASS
 * Four 0.5 pF units rather than one 2 pF plate keep the lead inductance

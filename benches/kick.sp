@@ -1,0 +1,80 @@
+copper-band ringing after current kicks into the rail and the collectors
+.include circuits/copper_band.spice
+.include circuits/match_in.spice
+.include circuits/match_12.spice
+.include circuits/match_23.spice
+.include circuits/match_34.spice
+.include circuits/match_out.spice
+
+* SUPPLY
+VSUP vsup 0 {vdd}
+RBOND vsup vbond 0.2
+LBOND vbond vcc 1n
+
+* QUIET PORTS
+RSRC rfin 0 50
+XDUT rfin rfout vcc 0 copper_band
+RLOAD rfout 0 50
+
+* KICKS
+* 1 mA for 50 ps into each node in turn, 6 ns apart. Internal nodes are
+* reached by their flattened names.
+IK0 0 vcc pulse(0 1m 1n 10p 10p 50p 1)
+IK1 0 xdut.c1 pulse(0 1m 7n 10p 10p 50p 1)
+IK2 0 xdut.c2 pulse(0 1m 13n 10p 10p 50p 1)
+IK3 0 xdut.c3 pulse(0 1m 19n 10p 10p 50p 1)
+IK4 0 xdut.c4 pulse(0 1m 25n 10p 10p 50p 1)
+
+.control
+option method=gear
+save vcc xdut.c1 xdut.c2 xdut.c3 xdut.c4
+tran 0.5p 30n 0 0.5p
+
+* EARLY AND LATE SWING
+* A kick's early swing is taken on its own node from 0 to 1 ns after it.
+* Its late swing, from 4 to 5 ns after it, is the larger of its own node's
+* and the rail's, so ringing carried over the rail is seen too.
+meas tran early0 pp v(vcc) from=1n to=2n
+meas tran late0 pp v(vcc) from=5n to=6n
+meas tran early1 pp v(xdut.c1) from=7n to=8n
+meas tran late1 pp v(xdut.c1) from=11n to=12n
+meas tran rail1 pp v(vcc) from=11n to=12n
+if rail1 > late1
+  let late1 = rail1
+end
+meas tran early2 pp v(xdut.c2) from=13n to=14n
+meas tran late2 pp v(xdut.c2) from=17n to=18n
+meas tran rail2 pp v(vcc) from=17n to=18n
+if rail2 > late2
+  let late2 = rail2
+end
+meas tran early3 pp v(xdut.c3) from=19n to=20n
+meas tran late3 pp v(xdut.c3) from=23n to=24n
+meas tran rail3 pp v(vcc) from=23n to=24n
+if rail3 > late3
+  let late3 = rail3
+end
+meas tran early4 pp v(xdut.c4) from=25n to=26n
+meas tran late4 pp v(xdut.c4) from=29n to=30n
+meas tran rail4 pp v(vcc) from=29n to=30n
+if rail4 > late4
+  let late4 = rail4
+end
+
+* WORST KICK
+let decay_max = late0/early0
+if late1/early1 > decay_max
+  let decay_max = late1/early1
+end
+if late2/early2 > decay_max
+  let decay_max = late2/early2
+end
+if late3/early3 > decay_max
+  let decay_max = late3/early3
+end
+if late4/early4 > decay_max
+  let decay_max = late4/early4
+end
+echo "decay_max = $&decay_max"
+.endc
+.end

@@ -1,0 +1,91 @@
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+import skrf
+
+from .errors import BadRecord, MeasurementError
+from .stability import stability
+
+STAGES = 4
+_RATIO = re.compile(r"^ratio_s([1-4])\s*=\s*(\S+)\s*$")
+
+# Collector current over mirror current at 27 C typical, self-heating on,
+# from this bench's own run at tt. The replica ratio row holds each stage to
+# within 3% of it at every corner.
+TYPICAL_RATIO = {1: 8.489, 2: 7.434, 3: 8.511, 4: 8.536}
+
+
+def two_ports(path, stages=STAGES):
+    """One 2-port Network a stage from the wrdata record of an 8-port sp run.
+
+    The record holds frequency, then real and imaginary columns of S(2k-1,2k-1), S(2k-1,2k), S(2k,2k-1) and
+    S(2k,2k) for k = 1 to stages.
+    """
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise BadRecord(f"{path}: can't be read ({error})") from None
+    if len(lines) < 3:
+        raise BadRecord(f"{path}: no data rows")
+
+    expected = [f"S_{row}_{column}" for k in range(stages)
+                for row, column in ((2 * k + 1, 2 * k + 1), (2 * k + 1, 2 * k + 2), (2 * k + 2, 2 * k + 1), (2 * k + 2, 2 * k + 2))]
+    header = lines[0].split()
+    if header[0] != "frequency" or header[1::2] != expected or header[2::2] != expected:
+        raise BadRecord(f"{path}: the header is not frequency and the real and imaginary parts of {' '.join(expected)}")
+    try:
+        table = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError:
+        raise BadRecord(f"{path}: a data row holds something that is not a number") from None
+    if table.ndim != 2 or table.shape[1] != len(header) or not np.all(np.isfinite(table)):
+        raise BadRecord(f"{path}: every data row must hold {len(header)} finite numbers")
+
+    frequency = skrf.Frequency.from_f(table[:, 0], unit="hz")
+    values = table[:, 1::2] + 1j * table[:, 2::2]
+    networks = []
+    for k in range(stages):
+        s = values[:, 4 * k:4 * k + 4].reshape(-1, 2, 2)
+        networks.append(skrf.Network(frequency=frequency, s=s, z0=50, name=f"stage{k + 1}"))
+    return networks
+
+
+def ratios(text):
+    """The ratio_sN lines that the deck printed, by stage."""
+    found = {}
+    for line in text.splitlines():
+        match = _RATIO.match(line.strip())
+        if match:
+            found[int(match[1])] = float(match[2])
+    if sorted(found) != list(range(1, STAGES + 1)) or not all(np.isfinite(list(found.values()))):
+        raise BadRecord(f"the run printed ratios for stages {sorted(found)}, not 1 to {STAGES}")
+    return found
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("stage_mu: SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+    folder = Path(folder)
+    try:
+        networks = two_ports(folder / "stage_mu.txt")
+        figures = [stability(network) for network in networks]
+        found = ratios((folder / "run.log").read_text())
+    except (MeasurementError, OSError) as error:
+        print(f"stage_mu: {error}", file=sys.stderr)
+        return 1
+
+    for number, figure in enumerate(figures, start=1):
+        print(f"mu_min_s{number} = {figure.mu_min:.5f}")
+        print(f"mu_min_s{number}_ghz = {figure.mu_min_hz / 1e9:.2f}")
+    for number in range(1, STAGES + 1):
+        print(f"ratio_error_s{number}_pct = {100 * (found[number] / TYPICAL_RATIO[number] - 1):.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
