@@ -1,39 +1,44 @@
 copper-band bias core start-up, 100 us supply ramp
-.include /tmp/copper_band_standin.spice
+.include circuits/copper_band.spice
+.include circuits/match_in.spice
+.include circuits/match_12.spice
+.include circuits/match_23.spice
+.include circuits/match_34.spice
+.include circuits/match_out.spice
 
 * SUPPLY
 VSUP vsup 0 dc {vdd} pwl(0 0 100u {vdd})
 LBOND vsup vbond 1n
 RBOND vbond VCC 0.2
 
-* BIAS CORE AND REPLICA LOADS
-XBIAS VCC 0 IB1 IB2 IB3 IB4 bias_core
-XLOAD1 IB1 0 standin4
-XLOAD2 IB2 0 standin4
-XLOAD3 IB3 0 standin4
-XLOAD4 IB4 0 standin5
+* AMPLIFIER
+* The bias core starts with its real loads: the replicas, the stage bases
+* and the rail's own decoupling.
+RSRC rfin 0 50
+XDUT rfin rfout VCC 0 copper_band
+RLOAD rfout 0 50
 
 .control
-save vsup#branch vcc ib1 ib2 ib3 ib4 xbias.ns xbias.vn xbias.vpc
+save vsup#branch vcc xdut.ib1 xdut.ib2 xdut.ib3 xdut.ib4 xdut.xbias.ns xdut.xbias.vn xdut.xbias.vpc
 
 * OPERATING POINT
 op
 let rail_op_ma = -1000*vsup#branch
-let vcore = v(xbias.ns)
-let vsd_min_v = v(vcc) - v(ib1)
-let vsd = v(vcc) - v(ib2)
+let vcore = v(xdut.xbias.ns)
+let vsd_min_v = v(vcc) - v(xdut.ib1)
+let vsd = v(vcc) - v(xdut.ib2)
 if vsd < vsd_min_v
   let vsd_min_v = vsd
 end
-let vsd = v(vcc) - v(ib3)
+let vsd = v(vcc) - v(xdut.ib3)
 if vsd < vsd_min_v
   let vsd_min_v = vsd
 end
-let vsd = v(vcc) - v(ib4)
+let vsd = v(vcc) - v(xdut.ib4)
 if vsd < vsd_min_v
   let vsd_min_v = vsd
 end
-let core_branch_v = v(vcc) - v(xbias.vpc) + v(xbias.vn)
+let core_branch_v = v(vcc) - v(xdut.xbias.vpc) + v(xdut.xbias.vn)
 
 * The core resistor carries 60 to 100 mV when the core runs; leakage
 * alone leaves it below a millivolt.

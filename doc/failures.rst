@@ -21,8 +21,46 @@ Start-up comparator with short channels
 Output mirror length
    At L = 1u the outputs ran 6% low at slow_cold, where they have only 0.19 V of source-drain voltage against about 0.53 V in the diode. At L = 2u the error is -3.4% there.
 
+Signal chain
+------------
+
+Oscillation at 6.5 GHz through the rail
+   The first tuning coupled the first three stages through 1.8 to 2 pF capacitors and fed them through
+   400 pH chokes from one rail node. S21 and mu of the whole amplifier looked clean, but a -30 dBm tone
+   grew into a 6.5 GHz oscillation within 2 ns, strongest at the third collector. The loop closed through
+   the shared rail and the first stage's feedback. The interstage capacitors are now 220 to 250 fF, and the
+   tuning holds the gain of every partial chain below -5 dB under 35 GHz.
+
+Stages unstable on their own below 40 GHz
+   With a 1 pF feedback capacitor each stage alone had mu down to 0.5 at 1 GHz, and with an inductive
+   collector load (the bond wire behind the feed) its input resistance went negative near 2 GHz. The
+   feedback capacitor's reactance times gm times the load reactance exceeded the feedback resistor. The
+   feedback capacitors are now 4 pF, the output and third stages have 105 ohm of feedback, and the output
+   stage's series base resistors went from 8 to 12 ohm a cell. Each stage alone now has mu of at least
+   1.05 at tt. Each collector feed also got 5 pF behind 25 ohm, so the rail a stage sees is resistive at a
+   few GHz.
+
+Tuning on a model of the matches missed by 2 dB
+   Matches tuned on a Python model of the lines and capacitors, with ideal grounds under each feed, gave
+   18.0 to 18.7 dB. The same values in ngspice gave 18.5 to 21 dB, because the four feeds share one rail
+   node and the stage files carry their own wire loads. The matches were then tuned on ngspice itself.
+
+Tuning on ngspice moved the output load line
+   Tuning S21 alone on ngspice let the output match drift to a load near twice the 7.5 ohm target. The
+   output stage then swung 0.5 V at P1dB drive and reached 1.64 V peak Vce at tt. The output match is now
+   held at its load-line design, and only the other four networks are tuned for gain and flatness.
+
+Mirror fingers against replica ratios
+   The bias core's first output fingers assumed a ratio of 8 in every stage. Self-heating lifts the ratios
+   to 8.5 (7.4 in the second stage, whose replica is 1:7), so the stages ran at 13.9, 14.9, 20.3 and
+   24.6 mA. The fingers are now 306, 431, 446 and 538.
+
 Tools
 -----
+
+Complex vectors in wrdata
+   ``wrdata`` of complex S-parameters writes the real and imaginary parts under the same name, so the
+   stage_mu bench reads its 8-port record with its own reader, which checks the header.
 
 An operating point does not prove the start-up
    ngspice found the conducting state even with the start-up device removed, with and without a nodeset on the zero-current state, and also when the supply was swept up from 0 V. The bench's operating-point check therefore shows that the core conducts, but not that the start-up is why. To check the start-up, we held XM1's gate at 0 V with a source. XSS then drew 38 to 110 uA from the gate line at tt, slow_cold, fast_hot and fast, so the zero-current state is not a DC solution.
