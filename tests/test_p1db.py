@@ -1,0 +1,109 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from copperband import MeasurementError, NoCompression, NotSettled
+from copperband import p1db
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def write_record(folder, output_amplitude, rail_amplitude=0.0, settle_ns=3, stop_ns=6):
+    """A level's record whose output steps to its final amplitude at settle_ns."""
+    step = 1 / p1db.FREQUENCY / 64
+    time = np.arange(int(round(stop_ns * 1e-9 / step)) + 1) * step
+    angle = 2 * np.pi * p1db.FREQUENCY * time
+    growth = np.where(time < settle_ns * 1e-9 - 1e-15, 0.5 + 0.5 * time / (settle_ns * 1e-9), 1.0)
+    columns = {
+        "time": time,
+        "v(rfout)": output_amplitude * growth * np.sin(angle),
+        "v(xdut.c4)": 1.2 + 0.3 * growth * np.sin(angle),
+        "i(vrail)": -0.080 + rail_amplitude * np.sin(angle),
+    }
+    for stage in p1db.DRIVERS:
+        columns[f"v(xdut.b{stage})"] = 0.85 + 0.01 * stage * np.sin(angle)
+        columns[f"v(xdut.c{stage})"] = 1.2 + 0.05 * stage * np.sin(angle)
+    lines = [" ".join(columns)] + [" ".join(f"{value:.10e}" for value in row) for row in zip(*columns.values())]
+    (folder / "record.txt").write_text("\n".join(lines) + "\n")
+
+
+def level(drive, base, collector):
+    return p1db.Level(drive, 0.0, 90.0, 1.3, tuple(base), tuple(collector), 5.0, 1.0)
+
+
+# DECK
+
+def test_deck_drive_and_parts():
+    text = p1db.deck(-10.0, Path("/h/header.spice"), Path("/h/cells.spice"), ROOT)
+    assert "sin(0 0.2 6e+10)" in text  # 0.1 mW available from 50 ohm is 0.2 V peak open-circuit
+    for name in p1db.CIRCUITS:
+        assert f'.include "{ROOT}/circuits/{name}.spice"' in text
+    assert '.include "/h/header.spice"' in text and '.include "/h/cells.spice"' in text
+    for line in ("Vrail vsup 0 dc {vdd}", "Lbond vsup bond 1n", "Rbond bond vcc 0.2", "Rsource drive rfin 50",
+                 "Rload rfout 0 50", "xdut rfin rfout vcc 0 copper_band", "set num_threads=1"):
+        assert line in text
+    assert "stop when time > 1e-09" in text and "resume" in text and "tran 2.5e-13 3e-08 0 2.5e-13" in text
+
+
+def test_levels_bracket_and_reach():
+    assert p1db.LEVELS_DBM[0] <= -30
+    assert list(p1db.LEVELS_DBM) == sorted(p1db.LEVELS_DBM)
+    assert len(p1db.LEVELS_DBM) == 7
+    assert p1db.LEVELS_DBM[1] <= -18 and p1db.LEVELS_DBM[-1] >= -8
+
+
+# ONE LEVEL FROM ITS RECORD
+
+def test_measure_power_and_rail(tmp_path):
+    write_record(tmp_path, 0.5, settle_ns=3)
+    found = p1db.measure(tmp_path, -12.0, 1.2, "Total analysis time (seconds) = 12.5\n")
+    assert found.pout_dbm == pytest.approx(10 * math.log10(0.5 ** 2 / 100 / 1e-3), abs=0.01)
+    assert found.pdc_mw == pytest.approx(96.0, rel=1e-6)
+    assert found.vce_peak_v == pytest.approx(1.5, abs=1e-3)
+    assert found.settled_ns == pytest.approx(5.0)
+    assert found.cpu_s == 12.5
+    assert found.collector_dbv[2] - found.collector_dbv[0] == pytest.approx(20 * math.log10(3), abs=0.01)
+
+
+def test_measure_unsettled(tmp_path):
+    write_record(tmp_path, 0.5, settle_ns=40, stop_ns=30)
+    with pytest.raises(NotSettled):
+        p1db.measure(tmp_path, -12.0, 1.2, "")
+
+
+def test_measure_missing_probe(tmp_path):
+    write_record(tmp_path, 0.5)
+    text = (tmp_path / "record.txt").read_text().replace("v(xdut.c4)", "v(xdut.c5)", 1)
+    (tmp_path / "record.txt").write_text(text)
+    with pytest.raises(MeasurementError):
+        p1db.measure(tmp_path, -12.0, 1.2, "")
+
+
+# DRIVER BACK-OFF
+
+def test_backoff_of_a_compressing_driver():
+    drives = [-35.0, -19.0, -16.0, -14.0, -12.0, -9.0, -6.0]
+    base = [drive - 20 for drive in drives]
+    drop = [0.0, 0.0, 0.1, 0.2, 0.4, 0.8, 1.6]
+    collector = [b + 10 - d for b, d in zip(base, drop)]
+    levels = [level(drive, [b] * 3, [c] * 3) for drive, b, c in zip(drives, base, collector)]
+    # own 1 dB point at a base of -28.25 dBV and a collector of -19.25 dBV, against -24.2 dBV at -14 dBm drive
+    assert p1db.backoff(levels, 2, -14.0) == pytest.approx(-19.25 - (-24.2), abs=1e-9)
+
+
+def test_backoff_of_a_driver_that_never_compresses():
+    drives = [-35.0, -19.0, -16.0, -14.0, -12.0, -9.0, -6.0]
+    levels = [level(drive, [drive - 20] * 3, [drive - 10] * 3) for drive in drives]
+    with pytest.raises(NoCompression):
+        p1db.backoff(levels, 1, -14.0)
+
+
+# COMMAND
+
+def test_main_without_signoff(monkeypatch, capsys):
+    for name in ("SIGNOFF_VDD", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        monkeypatch.delenv(name, raising=False)
+    assert p1db.main() == 1
+    assert "=" not in capsys.readouterr().out
