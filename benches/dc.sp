@@ -18,6 +18,7 @@ Rload rfout 0 50
 xdut rfin rfout vcc 0 copper_band
 
 .control
+set num_threads=1
 save v(vsup) i(vrail) i(l.xdut.xm12.xfeed.l1) i(l.xdut.xm23.xfeed.l1) i(l.xdut.xm34.xfeed.l1) i(l.xdut.xmout.xfeed.l1)
 tran 1n 3u
 
@@ -52,4 +53,5 @@ else
     print power_mw i_s1_ma i_s2_ma i_s3_ma i_s4_ma i_bias_ma
   end
 end
+rusage time
 .endc

@@ -19,7 +19,8 @@ def compression(pin_dbm, pout_dbm, pdc_mw=None, margin_db=15.0, minimum_levels=3
     """1 dB compression of a power sweep whose first level is the small-signal one.
 
     The compression point is interpolated linearly in input power between the two levels that bracket 1 dB of gain
-    drop. It must lie between two levels above the small-signal one, and at least margin_db above that level.
+    drop. It must lie between two levels above the small-signal one, and at least margin_db above that level. PAE
+    takes the input power as given, which for a bench is the source's available power.
     """
     pin = _levels(pin_dbm, "input power")
     pout = _levels(pout_dbm, "output power")

@@ -27,10 +27,11 @@ RELTOL = 1e-5
 TOLERANCE_DB = 0.05
 TOLERANCE_V = 5e-3
 
-# The small-signal level comes first. The chain's input P1dB should sit near -14 dBm, so the 2 dB steps from -19 to
-# -12 dBm bracket it with 2 dB to spare either way. The last two levels go 5 and 8 dB past it, far enough for Psat
-# and for a driver that sits 3 to 6 dB below its own compression at the chain's P1dB.
-LEVELS_DBM = (-35.0, -19.0, -16.0, -14.0, -12.0, -9.0, -6.0)
+# The small-signal level comes first. Four levels 2.5 dB apart, from -17 to -9.5 dBm, bracket the chain's input P1dB
+# (near -12 dBm at tt) with room either way, and linear interpolation across 2.5 dB reads OP1dB at most 0.3 dB low on a
+# Rapp curve. The last two go 7 and 12 dB past it, for Psat and for drivers that sit 3 dB or more below their own
+# compression at the chain's P1dB.
+LEVELS_DBM = (-35.0, -17.0, -14.5, -12.0, -9.5, -5.0, 0.0)
 
 # Early stop in ngspice uses slightly tighter bounds than the judge, because its trapezoid integral of the record
 # differs from the judge's uniform projection in the last few thousandths of a dB.
@@ -243,23 +244,27 @@ def main():
             raise MeasurementError(f"{len(failures)} of {len(LEVELS_DBM)} levels failed")
 
         # CHAIN FIGURES
-        chain = compression([level.drive_dbm for level in levels], [level.pout_dbm for level in levels],
-                            [level.pdc_mw for level in levels])
-        vce_peak = at_drive([level.drive_dbm for level in levels], [level.vce_peak_v for level in levels], chain.ip1db_dbm)
-        print(f"op1db_dbm = {chain.op1db_dbm:.4f}")
-        print(f"ip1db_dbm = {chain.ip1db_dbm:.4f}")
-        print(f"gain_db = {chain.gain_db:.4f}")
-        print(f"psat_dbm = {chain.psat_dbm:.4f}")
-        print(f"pae_peak_pct = {chain.pae_peak_pct:.4f}")
-        print(f"vce_peak_v = {vce_peak:.4f}")
+        drives = [level.drive_dbm for level in levels]
+        chain = compression(drives, [level.pout_dbm for level in levels], [level.pdc_mw for level in levels])
+        figures = {
+            "op1db_dbm": chain.op1db_dbm,
+            "ip1db_dbm": chain.ip1db_dbm,
+            "gain_db": chain.gain_db,
+            "psat_dbm": chain.psat_dbm,
+            "pae_peak_pct": chain.pae_peak_pct,
+            "vce_peak_v": at_drive(drives, [level.vce_peak_v for level in levels], chain.ip1db_dbm),
+        }
 
         # DRIVER BACK-OFF
         for stage in DRIVERS:
             try:
-                print(f"backoff_s{stage}_db = {backoff(levels, stage, chain.ip1db_dbm):.4f}")
+                figures[f"backoff_s{stage}_db"] = backoff(levels, stage, chain.ip1db_dbm)
             except NoCompression as error:
                 print(f"backoff_s{stage}_db is not measured: S{stage} does not compress within the sweep ({error})",
                       file=sys.stderr)
+
+        for name, value in figures.items():
+            print(f"{name} = {value:.4f}")
     except MeasurementError as error:
         print(f"p1db: {error}", file=sys.stderr)
         return 1

@@ -51,7 +51,7 @@ def test_levels_bracket_and_reach():
     assert p1db.LEVELS_DBM[0] <= -30
     assert list(p1db.LEVELS_DBM) == sorted(p1db.LEVELS_DBM)
     assert len(p1db.LEVELS_DBM) == 7
-    assert p1db.LEVELS_DBM[1] <= -18 and p1db.LEVELS_DBM[-1] >= -8
+    assert p1db.LEVELS_DBM[1] <= -16 and p1db.LEVELS_DBM[-2] >= -8 and p1db.LEVELS_DBM[-1] >= p1db.LEVELS_DBM[-2] + 3
 
 
 # ONE LEVEL FROM ITS RECORD
@@ -107,3 +107,50 @@ def test_main_without_signoff(monkeypatch, capsys):
         monkeypatch.delenv(name, raising=False)
     assert p1db.main() == 1
     assert "=" not in capsys.readouterr().out
+
+
+def rapp_levels():
+    drives = list(p1db.LEVELS_DBM)
+    gains = [19.0, 18.9, 18.7, 18.3, 17.6, 15.5, 13.0]
+    return [p1db.Level(drive, drive + gain, 100.0 + 5 * index, 1.3 + 0.02 * index,
+                       (drive - 20,) * 3, (drive - 10,) * 3, 5.0, 1.0)
+            for index, (drive, gain) in enumerate(zip(drives, gains))]
+
+
+def command_environment(monkeypatch, tmp_path):
+    for name in ("header.spice", "cells.spice"):
+        (tmp_path / name).write_text("*\n")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.chdir(ROOT)
+
+
+def test_main_prints_figures(monkeypatch, tmp_path, capsys):
+    command_environment(monkeypatch, tmp_path)
+    by_drive = {level.drive_dbm: level for level in rapp_levels()}
+    monkeypatch.setattr(p1db, "run_level", lambda folder, drive, *rest: by_drive[drive])
+    assert p1db.main() == 0
+    printed = capsys.readouterr()
+    # 1 dB of drop at -12 + 0.3 / 0.7 * 2.5 dBm, where the gain is 18 dB
+    assert "op1db_dbm = 7.0714" in printed.out
+    assert "vce_peak_v = 1.3686" in printed.out
+    assert "psat_dbm = 13.0000" in printed.out
+    assert "backoff_s1_db" not in printed.out and "S1 does not compress" in printed.err
+
+
+def test_main_fails_on_an_unsettled_level(monkeypatch, tmp_path, capsys):
+    command_environment(monkeypatch, tmp_path)
+    by_drive = {level.drive_dbm: level for level in rapp_levels()}
+
+    def run_level(folder, drive, *rest):
+        if drive == -9.5:
+            raise NotSettled("no two successive windows agree")
+        return by_drive[drive]
+
+    monkeypatch.setattr(p1db, "run_level", run_level)
+    assert p1db.main() == 1
+    printed = capsys.readouterr()
+    assert "=" not in printed.out
+    assert "-9.5 dBm" in printed.err
