@@ -30,6 +30,9 @@ P1dB levels that moved with the time step
 A dc run that printed zeros after an abort
    When the transient stopped with "timestep too small", ngspice went on through the control section, every average over the missing window read 0, and the deck printed power_mw = 0. The deck now checks the last time point before it prints, and writes an error line when the run stopped short or the rail current still moves.
 
+A level taken as settled on a crest of its ringing
+   At tt on the first top level, the 0 dBm level met the settle rule at 3 ns (windows 2 and 3 within 0.017 dB and 0.4 mV). Run on to 30 ns, its output fell by 0.6 dB in the next window and came to rest at 13.84 dBm, not 14.01 dBm, with a peak Vce of 1.925 V, not 2.023 V. After the drive starts, the envelope rings with a period of a few nanoseconds, and two windows astride a crest agree. Levels near P1dB (-12 and -9.5 dBm) were judged at 6 ns and read 0.03 to 0.04 dB below their 30 ns values, which is a slow thermal tail. This is not mended. The rule is kept as specified, and Psat and the driver back-offs, which rest on the 0 dBm level, carry the error. Three agreeing windows in a row, or no judgement before the envelope's ring has decayed, would catch it.
+
 Tools
 -----
 
