@@ -200,6 +200,20 @@ def backoff(levels, stage, ip1db_dbm):
     return own.op1db_dbm - at_drive([level.drive_dbm for level in levels], collector, ip1db_dbm)
 
 
+def backoff_bound(levels, stage, ip1db_dbm):
+    """A lower bound on the back-off of a driver that does not compress within the sweep.
+
+    Its own 1 dB point lies beyond the top level, so its collector fundamental there is at least the one at the top
+    level. The bound is that level's collector fundamental less the one at the chain's P1dB drive.
+    """
+    index = DRIVERS.index(stage)
+    collector = [level.collector_dbv[index] for level in levels]
+    if np.any(np.diff(collector) <= 0):
+        raise MeasurementError(f"S{stage}'s collector fundamental does not rise with every level, so the sweep's "
+                               "top is no bound on its compression")
+    return collector[-1] - at_drive([level.drive_dbm for level in levels], collector, ip1db_dbm)
+
+
 def _dbv(amplitude):
     if amplitude <= 0:
         raise MeasurementError("a node carries no fundamental")
@@ -260,7 +274,11 @@ def main():
             try:
                 figures[f"backoff_s{stage}_db"] = backoff(levels, stage, chain.ip1db_dbm)
             except NoCompression as error:
-                print(f"backoff_s{stage}_db is not measured: S{stage} does not compress within the sweep ({error})",
+                # A bound proves an "at least" row. It is printed under its own flag so that no table reads it as
+                # the driver's back-off.
+                figures[f"backoff_s{stage}_db"] = backoff_bound(levels, stage, chain.ip1db_dbm)
+                figures[f"backoff_s{stage}_is_bound"] = 1.0
+                print(f"backoff_s{stage}_db is a lower bound: S{stage} does not compress within the sweep ({error})",
                       file=sys.stderr)
 
         for name, value in figures.items():

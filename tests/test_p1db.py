@@ -100,6 +100,23 @@ def test_backoff_of_a_driver_that_never_compresses():
         p1db.backoff(levels, 1, -14.0)
 
 
+def test_backoff_bound_of_a_driver_that_never_compresses():
+    drives = [-35.0, -19.0, -16.0, -14.0, -12.0, -9.0, -6.0]
+    levels = [level(drive, [drive - 20] * 3, [drive - 10] * 3) for drive in drives]
+    # the top level's collector is -16 dBV, against -24 dBV at -14 dBm drive and -19 dBV at -9 dBm
+    assert p1db.backoff_bound(levels, 1, -14.0) == pytest.approx(8.0, abs=1e-9)
+    assert p1db.backoff_bound(levels, 1, -9.0) == pytest.approx(3.0, abs=1e-9)
+
+
+def test_backoff_bound_needs_a_rising_collector():
+    drives = [-35.0, -19.0, -16.0, -14.0, -12.0, -9.0, -6.0]
+    collector = [drive - 10 for drive in drives]
+    collector[-1] = collector[-2] - 0.5
+    levels = [level(drive, [drive - 20] * 3, [c] * 3) for drive, c in zip(drives, collector)]
+    with pytest.raises(MeasurementError):
+        p1db.backoff_bound(levels, 1, -14.0)
+
+
 # COMMAND
 
 def test_main_without_signoff(monkeypatch, capsys):
@@ -137,7 +154,9 @@ def test_main_prints_figures(monkeypatch, tmp_path, capsys):
     assert "op1db_dbm = 7.0714" in printed.out
     assert "vce_peak_v = 1.3686" in printed.out
     assert "psat_dbm = 13.0000" in printed.out
-    assert "backoff_s1_db" not in printed.out and "S1 does not compress" in printed.err
+    # S1 never compresses here: its collector rises from -20.93 dBV at the chain's 1 dB point to -10 dBV at the top
+    assert "backoff_s1_db = 10.9286" in printed.out and "backoff_s1_is_bound = 1.0000" in printed.out
+    assert "S1 does not compress" in printed.err
 
 
 def test_main_fails_on_an_unsettled_level(monkeypatch, tmp_path, capsys):
