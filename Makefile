@@ -5,7 +5,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := sparam tone stage_mu kick startup startup_slow dc p1db
 
-.PHONY: all test venv
+.PHONY: all test venv plots
 
 # TYPICAL BENCHES
 all: $(VENV)/.done
@@ -21,6 +21,10 @@ test: $(VENV)/.done
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status
+
+# FIGURES FOR THE DOCUMENTS
+plots: $(VENV)/.done
+	$(PYTHON) doc/plots.py
 
 venv: $(VENV)/.done
 

@@ -1,7 +1,7 @@
-* Sizing at 27 C typical unless stated; slow_cold is ss, wcs, -20 C, 1.08 V.
 .subckt bias_core VCC GND IB1 IB2 IB3 IB4
 
 * PTAT PAIR
+* Sizes hold at 27 C typical unless a corner is named.
 * Nine equal units in a 3 x 3 common-centroid array, XM1 in the centre.
 * W/L = 80 keeps XM1 (20 uA) in weak inversion, so the units at 1:8 density
 * give n VT ln 8 = 77 mV across XR1. 80 um2 a unit gives a pair offset of
@@ -108,4 +108,15 @@ XSN nk nk GND GND sg13_lv_nmos w=4u l=4u ng=1
 + as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XSK su nk GND GND sg13_lv_nmos w=3u l=4u ng=1
 + as=1.02p ad=1.02p ps=6.68u pd=6.68u
+
+* WIRE LOADS
+* The gate line runs past every output mirror, and each output crosses to
+* its stage's replica node.
+Cwire_vg vg GND 60f
+Cwire_vn vn GND 10f
+Cwire_vpc vpc GND 10f
+Cwire_ib1 IB1 GND 40f
+Cwire_ib2 IB2 GND 40f
+Cwire_ib3 IB3 GND 40f
+Cwire_ib4 IB4 GND 40f
 .ends bias_core

@@ -1,4 +1,3 @@
-* copper-band: 57 to 66 GHz four-stage power amplifier
 .subckt copper_band RFIN RFOUT VCC GND
 
 * BIAS
@@ -16,7 +15,7 @@ Xs4 b4 c4 ib4 GND stage4
 Xmout c4 RFOUT VCC GND match_out
 
 * RAIL DAMPING
-* 20 pF behind 6.7 ohm, near sqrt(L/C) of the 1 nH bond wire, so the rail
+* 20 pF behind 7.1 ohm, near sqrt(L/C) of the 1 nH bond wire, so the rail
 * tank settles in a few hundred picoseconds instead of ringing for tens of
 * nanoseconds when the drive level steps.
 XRD VCC nd GND rppd w=30u l=0.55u

@@ -1,4 +1,3 @@
-* Lumped matching line: L with Q of 15 at 60 GHz, plus the DC resistance of its TopMetal2 trace
 .subckt line A B l=100p rdc=0.05
 Rdc A n1 {rdc}
 L1 n1 B {l}

@@ -1,4 +1,3 @@
-* Interstage match, first to second stage
 .subckt match_12 IN OUT VCC GND
 
 * COLLECTOR FEED

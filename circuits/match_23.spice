@@ -1,4 +1,3 @@
-* Interstage match, second to third stage
 .subckt match_23 IN OUT VCC GND
 
 * COLLECTOR FEED

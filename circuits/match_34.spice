@@ -1,4 +1,3 @@
-* Interstage match, third to output stage
 .subckt match_34 IN OUT VCC GND
 
 * COLLECTOR FEED

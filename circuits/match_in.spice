@@ -1,4 +1,3 @@
-* Input match: 50 ohm to the first stage's base, high-pass L section
 .subckt match_in IN OUT VCC GND
 XLSH IN GND line l=56.6p rdc=0.048         ; shunt arm, also the pad's DC path to ground
 XLEAD IN N1 line l=9.4p rdc=0.56           ; lead and plate of XC1

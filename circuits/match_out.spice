@@ -1,4 +1,3 @@
-* Output match: output stage's 7.5 ohm load line to 50 ohm
 .subckt match_out IN OUT VCC GND
 
 * COLLECTOR FEED

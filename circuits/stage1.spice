@@ -1,4 +1,3 @@
-* First stage: 24 emitters at 13 mA, biased by a 1:8 replica
 .subckt stage1 IN OUT IB GND
 
 * DEVICES

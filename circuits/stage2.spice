@@ -1,4 +1,3 @@
-* Second stage: 28 emitters at 16 mA, biased by a 1:7 replica
 .subckt stage2 IN OUT IB GND
 
 * DEVICES

@@ -1,4 +1,3 @@
-* Third stage: 32 emitters at 19 mA, biased by a 1:8 replica
 .subckt stage3 IN OUT IB GND
 
 * DEVICES

@@ -1,4 +1,3 @@
-* Output stage: 40 emitters at 23 mA into 7.5 ohm, biased by a 1:8 replica
 .subckt stage4 IN OUT IB GND
 
 * OUTPUT DEVICES

@@ -59,7 +59,10 @@ def ratios(text):
     for line in text.splitlines():
         match = _RATIO.match(line.strip())
         if match:
-            found[int(match[1])] = float(match[2])
+            try:
+                found[int(match[1])] = float(match[2])
+            except ValueError:
+                raise BadRecord(f"'{line.strip()}' holds no number") from None
     if sorted(found) != list(range(1, STAGES + 1)) or not all(np.isfinite(list(found.values()))):
         raise BadRecord(f"the run printed ratios for stages {sorted(found)}, not 1 to {STAGES}")
     return found

@@ -53,7 +53,7 @@ row in ``signoff/pending`` says why.
      - The bond wire and an undamped on-chip decoupling ring for tens of nanoseconds, so a P1dB level can't
        settle in 2 ns.
      - medium
-     - A 20 pF decoupling behind 6.7 ohm at the top level and 5 pF behind 25 ohm in each collector feed.
+     - A 20 pF decoupling behind 7.1 ohm at the top level and 5 pF behind 25 ohm in each collector feed.
      - The settle check of the p1db bench (an unsettled level fails the bench) and its unit test, and the kick
        bench.
    * - R7
@@ -84,9 +84,10 @@ row in ``signoff/pending`` says why.
      - The S4 window between OP1dB and breakdown was budgeted at slow. At tt a class-A estimate gives 3.1 dBm
        and mismatch closes the window.
      - high
-     - The class-A estimate does not hold for this bias: the replica holds the base voltage, so the stage's
-       average current rises with drive, and the transistors give about 5 dBm at 1.40 V peak Vce at tt. The
-       mismatch part stands until the model runs its samples at fast_hot.
+     - The class-A estimate does not hold for this bias. The replica holds the base voltage, so the stage's
+       average current rises with drive, and the p1db bench gives 4.1 dBm at 1.38 V peak Vce at tt. The case
+       holds at the corners, though: 1.7 dBm at slow and 1.71 V at fast_hot, both pending. The mismatch part
+       stands until the model runs its samples at fast_hot.
      - vce_peak_transistors at tt, slow and fast_hot now. vce_peak_mismatch pending with the model.
    * - S2
      - A bias core that stays off after the ramp passes the start-up and DC power rows, because the final

@@ -21,7 +21,7 @@ RESULTS_TABLE
 
 | Block | File | Ports | Contents |
 |---|---|---|---|
-| copper_band | circuits/copper_band.spice | RFIN RFOUT VCC GND | top level, 20 pF rail decoupling behind 7 ohm |
+| copper_band | circuits/copper_band.spice | RFIN RFOUT VCC GND | top level, 20 pF rail decoupling behind 7.1 ohm |
 | bias_core | circuits/bias_core.spice | VCC GND IB1 IB2 IB3 IB4 | 1:8 weak-inversion delta-Vgs PTAT core, start-up, PMOS output mirrors |
 | stage1 | circuits/stage1.spice | IN OUT IB GND | 3 x Nx=8 at 13 mA, 3 replica units |
 | stage2 | circuits/stage2.spice | IN OUT IB GND | 4 x Nx=7 at 16 mA, 4 replica units |
