@@ -67,6 +67,30 @@ A dc run that printed zeros after an abort
 A level taken as settled on a crest of its ringing
    At tt on the first top level, the 0 dBm level met the settle rule at 3 ns (windows 2 and 3 within 0.017 dB and 0.4 mV). Run on to 30 ns, its output fell by 0.6 dB in the next window and came to rest at 13.84 dBm, not 14.01 dBm, with a peak Vce of 1.925 V, not 2.023 V. After the drive starts, the envelope rings with a period of a few nanoseconds, and two windows astride a crest agree. Levels near P1dB (-12 and -9.5 dBm) were judged at 6 ns and read 0.03 to 0.04 dB below their 30 ns values, which is a slow thermal tail. This is not mended. The rule is kept as specified, and Psat and the driver back-offs, which rest on the 0 dBm level, carry the error. Three agreeing windows in a row, or no judgement before the envelope's ring has decayed, would catch it.
 
+Open at the corners
+-------------------
+
+These failures showed in the first signoff run over all corners and are not mended yet. Each stands in
+``signoff/pending``.
+
+Gain spread over the corners
+   S21 runs from 10.3 dB at slow to 24.5 dB at fast against 17.7 to 18.6 dB at tt. The wcs corner of the
+   npn13G2 raises tf by 11% and its junction capacitances by 13 to 17%, and 85 C adds to it, in each of four
+   stages. The feedback resistors track the core's rppd, but at 60 GHz the gain is set more by fT than by
+   gm times R.
+
+First stage alone at fast_hot
+   The first stage alone reaches mu of 0.972 at fast_hot, where its current and fT are highest.
+
+Replica ratio over temperature
+   The ratio of stage to mirror current moves about 4.5% each way between -20 and 85 C. The stage runs at
+   1.2 V of collector voltage and its replica at 0.85 V, so they sit at different temperatures, and the rsil
+   ballasts (3100 ppm/K) drift against the rppd series resistors (170 ppm/K).
+
+Output-stage peak Vce at fast_hot
+   The bias core gives 1.43 times its typical current at fast_hot, and the output stage reaches 1.71 V at P1dB
+   drive there.
+
 Tools
 -----
 

@@ -15,7 +15,53 @@ RFIN ─ M_IN ─ [S1] ─ M_12 ─ [S2] ─ M_23 ─ [S3] ─ M_34 ─ [S4] ─
 
 ## Results
 
-RESULTS_TABLE
+The table is `spec/table.md` of the CI run of 2026-12-21 (`bash .ci/run` in a clean clone of commit 5daadbb,
+empty HOME, 5 min 7 s of wall time), as signoff printed it. Every figure comes from the schematics: no block is
+drawn yet, so nothing here is extracted. The verdict of that run was SIGNOFF OPEN. The circuit works at the
+typical corner, and the rows it misses at other corners stand in `signoff/pending` with their reasons. The
+second stage's back-off at tt (12.186 dB) is a lower bound, because that stage does not compress within the
+sweep; the bench prints `backoff_s2_is_bound = 1` beside it.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| S21, lowest from 57 to 66 GHz | at least 15 | 10.275 | dB | slow | 10.275 | 22.746 | missed on the schematic |
+| S21, highest from 57 to 66 GHz | at most 22 | 24.452 | dB | fast | 12.04 | 24.452 | missed on the schematic |
+| S11, highest from 57 to 66 GHz | at most -6 | -8.8601 | dB | fast | -12.732 | -8.8601 | met on the schematic |
+| Stability factor mu, lowest from 1 to 120 GHz | at least 1 | 1.0018 |  | tt | 1.0018 | 1.0018 | met on the schematic |
+| S21, lowest from 57 to 66 GHz, mismatch samples | at least 15 | 17.297 | dB | tt sample 19 | 17.297 | 18.11 | met on the schematic |
+| S21, highest from 57 to 66 GHz, mismatch samples | at most 22 | 19.231 | dB | tt sample 22 | 18.079 | 19.231 | met on the schematic |
+| Gain of a -30 dBm 60 GHz tone, transient, bias core live, typical | at least 15, at most 22 | 18.518 | dB | tt | 18.518 | 18.518 | met on the schematic |
+| Gain of a -30 dBm 60 GHz tone, transient, bias core live | at least 15, at most 22 | 11.913 | dB | slow | 11.913 | 23.954 | missed on the schematic |
+| Output P1dB at 60 GHz, transistors | at least 3 | 1.6612 | dBm | slow | 1.6612 | 4.11 | missed on the schematic |
+| Saturated output power at 60 GHz, transistors | at least 5 | 12.561 | dBm | tt | 12.561 | 12.561 | met on the schematic (stretch) |
+| Peak power-added efficiency at 60 GHz, transistors | at least 4 | 7.761 | % | tt | 7.761 | 7.761 | met on the schematic (stretch) |
+| Output-stage peak Vce at P1dB drive, on the model | at most 1.6 |  | V |  |  |  | not measured |
+| Output P1dB at 60 GHz, on the model | at least 3 |  | dBm |  |  |  | not measured (stretch) |
+| Model OP1dB against the transistors, magnitude of the difference | at most 1 |  | dB |  |  |  | not measured |
+| Output-stage peak Vce at P1dB drive, on the model, mismatch samples at the breakdown corner | at most 1.6 |  | V |  |  |  | not measured |
+| Output P1dB at 60 GHz, on the model, mismatch samples at slow | at least 3 |  | dBm |  |  |  | not measured |
+| Bias core to 95% of its final current, from the start of a 100 ns supply ramp | at most 1 | 0.57691 | us | slow | 0.28131 | 0.57691 | met on the schematic |
+| DC power from the rail at idle, transient | at most 125 | 95.423 | mW | tt | 95.423 | 95.423 | met on the schematic |
+| First stage alone between bias tees, lowest mu from 1 to 120 GHz | at least 1 | 0.97223 |  | fast_hot | 0.97223 | 1.1335 | missed on the schematic |
+| Second stage alone between bias tees, lowest mu from 1 to 120 GHz | at least 1 | 1.0525 |  | fast_hot | 1.0525 | 1.1109 | met on the schematic |
+| Third stage alone between bias tees, lowest mu from 1 to 120 GHz | at least 1 | 1.0191 |  | fast_hot | 1.0191 | 1.0833 | met on the schematic |
+| Output stage alone between bias tees, lowest mu from 1 to 120 GHz | at least 1 | 1.0032 |  | fast_hot | 1.0032 | 1.0689 | met on the schematic |
+| First stage's collector current over its mirror current, change from the typical ratio | at least -3, at most 3 | -4.392 | % | slow | -4.392 | 4.298 | missed on the schematic |
+| Second stage's collector current over its mirror current, change from the typical ratio | at least -3, at most 3 | 4.28 | % | fast_hot | -4.199 | 4.28 | missed on the schematic |
+| Third stage's collector current over its mirror current, change from the typical ratio | at least -3, at most 3 | 4.582 | % | fast | -4.537 | 4.582 | missed on the schematic |
+| Output stage's collector current over its mirror current, change from the typical ratio | at least -3, at most 3 | 4.635 | % | fast | -4.505 | 4.635 | missed on the schematic |
+| Swing 4 to 5 ns after a current kick into the rail or a collector, over the swing of the first nanosecond | at most 0.1 | 0.0085012 |  | fast | 0.0026756 | 0.0085012 | met on the schematic |
+| Rail current within 5% of its operating point, from the start of a 100 us supply ramp | at most 101 | 94.961 | us | slow_cold | 92.002 | 94.961 | met on the schematic |
+| Lowest source-drain voltage of the bias core's output mirrors | at least 0.12 | 0.18592 | V | slow_cold | 0.18592 | 0.49047 | met on the schematic |
+| Bias core branch voltage, PMOS diode plus NMOS | at most 0.95 | 0.80585 | V | slow_cold | 0.60072 | 0.80585 | met on the schematic |
+| First stage's distance from its own 1 dB compression at the chain's P1dB | at least 3 | 8.7464 | dB | slow | 8.7464 | 10.784 | met on the schematic |
+| Second stage's distance from its own 1 dB compression at the chain's P1dB | at least 3 | 5.4223 | dB | slow | 5.4223 | 12.186 | met on the schematic |
+| Third stage's distance from its own 1 dB compression at the chain's P1dB | at least 3 | 3.9145 | dB | tt | 3.9145 | 4.4241 | met on the schematic |
+| Output-stage peak Vce at P1dB drive, transistors | at most 1.6 | 1.7063 | V | fast_hot | 1.2122 | 1.7063 | missed on the schematic |
+
+![S-parameters at tt](doc/sparam_tt.png)
+
+![Compression at tt](doc/p1db_tt.png)
 
 ## Blocks
 
