@@ -83,9 +83,10 @@ First stage alone at fast_hot
    The first stage alone reaches mu of 0.972 at fast_hot, where its current and fT are highest.
 
 Replica ratio over temperature
-   The ratio of stage to mirror current moves about 4.5% each way between -20 and 85 C. The stage runs at
-   1.2 V of collector voltage and its replica at 0.85 V, so they sit at different temperatures, and the rsil
-   ballasts (3100 ppm/K) drift against the rppd series resistors (170 ppm/K).
+   The ratio of stage to mirror current moves about 4.5% each way between -20 and 85 C. Two causes are likely
+   and have not been told apart yet: the stage runs at 1.2 V of collector voltage and its replica at 0.85 V,
+   so self-heating sets them at different temperatures, and the rsil ballasts (3100 ppm/K) drift against the
+   rppd series resistors (170 ppm/K).
 
 Output-stage peak Vce at fast_hot
    The bias core gives 1.43 times its typical current at fast_hot, and the output stage reaches 1.71 V at P1dB
