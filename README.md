@@ -19,8 +19,9 @@ The table is `spec/table.md` of the CI run of 2026-12-21 (`bash .ci/run` in a cl
 empty HOME, 5 min 7 s of wall time), as signoff printed it. Every figure comes from the schematics: no block is
 drawn yet, so nothing here is extracted. The verdict of that run was SIGNOFF OPEN. The circuit works at the
 typical corner, and the rows it misses at other corners stand in `signoff/pending` with their reasons. The
-second stage's back-off at tt (12.186 dB) is a lower bound, because that stage does not compress within the
-sweep; the bench prints `backoff_s2_is_bound = 1` beside it.
+back-off of a driver that does not compress within the sweep is a lower bound, and the bench prints
+`backoff_sN_is_bound = 1` beside it. In that run this holds for the second stage at tt (12.186 dB) and the first
+stage at slow (8.746 dB).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
