@@ -20,10 +20,10 @@ RLOAD rfout 0 50
 
 .control
 option method=gear
-save rfout xdut.c4 vsup#branch
+save src rfout xdut.c4 vsup#branch
 tran 0.25p 4n 0 0.25p
 set wr_vecnames
 set wr_singlescale
-wrdata tone.txt v(rfout) v(xdut.c4) vsup#branch
+wrdata tone.txt v(src) v(rfout) v(xdut.c4) vsup#branch
 .endc
 .end

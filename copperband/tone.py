@@ -5,11 +5,11 @@ from pathlib import Path
 import numpy as np
 
 from .errors import MeasurementError
+from .fundamental import fundamental
 from .settle import settle
 from .wrdata import read_wrdata
 
 FREQUENCY_HZ = 60e9
-SOURCE_PEAK_V = 0.02  # open-circuit, -30 dBm available; benches/tone.sp drives the same
 SOURCE_OHM = 50.0
 LOAD_OHM = 50.0
 
@@ -34,7 +34,9 @@ def main():
     try:
         columns = read_wrdata(Path(folder) / "tone.txt")
         settled = settle(columns["time"], columns["v(rfout)"], columns["v(xdut.c4)"], FREQUENCY_HZ)
-        gain = gain_db(settled.amplitude, SOURCE_PEAK_V)
+        # The source's open-circuit tone is read from the record, so the deck alone sets the drive level.
+        source = fundamental(columns["time"], columns["v(src)"], FREQUENCY_HZ, settled.start, settled.stop)
+        gain = gain_db(settled.amplitude, source.amplitude)
     except (MeasurementError, KeyError) as error:
         print(f"tone: {error}", file=sys.stderr)
         return 1

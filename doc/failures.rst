@@ -6,6 +6,9 @@ These are the attempts that did not work, with what we measured and what replace
 Bias core
 ---------
 
+The figures in this section come from ngspice runs of the bias core with stand-in replica loads, made while it
+was sized, before the stages existed.
+
 Output gates on the core diode
    The first bias core drove the four output mirrors straight from the core's PMOS diode. The output gates come to about 290 pF, and the core's loop restores that node with a net conductance near 0.25 mS, so the time constant was close to 1 us. With a start-up that let go at 40% of the final current, the rail took 1.16 us at tt to settle within 5%. We now copy the core current eight times into a separate diode (XPD, 160 uA, gm of 1.8 mS), which settles the gate line with a time constant near 160 ns.
 
@@ -23,6 +26,9 @@ Output mirror length
 
 Signal chain
 ------------
+
+The figures in this section come from ngspice runs at tt made while the chain was tuned, with the decks of the
+time, not from a signoff run.
 
 Oscillation at 6.5 GHz through the rail
    The first tuning coupled the first three stages through 1.8 to 2 pF capacitors and fed them through
@@ -58,6 +64,9 @@ Mirror fingers against replica ratios
 Measurement
 -----------
 
+The figures in this section come from runs of the p1db and dc benches made while they were written, on a
+stand-in chain and on the first top level.
+
 P1dB levels that moved with the time step
    On a stand-in chain of the same topology, a level near P1dB read 1.41, 1.48, 1.83 and 2.10 dBm at maximum steps of 1, 0.5, 0.25 and 0.125 ps, and its DC power rose from 95.6 to 101.7 mW. No parasitic tone was in the record, and the base bias had moved by about 1 mV. The tolerance error of each time point adds up over the 10^5 points of a level. Each level deck now sets reltol to 1e-5, where 0.5 and 0.25 ps agree within 0.01 dB (1.438 and 1.436 dBm). At 0.125 ps it still read 0.05 dB high, so the step stays at 0.25 ps.
 
@@ -70,8 +79,8 @@ A level taken as settled on a crest of its ringing
 Open at the corners
 -------------------
 
-These failures showed in the first signoff run over all corners and are not mended yet. Each stands in
-``signoff/pending``.
+These failures showed in the first signoff run over all corners, and the CI run whose table the README gives
+printed the same figures. They are not mended yet. Each stands in ``signoff/pending``.
 
 Gain spread over the corners
    S21 runs from 10.3 dB at slow to 24.5 dB at fast against 17.7 to 18.6 dB at tt. The wcs corner of the
