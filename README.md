@@ -15,8 +15,8 @@ RFIN ─ M_IN ─ [S1] ─ M_12 ─ [S2] ─ M_23 ─ [S3] ─ M_34 ─ [S4] ─
 
 ## Results
 
-The table is `spec/table.md` of the CI run of 2026-12-21 (`bash .ci/run` in a clean clone of commit 5daadbb,
-empty HOME, 5 min 7 s of wall time), as signoff printed it. Every figure comes from the schematics: no block is
+The table is `spec/table.md` of the CI run of 2026-12-21 (`bash .ci/run` in a clean clone of commit a531835,
+empty HOME, 5 min 37 s of wall time), as signoff printed it. Every figure comes from the schematics: no block is
 drawn yet, so nothing here is extracted. The verdict of that run was SIGNOFF OPEN. The circuit works at the
 typical corner, and the rows it misses at other corners stand in `signoff/pending` with their reasons. The
 back-off of a driver that does not compress within the sweep is a lower bound, and the bench prints
@@ -31,8 +31,8 @@ stage at slow (8.746 dB).
 | Stability factor mu, lowest from 1 to 120 GHz | at least 1 | 1.0018 |  | tt | 1.0018 | 1.0018 | met on the schematic |
 | S21, lowest from 57 to 66 GHz, mismatch samples | at least 15 | 17.297 | dB | tt sample 19 | 17.297 | 18.11 | met on the schematic |
 | S21, highest from 57 to 66 GHz, mismatch samples | at most 22 | 19.231 | dB | tt sample 22 | 18.079 | 19.231 | met on the schematic |
-| Gain of a -30 dBm 60 GHz tone, transient, bias core live, typical | at least 15, at most 22 | 18.518 | dB | tt | 18.518 | 18.518 | met on the schematic |
-| Gain of a -30 dBm 60 GHz tone, transient, bias core live | at least 15, at most 22 | 11.913 | dB | slow | 11.913 | 23.954 | missed on the schematic |
+| Gain of a -30 dBm 60 GHz tone, transient, bias core live, typical | at least 15, at most 22 | 18.524 | dB | tt | 18.524 | 18.524 | met on the schematic |
+| Gain of a -30 dBm 60 GHz tone, transient, bias core live | at least 15, at most 22 | 11.919 | dB | slow | 11.919 | 23.961 | missed on the schematic |
 | Output P1dB at 60 GHz, transistors | at least 3 | 1.6612 | dBm | slow | 1.6612 | 4.11 | missed on the schematic |
 | Saturated output power at 60 GHz, transistors | at least 5 | 12.561 | dBm | tt | 12.561 | 12.561 | met on the schematic (stretch) |
 | Peak power-added efficiency at 60 GHz, transistors | at least 4 | 7.761 | % | tt | 7.761 | 7.761 | met on the schematic (stretch) |
