@@ -1,30 +1,34 @@
 copper-band idle rail current after a supply ramp
+.include circuits/copper_band.spice
 .include circuits/match_in.spice
 .include circuits/match_12.spice
 .include circuits/match_23.spice
 .include circuits/match_34.spice
 .include circuits/match_out.spice
-.include circuits/copper_band.spice
+.include circuits/emitter_return.spice
 
 * RAIL, RAMPED FROM 0 V THROUGH THE BOND WIRE
-Vrail vsup 0 pwl(0 0 100n {vdd})
-Lbond vsup bond 1n
-Rbond bond vcc 0.2
+VSUP vsup 0 dc {vdd} pwl(0 0 100n {vdd})
+LBOND vsup bond 1n
+RBOND bond vcc 0.2
 
 * PORTS
-Rsource rfin 0 50
-Rload rfout 0 50
-
-xdut rfin rfout vcc 0 copper_band
+* VP1 and VP2 are 50 ohm in every analysis, so the trim search's sp and
+* this deck's own analysis see the same terminations.
+VSRC src 0 dc 0
+VP1 rfin src dc 0 ac 1 portnum 1 z0 50
+VP2 rfout 0 dc 0 ac 0 portnum 2 z0 50
+XDUT rfin rfout vcc 0 trim0 trim1 trim2 copper_band
+.include benches/trim_search.inc
 
 .control
 set num_threads=1
-save v(vsup) i(vrail) i(l.xdut.xm12.xfeed.l1) i(l.xdut.xm23.xfeed.l1) i(l.xdut.xm34.xfeed.l1) i(l.xdut.xmout.xfeed.l1)
+save v(vsup) i(vsup) i(l.xdut.xm12.xfeed.l1) i(l.xdut.xm23.xfeed.l1) i(l.xdut.xm34.xfeed.l1) i(l.xdut.xmout.xfeed.l1)
 tran 1n 3u
 
 * LAST TWO WINDOWS
-meas tran rail_early avg i(vrail) from=2.6u to=2.8u
-meas tran rail_late avg i(vrail) from=2.8u to=3u
+meas tran rail_early avg i(vsup) from=2.6u to=2.8u
+meas tran rail_late avg i(vsup) from=2.8u to=3u
 meas tran supply_v avg v(vsup) from=2.8u to=3u
 meas tran feed_s1 avg i(l.xdut.xm12.xfeed.l1) from=2.8u to=3u
 meas tran feed_s2 avg i(l.xdut.xm23.xfeed.l1) from=2.8u to=3u

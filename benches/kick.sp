@@ -5,16 +5,21 @@ copper-band ringing after current kicks into the rail and the collectors
 .include circuits/match_23.spice
 .include circuits/match_34.spice
 .include circuits/match_out.spice
+.include circuits/emitter_return.spice
 
 * SUPPLY
 VSUP vsup 0 {vdd}
 RBOND vsup vbond 0.2
 LBOND vbond vcc 1n
 
-* QUIET PORTS
-RSRC rfin 0 50
-XDUT rfin rfout vcc 0 copper_band
-RLOAD rfout 0 50
+* PORTS
+* VP1 and VP2 are 50 ohm in every analysis, so the trim search's sp and
+* this deck's own analysis see the same terminations.
+VSRC src 0 dc 0
+VP1 rfin src dc 0 ac 1 portnum 1 z0 50
+VP2 rfout 0 dc 0 ac 0 portnum 2 z0 50
+XDUT rfin rfout vcc 0 trim0 trim1 trim2 copper_band
+.include benches/trim_search.inc
 
 * KICKS
 * 1 mA for 50 ps into each node in turn, 6 ns apart. Internal nodes are

@@ -5,6 +5,7 @@ copper-band S-parameters, 1 to 120 GHz
 .include circuits/match_23.spice
 .include circuits/match_34.spice
 .include circuits/match_out.spice
+.include circuits/emitter_return.spice
 
 * SUPPLY
 VSUP vsup 0 {vdd}
@@ -12,9 +13,13 @@ RBOND vsup vbond 0.2
 LBOND vbond vcc 1n
 
 * PORTS
-XDUT rfin rfout vcc 0 copper_band
-VP1 rfin 0 dc 0 ac 1 portnum 1 z0 50
+* VP1 and VP2 are 50 ohm in every analysis, so the trim search's sp and
+* this deck's own analysis see the same terminations.
+VSRC src 0 dc 0
+VP1 rfin src dc 0 ac 1 portnum 1 z0 50
 VP2 rfout 0 dc 0 ac 0 portnum 2 z0 50
+XDUT rfin rfout vcc 0 trim0 trim1 trim2 copper_band
+.include benches/trim_search.inc
 
 .control
 op

@@ -1,29 +1,45 @@
-copper-band stages alone between bias tees, mu from 1 to 120 GHz
+copper-band stages alone, each fed from the bias core, mu from 1 to 120 GHz
 * A stage whose own 2-port has mu above 1 stays stable whatever passive
 * network surrounds it, so no match or rail can make it oscillate.
+.include circuits/copper_band.spice
+.include circuits/match_in.spice
+.include circuits/match_12.spice
+.include circuits/match_23.spice
+.include circuits/match_34.spice
+.include circuits/match_out.spice
+.include circuits/emitter_return.spice
 
 * SUPPLY
 VSUP vsup 0 {vdd}
 RBOND vsup vbond 0.2
 LBOND vbond vcc 1n
 
-* MIRROR CURRENTS
-* The bias core's outputs at 27 C, rising as absolute temperature. The
-* zero-volt sources measure them.
-VIB1 vcc m1 0
-BIB1 m1 ib1 I = 1.53m*(temper + 273.15)/300.15
-VIB2 vcc m2 0
-BIB2 m2 ib2 I = 2.155m*(temper + 273.15)/300.15
-VIB3 vcc m3 0
-BIB3 m3 ib3 I = 2.23m*(temper + 273.15)/300.15
-VIB4 vcc m4 0
-BIB4 m4 ib4 I = 2.69m*(temper + 273.15)/300.15
+* WHOLE AMPLIFIER, FOR THE TRIM SEARCH
+* Plain source and load, not sp ports, so the stages' sp keeps to eight ports.
+VSRC src 0 dc 0 ac 1
+RSRC src rfin 50
+RLOAD rfout 0 50
+XDUT rfin rfout vcc 0 trim0 trim1 trim2 copper_band
+.include benches/trim_search.inc
+
+* BIAS CORE OF THE STAGES
+* A second core on the same trim pins, with its outputs measured by
+* zero-volt sources on the way to each stage's replica node.
+XBIAS vcc 0 m1 m2 m3 m4 trim0 trim1 trim2 bias_core
+VIB1 m1 ib1 0
+VIB2 m2 ib2 0
+VIB3 m3 ib3 0
+VIB4 m4 ib4 0
 
 * STAGES
-XS1 b1 c1 ib1 0 stage1
-XS2 b2 c2 ib2 0 stage2
-XS3 b3 c3 ib3 0 stage3
-XS4 b4 c4 ib4 0 stage4
+XS1 b1 c1 ib1 e1 0 stage1
+XR1 e1 0 emitter_return_s1
+XS2 b2 c2 ib2 e2 0 stage2
+XR2 e2 0 emitter_return_s2
+XS3 b3 c3 ib3 e3 0 stage3
+XR3 e3 0 emitter_return_s3
+XS4 b4 c4 ib4 e4 0 stage4
+XR4 e4 0 emitter_return_s4
 
 * BIAS TEES
 LC1 vcc c1 1u
@@ -39,7 +55,7 @@ CC3 p6 c3 1n
 CB4 p7 b4 1n
 CC4 p8 c4 1n
 
-* PORTS
+* STAGE PORTS
 VP1 p1 0 dc 0 ac 1 portnum 1 z0 50
 VP2 p2 0 dc 0 ac 0 portnum 2 z0 50
 VP3 p3 0 dc 0 ac 0 portnum 3 z0 50
@@ -62,6 +78,7 @@ echo "ratio_s2 = $&ratio_s2"
 echo "ratio_s3 = $&ratio_s3"
 echo "ratio_s4 = $&ratio_s4"
 
+alter vsrc acmag=0
 sp lin 239 1g 120g
 set wr_vecnames
 set wr_singlescale

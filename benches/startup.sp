@@ -5,18 +5,23 @@ copper-band bias core start-up, 100 ns supply ramp
 .include circuits/match_23.spice
 .include circuits/match_34.spice
 .include circuits/match_out.spice
+.include circuits/emitter_return.spice
 
 * SUPPLY
 VSUP vsup 0 dc {vdd} pwl(0 0 100n {vdd})
 LBOND vsup vbond 1n
-RBOND vbond VCC 0.2
+RBOND vbond vcc 0.2
 
-* AMPLIFIER
 * The bias core starts with its real loads: the replicas, the stage bases
 * and the rail's own decoupling.
-RSRC rfin 0 50
-XDUT rfin rfout VCC 0 copper_band
-RLOAD rfout 0 50
+* PORTS
+* VP1 and VP2 are 50 ohm in every analysis, so the trim search's sp and
+* this deck's own analysis see the same terminations.
+VSRC src 0 dc 0
+VP1 rfin src dc 0 ac 1 portnum 1 z0 50
+VP2 rfout 0 dc 0 ac 0 portnum 2 z0 50
+XDUT rfin rfout vcc 0 trim0 trim1 trim2 copper_band
+.include benches/trim_search.inc
 
 .control
 save vsup#branch vcc xdut.ib1 xdut.ib2 xdut.ib3 xdut.ib4 xdut.xbias.ns xdut.xbias.vn xdut.xbias.vpc

@@ -1,4 +1,4 @@
-.subckt bias_core VCC GND IB1 IB2 IB3 IB4
+.subckt bias_core VCC GND IB1 IB2 IB3 IB4 TRIM0 TRIM1 TRIM2
 
 * PTAT PAIR
 * Sizes hold at 27 C typical unless a corner is named.

@@ -1,17 +1,21 @@
-.subckt copper_band RFIN RFOUT VCC GND
+.subckt copper_band RFIN RFOUT VCC GND TRIM0 TRIM1 TRIM2
 
 * BIAS
-Xbias VCC GND ib1 ib2 ib3 ib4 bias_core
+Xbias VCC GND ib1 ib2 ib3 ib4 TRIM0 TRIM1 TRIM2 bias_core
 
 * SIGNAL CHAIN
 Xmin RFIN b1 VCC GND match_in
-Xs1 b1 c1 ib1 GND stage1
+Xs1 b1 c1 ib1 e1 GND stage1
+Xr1 e1 GND emitter_return_s1
 Xm12 c1 b2 VCC GND match_12
-Xs2 b2 c2 ib2 GND stage2
+Xs2 b2 c2 ib2 e2 GND stage2
+Xr2 e2 GND emitter_return_s2
 Xm23 c2 b3 VCC GND match_23
-Xs3 b3 c3 ib3 GND stage3
+Xs3 b3 c3 ib3 e3 GND stage3
+Xr3 e3 GND emitter_return_s3
 Xm34 c3 b4 VCC GND match_34
-Xs4 b4 c4 ib4 GND stage4
+Xs4 b4 c4 ib4 e4 GND stage4
+Xr4 e4 GND emitter_return_s4
 Xmout c4 RFOUT VCC GND match_out
 
 * RAIL DAMPING

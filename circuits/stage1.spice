@@ -1,9 +1,9 @@
-.subckt stage1 IN OUT IB GND
+.subckt stage1 IN OUT IB E GND
 
 * DEVICES
-XQ1 OUT B1 GND GND npn13G2 Nx=8           ; 0.54 mA an emitter
-XQ2 OUT B2 GND GND npn13G2 Nx=8
-XQ3 OUT B3 GND GND npn13G2 Nx=8
+XQ1 OUT B1 E GND npn13G2 Nx=8           ; 0.54 mA an emitter
+XQ2 OUT B2 E GND npn13G2 Nx=8
+XQ3 OUT B3 E GND npn13G2 Nx=8
 
 * SERIES BASE RESISTORS
 XRS1 IN B1 GND rppd w=20u l=0.5u          ; 10 ohm a cell
@@ -21,18 +21,18 @@ XRB IB IN GND rsil w=1u l=5.98u           ; 50 ohm, 40/24 of the output stage's
 
 * REPLICA
 * Three Nx=1 units (K = 8) between the cells, each with 24 x 50 + 8 x 10 = 1280 ohm.
-XQR1 IB BR1 GND GND npn13G2 Nx=1
+XQR1 IB BR1 E GND npn13G2 Nx=1
 XRR1 IB BR1 GND rsil w=0.5u l=8.72u b=9
-XQR2 IB BR2 GND GND npn13G2 Nx=1
+XQR2 IB BR2 E GND npn13G2 Nx=1
 XRR2 IB BR2 GND rsil w=0.5u l=8.72u b=9
-XQR3 IB BR3 GND GND npn13G2 Nx=1
+XQR3 IB BR3 E GND npn13G2 Nx=1
 XRR3 IB BR3 GND rsil w=0.5u l=8.72u b=9
 
 * REPLICA NODE BYPASS
-XCB1 IB GND cap_cmim w=18.2u l=18.2u      ; 0.5 pF units, below self-resonance at 60 GHz
-XCB2 IB GND cap_cmim w=18.2u l=18.2u
-XCB3 IB GND cap_cmim w=18.2u l=18.2u
-XCB4 IB GND cap_cmim w=18.2u l=18.2u
+XCB1 IB E cap_cmim w=18.2u l=18.2u      ; 0.5 pF units, below self-resonance at 60 GHz
+XCB2 IB E cap_cmim w=18.2u l=18.2u
+XCB3 IB E cap_cmim w=18.2u l=18.2u
+XCB4 IB E cap_cmim w=18.2u l=18.2u
 
 * WIRE LOADS
 Cwire_in IN GND 6f

@@ -1,12 +1,12 @@
-.subckt stage3 IN OUT IB GND
+.subckt stage3 IN OUT IB E GND
 
 * DEVICES
 * Four Nx=8 cells at 0.59 mA an emitter. Backward staging puts the driver's
 * output P1dB 3 dB above the output stage's input P1dB.
-XQ1 OUT B1 GND GND npn13G2 Nx=8
-XQ2 OUT B2 GND GND npn13G2 Nx=8
-XQ3 OUT B3 GND GND npn13G2 Nx=8
-XQ4 OUT B4 GND GND npn13G2 Nx=8
+XQ1 OUT B1 E GND npn13G2 Nx=8
+XQ2 OUT B2 E GND npn13G2 Nx=8
+XQ3 OUT B3 E GND npn13G2 Nx=8
+XQ4 OUT B4 E GND npn13G2 Nx=8
 
 * SERIES BASE RESISTORS
 XRS1 IN B1 GND rppd w=20u l=0.5u          ; 10 ohm a cell, scaled to the cell's size
@@ -23,20 +23,20 @@ XRB IB IN GND rsil w=1u l=4.15u           ; 37.5 ohm, 40/32 of the output stage'
 
 * REPLICA
 * Four Nx=1 units (K = 8) between the cells, each with 32 x 37.5 + 8 x 10 = 1280 ohm.
-XQR1 IB BR1 GND GND npn13G2 Nx=1
+XQR1 IB BR1 E GND npn13G2 Nx=1
 XRR1 IB BR1 GND rsil w=0.5u l=8.72u b=9
-XQR2 IB BR2 GND GND npn13G2 Nx=1
+XQR2 IB BR2 E GND npn13G2 Nx=1
 XRR2 IB BR2 GND rsil w=0.5u l=8.72u b=9
-XQR3 IB BR3 GND GND npn13G2 Nx=1
+XQR3 IB BR3 E GND npn13G2 Nx=1
 XRR3 IB BR3 GND rsil w=0.5u l=8.72u b=9
-XQR4 IB BR4 GND GND npn13G2 Nx=1
+XQR4 IB BR4 E GND npn13G2 Nx=1
 XRR4 IB BR4 GND rsil w=0.5u l=8.72u b=9
 
 * REPLICA NODE BYPASS
-XCB1 IB GND cap_cmim w=18.2u l=18.2u      ; 0.5 pF units, below self-resonance at 60 GHz
-XCB2 IB GND cap_cmim w=18.2u l=18.2u
-XCB3 IB GND cap_cmim w=18.2u l=18.2u
-XCB4 IB GND cap_cmim w=18.2u l=18.2u
+XCB1 IB E cap_cmim w=18.2u l=18.2u      ; 0.5 pF units, below self-resonance at 60 GHz
+XCB2 IB E cap_cmim w=18.2u l=18.2u
+XCB3 IB E cap_cmim w=18.2u l=18.2u
+XCB4 IB E cap_cmim w=18.2u l=18.2u
 
 * WIRE LOADS
 Cwire_in IN GND 8f

@@ -1,12 +1,12 @@
-.subckt stage4 IN OUT IB GND
+.subckt stage4 IN OUT IB E GND
 
 * OUTPUT DEVICES
 * Four Nx=10 cells keep every device inside the model's Nx range and give
 * 0.57 mA an emitter, below the peak-fT density where the replica tracks.
-XQ1 OUT B1 GND GND npn13G2 Nx=10
-XQ2 OUT B2 GND GND npn13G2 Nx=10
-XQ3 OUT B3 GND GND npn13G2 Nx=10
-XQ4 OUT B4 GND GND npn13G2 Nx=10
+XQ1 OUT B1 E GND npn13G2 Nx=10
+XQ2 OUT B2 E GND npn13G2 Nx=10
+XQ3 OUT B3 E GND npn13G2 Nx=10
+XQ4 OUT B4 E GND npn13G2 Nx=10
 
 * SERIES BASE RESISTORS
 * 12 ohm a cell (3 ohm in all) lifts mu above 1 from 20 to 40 GHz.
@@ -29,24 +29,24 @@ XRB IB IN GND rsil w=1u l=3.06u
 * Five Nx=1 units (K = 8), placed between the output cells. Each ballast is
 * 40 x 30 + 10 x 12 = 1320 ohm, so a replica unit drops what an emitter of
 * the stage drops.
-XQR1 IB BR1 GND GND npn13G2 Nx=1
+XQR1 IB BR1 E GND npn13G2 Nx=1
 XRR1 IB BR1 GND rsil w=0.5u l=9.01u b=9
-XQR2 IB BR2 GND GND npn13G2 Nx=1
+XQR2 IB BR2 E GND npn13G2 Nx=1
 XRR2 IB BR2 GND rsil w=0.5u l=9.01u b=9
-XQR3 IB BR3 GND GND npn13G2 Nx=1
+XQR3 IB BR3 E GND npn13G2 Nx=1
 XRR3 IB BR3 GND rsil w=0.5u l=9.01u b=9
-XQR4 IB BR4 GND GND npn13G2 Nx=1
+XQR4 IB BR4 E GND npn13G2 Nx=1
 XRR4 IB BR4 GND rsil w=0.5u l=9.01u b=9
-XQR5 IB BR5 GND GND npn13G2 Nx=1
+XQR5 IB BR5 E GND npn13G2 Nx=1
 XRR5 IB BR5 GND rsil w=0.5u l=9.01u b=9
 
 * REPLICA NODE BYPASS
 * Four 0.5 pF units rather than one 2 pF plate keep the lead inductance
 * of the bypass below resonance at 60 GHz.
-XCB1 IB GND cap_cmim w=18.2u l=18.2u
-XCB2 IB GND cap_cmim w=18.2u l=18.2u
-XCB3 IB GND cap_cmim w=18.2u l=18.2u
-XCB4 IB GND cap_cmim w=18.2u l=18.2u
+XCB1 IB E cap_cmim w=18.2u l=18.2u
+XCB2 IB E cap_cmim w=18.2u l=18.2u
+XCB3 IB E cap_cmim w=18.2u l=18.2u
+XCB4 IB E cap_cmim w=18.2u l=18.2u
 
 * WIRE LOADS
 Cwire_in IN GND 8f

@@ -37,7 +37,7 @@ LEVELS_DBM = (-35.0, -17.0, -14.5, -12.0, -9.5, -5.0, 0.0)
 # differs from the judge's uniform projection in the last few thousandths of a dB.
 CONTROL_SHARE = 0.8
 
-CIRCUITS = ("match_in", "match_12", "match_23", "match_34", "match_out", "copper_band")
+CIRCUITS = ("match_in", "match_12", "match_23", "match_34", "match_out", "emitter_return", "copper_band")
 DRIVERS = (1, 2, 3)
 PROBES = ["v(rfout)", "v(xdut.c4)", "i(vrail)"] + [f"v(xdut.{node}{stage})" for stage in DRIVERS for node in "bc"]
 NGSPICE_ERROR = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such vector|"
@@ -75,7 +75,10 @@ def deck(level_dbm, header, netlist, root):
         f"Rsource drive rfin {SOURCE_OHM:g}",
         f"Rload rfout 0 {LOAD_OHM:g}",
         "",
-        "xdut rfin rfout vcc 0 copper_band",
+        "Etrim0 trim0 0 vsup 0 0",
+        "Etrim1 trim1 0 vsup 0 0",
+        "Etrim2 trim2 0 vsup 0 0",
+        "xdut rfin rfout vcc 0 trim0 trim1 trim2 copper_band",
         "",
         ".control",
         "set num_threads=1",

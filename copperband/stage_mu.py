@@ -10,6 +10,7 @@ from .errors import BadRecord, MeasurementError
 from .stability import stability
 
 STAGES = 4
+FIRST_PORT = 1
 _RATIO = re.compile(r"^ratio_s([1-4])\s*=\s*(\S+)\s*$")
 
 # Collector current over mirror current at 27 C typical, self-heating on,
@@ -18,11 +19,11 @@ _RATIO = re.compile(r"^ratio_s([1-4])\s*=\s*(\S+)\s*$")
 TYPICAL_RATIO = {1: 8.489, 2: 7.434, 3: 8.511, 4: 8.536}
 
 
-def two_ports(path, stages=STAGES):
-    """One 2-port Network a stage from the wrdata record of an 8-port sp run.
+def two_ports(path, stages=STAGES, first=FIRST_PORT):
+    """One 2-port Network a stage from the wrdata record of a multi-port sp run.
 
-    The record holds frequency, then real and imaginary columns of S(2k-1,2k-1), S(2k-1,2k), S(2k,2k-1) and
-    S(2k,2k) for k = 1 to stages.
+    The record holds frequency, then real and imaginary columns of S(i,i), S(i,i+1), S(i+1,i) and S(i+1,i+1) with
+    i = first + 2k for k = 0 to stages - 1.
     """
     path = Path(path)
     try:
@@ -32,8 +33,8 @@ def two_ports(path, stages=STAGES):
     if len(lines) < 3:
         raise BadRecord(f"{path}: no data rows")
 
-    expected = [f"S_{row}_{column}" for k in range(stages)
-                for row, column in ((2 * k + 1, 2 * k + 1), (2 * k + 1, 2 * k + 2), (2 * k + 2, 2 * k + 1), (2 * k + 2, 2 * k + 2))]
+    ports = [(first + 2 * k, first + 2 * k + 1) for k in range(stages)]
+    expected = [f"S_{row}_{column}" for one, two in ports for row, column in ((one, one), (one, two), (two, one), (two, two))]
     header = lines[0].split()
     if header[0] != "frequency" or header[1::2] != expected or header[2::2] != expected:
         raise BadRecord(f"{path}: the header is not frequency and the real and imaginary parts of {' '.join(expected)}")

@@ -42,7 +42,7 @@ def test_deck_drive_and_parts():
         assert f'.include "{ROOT}/circuits/{name}.spice"' in text
     assert '.include "/h/header.spice"' in text and '.include "/h/cells.spice"' in text
     for line in ("Vrail vsup 0 dc {vdd}", "Lbond vsup bond 1n", "Rbond bond vcc 0.2", "Rsource drive rfin 50",
-                 "Rload rfout 0 50", "xdut rfin rfout vcc 0 copper_band", "set num_threads=1"):
+                 "Rload rfout 0 50", "xdut rfin rfout vcc 0 trim0 trim1 trim2 copper_band", "set num_threads=1"):
         assert line in text
     assert "stop when time > 1e-09" in text and "resume" in text and "tran 2.5e-13 3e-08 0 2.5e-13" in text
 

@@ -3,7 +3,7 @@ import pytest
 
 from copperband import BadRecord
 from copperband.stability import stability
-from copperband.stage_mu import STAGES, ratios, two_ports
+from copperband.stage_mu import FIRST_PORT, STAGES, ratios, two_ports
 
 
 def stage_s(frequencies, k):
@@ -16,8 +16,8 @@ def stage_s(frequencies, k):
 
 
 def write_record(path, frequencies, header=None):
-    names = [f"S_{row}_{column}" for k in range(STAGES)
-             for row, column in ((2 * k + 1, 2 * k + 1), (2 * k + 1, 2 * k + 2), (2 * k + 2, 2 * k + 1), (2 * k + 2, 2 * k + 2))]
+    ports = [(FIRST_PORT + 2 * k, FIRST_PORT + 2 * k + 1) for k in range(STAGES)]
+    names = [f"S_{row}_{column}" for one, two in ports for row, column in ((one, one), (one, two), (two, one), (two, two))]
     header = header or ["frequency"] + [name for name in names for _ in range(2)]
     rows = [" ".join(header)]
     for index, frequency in enumerate(frequencies):
