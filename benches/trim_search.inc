@@ -64,9 +64,12 @@ let trim_code = $trim_code
 let trim_bit2 = floor(trim_code/4)
 let trim_bit1 = floor((trim_code - 4*trim_bit2)/2)
 let trim_bit0 = trim_code - 4*trim_bit2 - 2*trim_bit1
-alter etrim0 gain=$&trim_bit0
-alter etrim1 gain=$&trim_bit1
-alter etrim2 gain=$&trim_bit2
+set trim_bit0 = "$&trim_bit0"
+set trim_bit1 = "$&trim_bit1"
+set trim_bit2 = "$&trim_bit2"
+alter etrim0 gain=$trim_bit0
+alter etrim1 gain=$trim_bit1
+alter etrim2 gain=$trim_bit2
 let search_temp_c = $search_temp
 let search_vdd_v = $search_vdd
 let trim_s21_low_db = $trim_low

@@ -4,14 +4,24 @@
 * 36 pH resonates the output capacitance of the 40 emitters and the
 * feedback network near 60 GHz.
 XFEED IN VCC line l=36.4p rdc=0.038
-XLB1 VCC NB1 line l=10.8p rdc=0.57         ; lead and plate of each bypass unit
-XCB1 NB1 GND cap_cmim w=12.86u l=12.86u    ; 250 fF units, split below self-resonance
-XLB2 VCC NB2 line l=10.8p rdc=0.57
-XCB2 NB2 GND cap_cmim w=12.86u l=12.86u
-XLB3 VCC NB3 line l=10.8p rdc=0.57
-XCB3 NB3 GND cap_cmim w=12.86u l=12.86u
-XLB4 VCC NB4 line l=10.8p rdc=0.57
-XCB4 NB4 GND cap_cmim w=12.86u l=12.86u
+
+* RF SHORT
+* Five 0.5 pF plates resonate with their own leads near 62 GHz, so the
+* feed's cold end sits below 0.3 ohm from 57 to 66 GHz at every cap
+* corner without help from the rail. Each lead is the cap_rfcmim lead of an
+* 18 um plate fed across its width. The plates share one via stack down to
+* the ground mesh.
+XLB1 VCC NB1 line l=9.05p rdc=0.14
+XCB1 NB1 NG cap_cmim w=18u l=18u
+XLB2 VCC NB2 line l=9.05p rdc=0.14
+XCB2 NB2 NG cap_cmim w=18u l=18u
+XLB3 VCC NB3 line l=9.05p rdc=0.14
+XCB3 NB3 NG cap_cmim w=18u l=18u
+XLB4 VCC NB4 line l=9.05p rdc=0.14
+XCB4 NB4 NG cap_cmim w=18u l=18u
+XLB5 VCC NB5 line l=9.05p rdc=0.14
+XCB5 NB5 NG cap_cmim w=18u l=18u
+XVIA NG GND line l=1.0p rdc=0.02
 
 * LOCAL DAMPING
 * 5 pF behind 25 ohm gives the feed a resistive rail below a few GHz, where

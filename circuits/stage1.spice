@@ -1,41 +1,56 @@
 .subckt stage1 IN OUT IB E GND
 
 * DEVICES
-XQ1 OUT B1 E GND npn13G2 Nx=8           ; 0.54 mA an emitter
+XQ1 OUT B1 E GND npn13G2 Nx=8           ; 0.27 mA an emitter on the middle code
 XQ2 OUT B2 E GND npn13G2 Nx=8
 XQ3 OUT B3 E GND npn13G2 Nx=8
 
 * SERIES BASE RESISTORS
-XRS1 IN B1 GND rppd w=20u l=0.5u          ; 10 ohm a cell
-XRS2 IN B2 GND rppd w=20u l=0.5u
-XRS3 IN B3 GND rppd w=20u l=0.5u
+* 40 ohm a cell damps the stage from 20 to 50 GHz. The 0.2 pF across it
+* takes most of that loss away again from 57 to 66 GHz. 0.35 pF gave 1 dB
+* more gain but left mu at 0.98 near 40 GHz at slow_cold.
+XRS1 IN B1 GND rppd w=5u l=0.5u
+XCS1 IN B1 cap_cmim w=11.49u l=11.49u
+XRS2 IN B2 GND rppd w=5u l=0.5u
+XCS2 IN B2 cap_cmim w=11.49u l=11.49u
+XRS3 IN B3 GND rppd w=5u l=0.5u
+XCS3 IN B3 cap_cmim w=11.49u l=11.49u
 
 * FEEDBACK
-* 75 ohm sets most of the chain's spare gain aside here, where it costs no
-* output power, and widens the input match.
-XRF OUT F GND rppd w=4u l=0.88u
-XCF F IN cap_cmim w=51.6u l=51.6u         ; 4 pF, so the feedback still acts at 1 GHz
+* 150 ohm through 6 pF holds mu above 1 at 1 GHz up to the top trim code
+* at fast_hot. 4 pF left mu at 0.99 there.
+XRF OUT F GND rppd w=2u l=0.889u
+* The bottom plates sit on F, behind the resistor, so their substrate
+* capacitance stays off IN.
+XCF1 IN F cap_cmim w=44.7u l=44.7u        ; 3 pF plates
+XCF2 IN F cap_cmim w=44.7u l=44.7u
 
 * BALLAST
-XRB IB IN GND rsil w=1u l=5.98u           ; 50 ohm, 40/24 of the output stage's
+* 300 ohm feeds the bases stiffly in current, so the stage's DC current
+* rises little with drive and a hotter cell takes less extra current.
+XRB IB IN GND rsil w=1u l=9.647u b=3
 
 * REPLICA
-* Three Nx=1 units (K = 8) between the cells, each with 24 x 50 + 8 x 10 = 1280 ohm.
+* Three Nx=1 units (K = 8) between the cells, each with 24 x 300 + 8 x 40 =
+* 7520 ohm, so a replica unit drops what an emitter of the stage drops.
 XQR1 IB BR1 E GND npn13G2 Nx=1
-XRR1 IB BR1 GND rsil w=0.5u l=8.72u b=9
+XRR1 IB BR1 GND rsil w=0.5u l=22.52u b=23
 XQR2 IB BR2 E GND npn13G2 Nx=1
-XRR2 IB BR2 GND rsil w=0.5u l=8.72u b=9
+XRR2 IB BR2 GND rsil w=0.5u l=22.52u b=23
 XQR3 IB BR3 E GND npn13G2 Nx=1
-XRR3 IB BR3 GND rsil w=0.5u l=8.72u b=9
+XRR3 IB BR3 GND rsil w=0.5u l=22.52u b=23
 
 * REPLICA NODE BYPASS
-XCB1 IB E cap_cmim w=18.2u l=18.2u      ; 0.5 pF units, below self-resonance at 60 GHz
-XCB2 IB E cap_cmim w=18.2u l=18.2u
-XCB3 IB E cap_cmim w=18.2u l=18.2u
-XCB4 IB E cap_cmim w=18.2u l=18.2u
+* The bypass returns to the ground mesh, not to E, so whatever the bias
+* core hangs on IB cannot bypass the emitter return.
+XCB1 IB GND cap_cmim w=18.2u l=18.2u        ; 0.5 pF units, below self-resonance at 60 GHz
+XCB2 IB GND cap_cmim w=18.2u l=18.2u
+XCB3 IB GND cap_cmim w=18.2u l=18.2u
+XCB4 IB GND cap_cmim w=18.2u l=18.2u
 
 * WIRE LOADS
-Cwire_in IN GND 6f
-Cwire_out OUT GND 8f
-Cwire_ib IB GND 3f
+* From the extraction of a first drawing of the stages.
+Cwire_in IN GND 45f
+Cwire_out OUT GND 35f
+Cwire_ib IB GND 15f
 .ends stage1

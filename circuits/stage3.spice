@@ -1,45 +1,63 @@
 .subckt stage3 IN OUT IB E GND
 
 * DEVICES
-* Four Nx=8 cells at 0.59 mA an emitter. Backward staging puts the driver's
-* output P1dB 3 dB above the output stage's input P1dB.
-XQ1 OUT B1 E GND npn13G2 Nx=8
+* Backward staging puts the driver's output P1dB 3 dB above the output
+* stage's input P1dB.
+XQ1 OUT B1 E GND npn13G2 Nx=8           ; 0.59 mA an emitter on the middle code
 XQ2 OUT B2 E GND npn13G2 Nx=8
 XQ3 OUT B3 E GND npn13G2 Nx=8
 XQ4 OUT B4 E GND npn13G2 Nx=8
 
 * SERIES BASE RESISTORS
-XRS1 IN B1 GND rppd w=20u l=0.5u          ; 10 ohm a cell, scaled to the cell's size
-XRS2 IN B2 GND rppd w=20u l=0.5u
-XRS3 IN B3 GND rppd w=20u l=0.5u
-XRS4 IN B4 GND rppd w=20u l=0.5u
+* 40 ohm a cell damps the stage from 20 to 50 GHz. The 0.2 pF across it
+* takes most of that loss away again from 57 to 66 GHz. 0.35 pF gave 1 dB
+* more gain but left mu at 0.98 near 40 GHz at slow_cold.
+XRS1 IN B1 GND rppd w=5u l=0.5u
+XCS1 IN B1 cap_cmim w=11.49u l=11.49u
+XRS2 IN B2 GND rppd w=5u l=0.5u
+XCS2 IN B2 cap_cmim w=11.49u l=11.49u
+XRS3 IN B3 GND rppd w=5u l=0.5u
+XCS3 IN B3 cap_cmim w=11.49u l=11.49u
+XRS4 IN B4 GND rppd w=5u l=0.5u
+XCS4 IN B4 cap_cmim w=11.49u l=11.49u
 
 * FEEDBACK
-XRF OUT F GND rppd w=2u l=0.54u           ; 105 ohm, mu above 1 from 1 to 120 GHz
-XCF F IN cap_cmim w=51.6u l=51.6u         ; 4 pF, so the feedback still acts at 1 GHz
+* 150 ohm through 8 pF holds mu above 1 at 1 GHz at fast_hot with the
+* highest current of the trim map. 4 pF left mu at 0.97 there.
+XRF OUT F GND rppd w=2u l=0.889u
+* The bottom plates sit on F, behind the resistor, so their substrate
+* capacitance stays off IN.
+XCF1 IN F cap_cmim w=51.6u l=51.6u        ; 4 pF plates
+XCF2 IN F cap_cmim w=51.6u l=51.6u
 
 * BALLAST
-XRB IB IN GND rsil w=1u l=4.15u           ; 37.5 ohm, 40/32 of the output stage's
+* 300 ohm feeds the bases stiffly in current, so the stage's DC current
+* rises little with drive and a hotter cell takes less extra current.
+XRB IB IN GND rsil w=1u l=9.647u b=3
 
 * REPLICA
-* Four Nx=1 units (K = 8) between the cells, each with 32 x 37.5 + 8 x 10 = 1280 ohm.
+* Four Nx=1 units (K = 8) between the cells, each with 32 x 300 + 8 x 40 =
+* 9920 ohm, so a replica unit drops what an emitter of the stage drops.
 XQR1 IB BR1 E GND npn13G2 Nx=1
-XRR1 IB BR1 GND rsil w=0.5u l=8.72u b=9
+XRR1 IB BR1 GND rsil w=0.5u l=25.565u b=27
 XQR2 IB BR2 E GND npn13G2 Nx=1
-XRR2 IB BR2 GND rsil w=0.5u l=8.72u b=9
+XRR2 IB BR2 GND rsil w=0.5u l=25.565u b=27
 XQR3 IB BR3 E GND npn13G2 Nx=1
-XRR3 IB BR3 GND rsil w=0.5u l=8.72u b=9
+XRR3 IB BR3 GND rsil w=0.5u l=25.565u b=27
 XQR4 IB BR4 E GND npn13G2 Nx=1
-XRR4 IB BR4 GND rsil w=0.5u l=8.72u b=9
+XRR4 IB BR4 GND rsil w=0.5u l=25.565u b=27
 
 * REPLICA NODE BYPASS
-XCB1 IB E cap_cmim w=18.2u l=18.2u      ; 0.5 pF units, below self-resonance at 60 GHz
-XCB2 IB E cap_cmim w=18.2u l=18.2u
-XCB3 IB E cap_cmim w=18.2u l=18.2u
-XCB4 IB E cap_cmim w=18.2u l=18.2u
+* The bypass returns to the ground mesh, not to E, so whatever the bias
+* core hangs on IB cannot bypass the emitter return.
+XCB1 IB GND cap_cmim w=18.2u l=18.2u        ; 0.5 pF units, below self-resonance at 60 GHz
+XCB2 IB GND cap_cmim w=18.2u l=18.2u
+XCB3 IB GND cap_cmim w=18.2u l=18.2u
+XCB4 IB GND cap_cmim w=18.2u l=18.2u
 
 * WIRE LOADS
-Cwire_in IN GND 8f
-Cwire_out OUT GND 10f
-Cwire_ib IB GND 3f
+* From the extraction of a first drawing of the stages.
+Cwire_in IN GND 50f
+Cwire_out OUT GND 45f
+Cwire_ib IB GND 15f
 .ends stage3

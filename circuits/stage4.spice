@@ -2,54 +2,71 @@
 
 * OUTPUT DEVICES
 * Four Nx=10 cells keep every device inside the model's Nx range and give
-* 0.57 mA an emitter, below the peak-fT density where the replica tracks.
+* 0.6 mA an emitter on the middle code, below the peak-fT density where the
+* replica tracks.
 XQ1 OUT B1 E GND npn13G2 Nx=10
 XQ2 OUT B2 E GND npn13G2 Nx=10
 XQ3 OUT B3 E GND npn13G2 Nx=10
 XQ4 OUT B4 E GND npn13G2 Nx=10
 
 * SERIES BASE RESISTORS
-* 12 ohm a cell (3 ohm in all) lifts mu above 1 from 20 to 40 GHz.
-XRS1 IN B1 GND rppd w=16.7u l=0.5u
-XRS2 IN B2 GND rppd w=16.7u l=0.5u
-XRS3 IN B3 GND rppd w=16.7u l=0.5u
-XRS4 IN B4 GND rppd w=16.7u l=0.5u
+* 24 ohm a cell damps the stage from 15 to 45 GHz, and 0.3 pF across it
+* bypasses most of it in the band. 0.5 pF left mu at 1.0 near 36 GHz at
+* slow_cold.
+XRS1 IN B1 GND rppd w=10u l=0.654u
+XCS1 IN B1 cap_cmim w=14.09u l=14.09u
+XRS2 IN B2 GND rppd w=10u l=0.654u
+XCS2 IN B2 cap_cmim w=14.09u l=14.09u
+XRS3 IN B3 GND rppd w=10u l=0.654u
+XCS3 IN B3 cap_cmim w=14.09u l=14.09u
+XRS4 IN B4 GND rppd w=10u l=0.654u
+XCS4 IN B4 cap_cmim w=14.09u l=14.09u
 
 * FEEDBACK
-* 105 ohm from collector to base holds mu above 1 from 1 to 120 GHz and costs
-* about 0.3 dB of output power against the 7.5 ohm load.
-XRF OUT F GND rppd w=2u l=0.54u
-XCF F IN cap_cmim w=51.6u l=51.6u         ; 4 pF, so the feedback still acts at 1 GHz
+* 105 ohm from collector to base through 12 pF holds mu above 1 at 1 GHz
+* at fast_hot with the highest current of the trim map, and costs about
+* 0.3 dB of output power against the 7.5 ohm load.
+XRF OUT F GND rppd w=2u l=0.541u
+* The bottom plates sit on F, behind the resistor, so their substrate
+* capacitance stays off IN.
+XCF1 IN F cap_cmim w=51.6u l=51.6u        ; 4 pF plates
+XCF2 IN F cap_cmim w=51.6u l=51.6u
+XCF3 IN F cap_cmim w=51.6u l=51.6u
 
 * BALLAST
-* 30 ohm drops 1.3 mV of base current at 27 C, well inside the 10 mV budget.
-XRB IB IN GND rsil w=1u l=3.06u
+* 300 ohm feeds the bases stiffly in current, so the DC current rises by
+* about a fifth up to P1dB rather than by a third, and a hotter cell takes
+* less extra current than its replica.
+XRB IB IN GND rsil w=1u l=9.647u b=3
 
 * REPLICA
 * Five Nx=1 units (K = 8), placed between the output cells. Each ballast is
-* 40 x 30 + 10 x 12 = 1320 ohm, so a replica unit drops what an emitter of
-* the stage drops.
+* 40 x 300 + 10 x 24 = 12240 ohm, so a replica unit drops what an emitter
+* of the stage drops.
 XQR1 IB BR1 E GND npn13G2 Nx=1
-XRR1 IB BR1 GND rsil w=0.5u l=9.01u b=9
+XRR1 IB BR1 GND rsil w=0.5u l=27.664u b=31
 XQR2 IB BR2 E GND npn13G2 Nx=1
-XRR2 IB BR2 GND rsil w=0.5u l=9.01u b=9
+XRR2 IB BR2 GND rsil w=0.5u l=27.664u b=31
 XQR3 IB BR3 E GND npn13G2 Nx=1
-XRR3 IB BR3 GND rsil w=0.5u l=9.01u b=9
+XRR3 IB BR3 GND rsil w=0.5u l=27.664u b=31
 XQR4 IB BR4 E GND npn13G2 Nx=1
-XRR4 IB BR4 GND rsil w=0.5u l=9.01u b=9
+XRR4 IB BR4 GND rsil w=0.5u l=27.664u b=31
 XQR5 IB BR5 E GND npn13G2 Nx=1
-XRR5 IB BR5 GND rsil w=0.5u l=9.01u b=9
+XRR5 IB BR5 GND rsil w=0.5u l=27.664u b=31
 
 * REPLICA NODE BYPASS
 * Four 0.5 pF units rather than one 2 pF plate keep the lead inductance
-* of the bypass below resonance at 60 GHz.
-XCB1 IB E cap_cmim w=18.2u l=18.2u
-XCB2 IB E cap_cmim w=18.2u l=18.2u
-XCB3 IB E cap_cmim w=18.2u l=18.2u
-XCB4 IB E cap_cmim w=18.2u l=18.2u
+* of the bypass below resonance at 60 GHz. The bypass returns to the ground
+* mesh, not to E, so whatever the bias core hangs on IB cannot bypass the
+* emitter return.
+XCB1 IB GND cap_cmim w=18.2u l=18.2u
+XCB2 IB GND cap_cmim w=18.2u l=18.2u
+XCB3 IB GND cap_cmim w=18.2u l=18.2u
+XCB4 IB GND cap_cmim w=18.2u l=18.2u
 
 * WIRE LOADS
-Cwire_in IN GND 8f
-Cwire_out OUT GND 10f
-Cwire_ib IB GND 3f
+* From the extraction of a first drawing of the stages.
+Cwire_in IN GND 55f
+Cwire_out OUT GND 50f
+Cwire_ib IB GND 15f
 .ends stage4
