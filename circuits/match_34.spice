@@ -1,9 +1,7 @@
 .subckt match_34 IN OUT VCC GND
 
 * COLLECTOR FEED
-* 20 pH is the shortest feed that can be drawn, and the match wants the third
-* stage's collector pulled hard towards the output stage's low input.
-XFEED IN VCC line l=20.0p rdc=0.030
+XFEED IN VCC line l=143.9p rdc=0.080
 
 * RF SHORT
 * Five 0.5 pF plates resonate with their own leads near 62 GHz, so the
@@ -32,6 +30,6 @@ XCD1 ND GND cap_cmim w=40.6u l=40.6u       ; 2.5 pF units
 XCD2 ND GND cap_cmim w=40.6u l=40.6u
 
 * COUPLING
-XC1 IN N1 cap_cmim w=10.68u l=10.68u       ; 173 fF
-XLS N1 OUT line l=15.6p rdc=0.587          ; 5.7 pH of series line plus 9.9 pH of XC1's lead
+XC1 IN N1 cap_cmim w=18.45u l=18.45u       ; 514 fF
+XLS N1 OUT line l=29.8p rdc=0.587          ; 16.6 pH of series line plus 13.2 pH of XC1's lead
 .ends match_34

@@ -49,8 +49,10 @@ XCB3 IB GND cap_cmim w=18.2u l=18.2u
 XCB4 IB GND cap_cmim w=18.2u l=18.2u
 
 * WIRE LOADS
-* From the extraction of a first drawing of the stages.
-Cwire_in IN GND 45f
-Cwire_out OUT GND 35f
-Cwire_ib IB GND 15f
+* From the extraction of the drawn stage.
+Cwire_in IN GND 25f
+Cwire_in_e IN E 6f
+Cwire_out OUT GND 12f
+Cwire_out_e OUT E 13f
+Cwire_ib IB GND 33f
 .ends stage1

@@ -54,8 +54,10 @@ XCB3 IB GND cap_cmim w=18.2u l=18.2u
 XCB4 IB GND cap_cmim w=18.2u l=18.2u
 
 * WIRE LOADS
-* From the extraction of a first drawing of the stages.
-Cwire_in IN GND 50f
-Cwire_out OUT GND 40f
-Cwire_ib IB GND 15f
+* From the extraction of the drawn stage.
+Cwire_in IN GND 27f
+Cwire_in_e IN E 6f
+Cwire_out OUT GND 10f
+Cwire_out_e OUT E 13f
+Cwire_ib IB GND 32f
 .ends stage2

@@ -65,8 +65,10 @@ XCB3 IB GND cap_cmim w=18.2u l=18.2u
 XCB4 IB GND cap_cmim w=18.2u l=18.2u
 
 * WIRE LOADS
-* From the extraction of a first drawing of the stages.
-Cwire_in IN GND 55f
-Cwire_out OUT GND 50f
-Cwire_ib IB GND 15f
+* From the extraction of the drawn stage.
+Cwire_in IN GND 38f
+Cwire_in_e IN E 7f
+Cwire_out OUT GND 13f
+Cwire_out_e OUT E 17f
+Cwire_ib IB GND 39f
 .ends stage4
