@@ -11,7 +11,7 @@ import numpy as np
 from .compression import at_drive, compression
 from .errors import MeasurementError, NoCompression
 from .fundamental import fundamental
-from .settle import settle
+from .settle import AGREEING, settle
 from .wrdata import read_wrdata
 
 FREQUENCY = 60e9
@@ -60,6 +60,10 @@ def deck(level_dbm, header, netlist, root):
     amplitude = np.sqrt(8 * SOURCE_OHM * 1e-3 * 10 ** (level_dbm / 10))  # open-circuit peak for this available power
     includes = [header, netlist] + [root / "circuits" / f"{name}.spice" for name in CIRCUITS]
     windows = round(LIMIT / WINDOW)
+    tolerance_db = f"{CONTROL_SHARE * TOLERANCE_DB:.6g}"
+    tolerance_v = f"{CONTROL_SHARE * TOLERANCE_V:.6g}"
+    agree = " and ".join([f"{name}_db <= {tolerance_db}" for name in ("step", "reach", "before")]
+                         + [f"{name}_v <= {tolerance_v}" for name in ("step", "reach", "before")])
     lines = [f"* copper-band p1db at {level_dbm:+.1f} dBm available, {FREQUENCY / 1e9:g} GHz"]
     lines += [f'.include "{path}"' for path in includes]
     lines += [
@@ -91,10 +95,13 @@ def deck(level_dbm, header, netlist, root):
         f"let last = {windows}",
         "let k = 1",
         "let settled = 0",
-        "let before_amplitude = 0",
-        "let before_peak = 0",
+        "let amplitude_1 = 0",
+        "let amplitude_2 = 0",
+        "let peak_1 = 0",
+        "let peak_2 = 0",
         "",
         "* RUN ONE WINDOW AT A TIME",
+        "* A window is settled when it agrees with each of the two before it.",
         f"stop when time > {WINDOW:.6g}",
         f"tran {STEP:.6g} {LIMIT:.6g} 0 {STEP:.6g}",
         "while k <= last",
@@ -106,17 +113,23 @@ def deck(level_dbm, header, netlist, root):
         "  meas tran projection_q integ quadrature from=$&window_start to=$&window_stop",
         "  meas tran peak max v(xdut.c4) from=$&window_start to=$&window_stop",
         "  let amplitude = 2*sqrt(projection_i^2 + projection_q^2)/span",
-        "  if k > 1",
-        "    let step_db = abs(20*log10(amplitude/before_amplitude))",
-        "    let step_v = abs(peak - before_peak)",
-        "    echo window $&k step $&step_db dB $&step_v V",
-        f"    if step_db <= {CONTROL_SHARE * TOLERANCE_DB:.6g} and step_v <= {CONTROL_SHARE * TOLERANCE_V:.6g}",
+        f"  if k > {AGREEING - 1}",
+        "    let step_db = abs(20*log10(amplitude/amplitude_1))",
+        "    let reach_db = abs(20*log10(amplitude/amplitude_2))",
+        "    let before_db = abs(20*log10(amplitude_1/amplitude_2))",
+        "    let step_v = abs(peak - peak_1)",
+        "    let reach_v = abs(peak - peak_2)",
+        "    let before_v = abs(peak_1 - peak_2)",
+        "    echo window $&k step $&step_db dB $&step_v V, reach $&reach_db dB $&reach_v V",
+        f"    if {agree}",
         "      let settled = k",
         "      break",
         "    end",
         "  end",
-        "  let before_amplitude = amplitude",
-        "  let before_peak = peak",
+        "  let amplitude_2 = amplitude_1",
+        "  let amplitude_1 = amplitude",
+        "  let peak_2 = peak_1",
+        "  let peak_1 = peak",
         "  if k = last",
         "    break",
         "  end",

@@ -5,51 +5,72 @@ import numpy as np
 from .errors import NotSettled
 from .fundamental import fundamental, record
 
+AGREEING = 3  # windows that must agree pairwise
+
 
 @dataclass(frozen=True)
-class Settled:
-    start: float  # the later window of the first agreeing pair
+class Window:
+    start: float
     stop: float
     amplitude: float  # output fundamental, peak
     collector_peak: float
-    amplitude_step_db: float  # change from the window before
-    collector_step: float
 
 
-def settle(time, output, collector, frequency, window=1e-9, tolerance_db=0.05, tolerance_v=5e-3, limit=30e-9):
-    """The first window whose output fundamental and peak collector voltage agree with the window before it.
+@dataclass(frozen=True)
+class Settled:
+    start: float  # the last of the agreeing windows
+    stop: float
+    amplitude: float  # output fundamental, peak
+    collector_peak: float
+    spread_db: float  # largest output difference among the agreeing windows
+    spread_v: float  # largest collector-peak difference among them
 
-    Windows are laid end to end from the record's start. Only windows that end within the record and within limit
-    (measured from the record's start) count.
+
+def windows(time, output, collector, frequency, window=1e-9, limit=30e-9):
+    """Output fundamental and peak collector voltage of each window, laid end to end from the record's start.
+
+    Only windows that end within the record and within limit (measured from the record's start) are returned.
     """
     time, output, collector = record(time, output, collector)
     end = min(time[-1], time[0] + limit)
     count = int(np.floor((end - time[0]) / window + 1e-9))
-
-    before = None
-    steps = []
+    found = []
     for index in range(count):
         start = time[0] + index * window
         stop = start + window
         tone = fundamental(time, output, frequency, start, stop)
         inside = (time >= start) & (time <= stop)
-        peak = float(np.max(collector[inside]))
-        if before is not None:
-            step_db = _db_step(before[0], tone.amplitude)
-            step_v = abs(peak - before[1])
-            steps.append((step_db, step_v))
-            if step_db <= tolerance_db and step_v <= tolerance_v:
-                return Settled(float(start), float(stop), tone.amplitude, peak, step_db, step_v)
-        before = (tone.amplitude, peak)
-
-    if not steps:
-        raise NotSettled(f"the record ({end - time[0]:g} s) holds fewer than two windows of {window:g} s")
-    step_db, step_v = steps[-1]
-    raise NotSettled(f"no two successive windows agree within {end - time[0]:g} s; the last pair differs by "
-                     f"{step_db:.3g} dB and {step_v * 1e3:.3g} mV")
+        found.append(Window(float(start), float(stop), tone.amplitude, float(np.max(collector[inside]))))
+    return found
 
 
-def _db_step(first, second):
-    if first <= 0 or second <= 0:
-        return float("inf")
-    return abs(20 * np.log10(second / first))
+def settle(time, output, collector, frequency, window=1e-9, tolerance_db=0.05, tolerance_v=5e-3, limit=30e-9):
+    """The first window that agrees with each of the two windows before it, in output fundamental and peak collector
+    voltage.
+
+    Two windows astride a crest of a ringing envelope agree with each other, but not with a third window on either
+    side unless the ring has already died down to the tolerance.
+    """
+    laid = windows(time, output, collector, frequency, window, limit)
+    if len(laid) < AGREEING:
+        span = laid[-1].stop - laid[0].start if laid else 0.0
+        raise NotSettled(f"the record ({span:g} s) holds fewer than {AGREEING} windows of {window:g} s")
+
+    for index in range(AGREEING - 1, len(laid)):
+        group = laid[index - AGREEING + 1:index + 1]
+        spread_db, spread_v = spread(group)
+        if spread_db <= tolerance_db and spread_v <= tolerance_v:
+            last = group[-1]
+            return Settled(last.start, last.stop, last.amplitude, last.collector_peak, spread_db, spread_v)
+
+    raise NotSettled(f"no {AGREEING} successive windows agree within {laid[-1].stop - laid[0].start:g} s; the last "
+                     f"{AGREEING} differ by up to {spread_db:.3g} dB and {spread_v * 1e3:.3g} mV")
+
+
+def spread(group):
+    """Largest pairwise differences of a group of windows, in dB of output fundamental and in volts of peak."""
+    amplitudes = np.array([item.amplitude for item in group])
+    peaks = np.array([item.collector_peak for item in group])
+    if np.any(amplitudes <= 0):
+        return float("inf"), float(np.ptp(peaks))
+    return float(20 * np.log10(amplitudes.max() / amplitudes.min())), float(np.ptp(peaks))

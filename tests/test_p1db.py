@@ -47,6 +47,15 @@ def test_deck_drive_and_parts():
     assert "stop when time > 1e-09" in text and "resume" in text and "tran 2.5e-13 3e-08 0 2.5e-13" in text
 
 
+def test_deck_stops_when_three_windows_agree():
+    text = p1db.deck(-10.0, Path("/h/header.spice"), Path("/h/cells.spice"), ROOT)
+    assert ("if step_db <= 0.04 and reach_db <= 0.04 and before_db <= 0.04 and step_v <= 0.004 and reach_v <= 0.004 "
+            "and before_v <= 0.004") in text
+    assert "if k > 2" in text
+    assert "let reach_db = abs(20*log10(amplitude/amplitude_2))" in text
+    assert "let before_db = abs(20*log10(amplitude_1/amplitude_2))" in text
+
+
 def test_levels_bracket_and_reach():
     assert p1db.LEVELS_DBM[0] <= -30
     assert list(p1db.LEVELS_DBM) == sorted(p1db.LEVELS_DBM)
@@ -62,7 +71,7 @@ def test_measure_power_and_rail(tmp_path):
     assert found.pout_dbm == pytest.approx(10 * math.log10(0.5 ** 2 / 100 / 1e-3), abs=0.01)
     assert found.pdc_mw == pytest.approx(96.0, rel=1e-6)
     assert found.vce_peak_v == pytest.approx(1.5, abs=1e-3)
-    assert found.settled_ns == pytest.approx(5.0)
+    assert found.settled_ns == pytest.approx(6.0)  # windows 3 to 5 are the first three that agree
     assert found.cpu_s == 12.5
     assert found.collector_dbv[2] - found.collector_dbv[0] == pytest.approx(20 * math.log10(3), abs=0.01)
 

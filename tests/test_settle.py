@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from copperband import BadRecord, NotSettled
-from copperband.settle import settle
+from copperband.settle import settle, windows
 
 TONE = 60e9
 STEP = 1 / TONE / 32  # lands on every crest, so a window's peak is exact
@@ -34,38 +34,105 @@ def ringing(stop, decay, start_ns=0.0):
 
 # SETTLING
 
-def test_settles_where_both_agree():
+def old_rule(time, output, collector, tolerance_db=0.05, tolerance_v=5e-3):
+    """The rule this package used before: the first window that agrees with the one before it alone."""
+    laid = windows(time, output, collector, TONE)
+    for before, after in zip(laid, laid[1:]):
+        if (abs(20 * np.log10(after.amplitude / before.amplitude)) <= tolerance_db
+                and abs(after.collector_peak - before.collector_peak) <= tolerance_v):
+            return after
+    return None
+
+
+def test_settles_where_three_agree():
     amplitudes = [0.2, 0.3, 0.35, 0.37, 0.371, 0.3711, 0.3711]
     peaks = [1.30, 1.40, 1.45, 1.46, 1.461, 1.461, 1.461]
     found = settle(*stepped(amplitudes, peaks), TONE)
-    assert (found.start, found.stop) == pytest.approx((4e-9, 5e-9))
-    assert found.amplitude == pytest.approx(0.371, rel=5e-3)
+    # windows 3 to 5 agree pairwise; windows 3 and 4 alone would have satisfied the old rule a window earlier
+    assert (found.start, found.stop) == pytest.approx((5e-9, 6e-9))
+    assert found.amplitude == pytest.approx(0.3711, rel=5e-3)
     assert found.collector_peak == pytest.approx(1.461, abs=1e-6)
+    assert found.spread_db == pytest.approx(20 * np.log10(0.3711 / 0.37), abs=2e-3)
+    assert found.spread_v == pytest.approx(1e-3, abs=1e-6)
+    assert old_rule(*stepped(amplitudes, peaks)).start == pytest.approx(4e-9)
 
 
 def test_amplitude_first_then_collector():
     amplitudes = [0.2, 0.3, 0.37, 0.37, 0.37, 0.37, 0.37, 0.37]
     peaks = [1.30, 1.40, 1.42, 1.44, 1.45, 1.46, 1.462, 1.462]
     found = settle(*stepped(amplitudes, peaks), TONE)
-    assert found.start == pytest.approx(6e-9)
+    assert found.start == pytest.approx(7e-9)
 
 
 def test_collector_first_then_amplitude():
     amplitudes = [0.2, 0.3, 0.32, 0.34, 0.355, 0.365, 0.366, 0.366]
     peaks = [1.30, 1.46, 1.46, 1.46, 1.46, 1.46, 1.46, 1.46]
     found = settle(*stepped(amplitudes, peaks), TONE)
-    assert found.start == pytest.approx(6e-9)
+    assert found.start == pytest.approx(7e-9)
+
+
+def test_first_and_third_window_must_agree():
+    # Each step up to window 4 is 0.04 dB and 4 mV, within tolerance, but windows two apart differ by 0.08 dB and
+    # 8 mV. Windows 3 to 5 are the first three within 0.05 dB and 5 mV of each other.
+    amplitudes = [0.37 * 10 ** (0.04 * min(index, 4) / 20) for index in range(8)]
+    peaks = [1.46 + 0.004 * min(index, 4) for index in range(8)]
+    assert settle(*stepped(amplitudes, peaks), TONE).start == pytest.approx(5e-9)
+    assert settle(*stepped(amplitudes, [1.46] * 8), TONE).start == pytest.approx(5e-9)
+    assert settle(*stepped([0.37] * 8, peaks), TONE).start == pytest.approx(5e-9)
+    assert old_rule(*stepped(amplitudes, peaks)).start == pytest.approx(1e-9)
 
 
 def test_tolerances_are_those_given():
-    amplitudes = [0.3, 0.37, 0.37 * 10 ** (0.07 / 20), 0.37 * 10 ** (0.07 / 20)]
-    peaks = [1.4, 1.46, 1.46, 1.46]
-    assert settle(*stepped(amplitudes, peaks), TONE).start == pytest.approx(3e-9)
-    assert settle(*stepped(amplitudes, peaks), TONE, tolerance_db=0.1).start == pytest.approx(2e-9)
-    peaks = [1.4, 1.46, 1.468, 1.468]
-    amplitudes = [0.3, 0.37, 0.37, 0.37]
-    assert settle(*stepped(amplitudes, peaks), TONE).start == pytest.approx(3e-9)
-    assert settle(*stepped(amplitudes, peaks), TONE, tolerance_v=10e-3).start == pytest.approx(2e-9)
+    high = 0.37 * 10 ** (0.07 / 20)
+    amplitudes = [0.3, 0.37, 0.37, high, high, high]
+    peaks = [1.4, 1.46, 1.46, 1.46, 1.46, 1.46]
+    assert settle(*stepped(amplitudes, peaks), TONE).start == pytest.approx(5e-9)
+    assert settle(*stepped(amplitudes, peaks), TONE, tolerance_db=0.1).start == pytest.approx(3e-9)
+    peaks = [1.4, 1.46, 1.46, 1.468, 1.468, 1.468]
+    amplitudes = [0.3, 0.37, 0.37, 0.37, 0.37, 0.37]
+    assert settle(*stepped(amplitudes, peaks), TONE).start == pytest.approx(5e-9)
+    assert settle(*stepped(amplitudes, peaks), TONE, tolerance_v=10e-3).start == pytest.approx(3e-9)
+
+
+# RINGING CREST
+
+def crest(stop=30e-9, decay=6e-9):
+    """An envelope that rings with a 6 ns period and crests exactly at 3 ns, in output and collector alike."""
+    time = np.arange(int(round(stop / STEP)) + 1) * STEP
+    ring = np.exp(-time / decay) * np.cos(2 * np.pi * (time - 3e-9) / 6e-9)
+    carrier = np.cos(2 * np.pi * TONE * time)
+    output = 0.4 * (1 + 0.05 * ring) * carrier
+    collector = 1.45 + 0.05 * ring - 0.25 * (1 - carrier)
+    return time, output, collector
+
+
+def test_windows_astride_a_crest():
+    laid = windows(*crest(), TONE)
+    # windows 2 and 3 lie either side of the crest at 3 ns and agree within 0.04 dB and 1 mV
+    assert abs(20 * np.log10(laid[3].amplitude / laid[2].amplitude)) < 0.04
+    assert laid[3].collector_peak == pytest.approx(laid[2].collector_peak, abs=1e-3)
+    assert 20 * np.log10(laid[3].amplitude / 0.4) > 0.15
+
+
+def test_old_rule_takes_the_crest():
+    taken = old_rule(*crest())
+    assert taken.start == pytest.approx(3e-9)
+    assert 20 * np.log10(taken.amplitude / 0.4) > 0.15  # read high by more than three tolerances
+
+
+def test_crest_is_not_taken():
+    found = settle(*crest(), TONE)
+    # three successive windows of a 6 ns ring spread by at least 0.83 of its amplitude, 0.36 dB times exp(-t / 6 ns),
+    # which is within 0.05 dB only after 11.8 ns
+    assert found.start >= 11e-9
+    assert abs(20 * np.log10(found.amplitude / 0.4)) < 0.05
+    assert abs(found.collector_peak - 1.45) < 5e-3
+
+
+def test_crest_of_a_slow_decay_never_settles():
+    with pytest.raises(NotSettled):
+        settle(*crest(decay=40e-9), TONE)
+    assert old_rule(*crest(decay=40e-9)).start == pytest.approx(3e-9)
 
 
 def test_ringing_that_has_died_out():
@@ -86,11 +153,17 @@ def test_settles_only_after_the_limit():
     record = stepped(amplitudes, peaks)
     with pytest.raises(NotSettled):
         settle(*record, TONE)
-    assert settle(*record, TONE, limit=40e-9).start == pytest.approx(33e-9)
+    assert settle(*record, TONE, limit=40e-9).start == pytest.approx(34e-9)
 
 
-def test_record_shorter_than_two_windows():
-    time, output, collector = stepped([0.37], [1.46])
+def test_two_agreeing_windows_are_too_few():
+    time, output, collector = stepped([0.37, 0.37], [1.46, 1.46])
+    with pytest.raises(NotSettled):
+        settle(time, output, collector, TONE)
+
+
+def test_empty_output_is_not_settled():
+    time, output, collector = stepped([0.0] * 5, [1.46] * 5)
     with pytest.raises(NotSettled):
         settle(time, output, collector, TONE)
 
