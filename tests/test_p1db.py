@@ -348,6 +348,17 @@ def test_p1db_outside_the_fine_levels_fails(error):
         p1db.chain_compression(rapp_levels(-12.0 - error, -12.0))
 
 
+def test_vce_peak_at_the_chain_p1db():
+    levels = rapp_levels(-12.0, -12.0)
+    levels = [level(item.drive_dbm, item.base_dbv, item.collector_dbv, pout=item.pout_dbm, vce=1.2 + 0.01 * index)
+              for index, item in enumerate(levels)]
+    chain = p1db.chain_compression(levels)
+    # P1dB falls between the third and fourth fine levels, 0.75 dB either side of -12 dBm
+    share = (chain.ip1db_dbm - (-12.75)) / 1.5
+    assert 0.0 < share < 1.0
+    assert p1db.vce_peak(levels) == pytest.approx(1.23 + 0.01 * share, abs=1e-9)
+
+
 # STAGE FIGURES
 
 def staged_levels():

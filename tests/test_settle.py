@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from copperband import BadRecord, NotSettled
-from copperband.settle import settle, windows
+from copperband.settle import Window, settle, spread, windows
 
 TONE = 60e9
 STEP = 1 / TONE / 32  # lands on every crest, so a window's peak is exact
@@ -138,6 +138,23 @@ def test_crest_of_a_slow_decay_never_settles():
 def test_ringing_that_has_died_out():
     found = settle(*ringing(30e-9, 1.5e-9), TONE)
     assert found.stop <= 15e-9
+
+
+# SPREAD, EITHER ORDER
+
+@pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0), (1, 2, 0), (2, 0, 1)])
+def test_spread_takes_the_widest_pair(order):
+    amplitudes = [0.40, 0.41, 0.405]
+    peaks = [1.450, 1.452, 1.446]
+    group = [Window(0.0, 1e-9, amplitudes[index], peaks[index]) for index in order]
+    spread_db, spread_v = spread(group)
+    assert spread_db == pytest.approx(20 * np.log10(0.41 / 0.40), abs=1e-12)
+    assert spread_v == pytest.approx(0.006, abs=1e-12)
+
+
+def test_spread_of_a_window_without_output():
+    group = [Window(0.0, 1e-9, 0.4, 1.45), Window(1e-9, 2e-9, 0.0, 1.45), Window(2e-9, 3e-9, 0.4, 1.45)]
+    assert spread(group)[0] == float("inf")
 
 
 # NOT SETTLED
