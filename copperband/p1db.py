@@ -36,8 +36,8 @@ CONTROL_SHARE = 0.8
 # Coarse levels 7 dB apart leave every input P1dB from -25 to +2 dBm within 3.5 dB of one of them, where the gain
 # drop lies between 0.25 and 3 dB and reads well on a short record. They run beside the small-signal level, which
 # must sit at least 15 dB below P1dB. Their drop is read over 1 to 2 ns, against the small-signal level over the same
-# window, before the bias has finished moving. At tt that reads the drop near P1dB 0.13 dB low, so the estimate runs
-# about 0.4 dB high.
+# window, before the bias has finished moving, which reads the drop low. The estimate came out 0.8 dB above the
+# measured P1dB at tt and 0.5 dB above it at slow.
 SMALL_SIGNAL_DBM = -40.0
 COARSE_DBM = (-22.0, -15.0, -8.0, -1.0)
 COARSE_WINDOWS = 2
@@ -430,10 +430,10 @@ def placement(estimate_dbm):
 def chain_compression(levels, fine_count=FINE_COUNT):
     """The chain's compression over all levels. Its 1 dB point must lie between the first and last fine level."""
     drives = [level.drive_dbm for level in levels]
-    chain = compression(drives, [level.pout_dbm for level in levels], [level.pdc_mw for level in levels],
-                        margin_db=MARGIN_DB)
     if len(drives) < fine_count + 1:
         raise BadRecord(f"{len(drives)} levels, fewer than the small-signal and {fine_count} fine levels")
+    chain = compression(drives, [level.pout_dbm for level in levels], [level.pdc_mw for level in levels],
+                        margin_db=MARGIN_DB)
     first, last = drives[1], drives[fine_count]
     if not first < chain.ip1db_dbm <= last:
         raise NoCompression(f"input P1dB at {chain.ip1db_dbm:.2f} dBm is not bracketed by the fine levels "

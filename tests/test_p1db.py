@@ -400,6 +400,21 @@ def test_current_rise_of_a_bad_current(value):
         p1db.current_rise(levels, -13.0)
 
 
+def test_stage_gain_drop_of_a_garbled_level():
+    levels = staged_levels()
+    levels[2] = level(-12.0, levels[2].base_dbv, (float("nan"),) * 4)
+    with pytest.raises(BadRecord):
+        p1db.stage_gain_drop(levels, 3, -13.0)
+
+
+def test_chain_compression_needs_every_fine_level():
+    levels = rapp_levels(-12.0, -12.0)
+    with pytest.raises(BadRecord):
+        p1db.chain_compression(levels[:6])
+    with pytest.raises(BadRecord):
+        p1db.chain_compression(levels[:1] + levels[2:] + levels[1:2])
+
+
 def test_stage_figures_outside_the_sweep():
     with pytest.raises(MeasurementError):
         p1db.stage_gain_drop(staged_levels(), 1, -8.0)
