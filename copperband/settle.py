@@ -48,8 +48,9 @@ def settle(time, output, collector, frequency, window=1e-9, tolerance_db=0.05, t
     """The first window that agrees with each of the two windows before it, in output fundamental and peak collector
     voltage.
 
-    Two windows astride a crest of a ringing envelope agree with each other, but not with a third window on either
-    side unless the ring has already died down to the tolerance.
+    Two windows astride a crest of a ringing envelope can agree exactly. Any three successive windows of a ring of
+    5 ns period spread by at least 0.65 of its amplitude, whatever its phase, so they agree only once the ring is
+    within 1.5 tolerances. Slower rings weaken this (0.29 of the amplitude at 8 ns, 0.19 at 10 ns).
     """
     laid = windows(time, output, collector, frequency, window, limit)
     if len(laid) < AGREEING:

@@ -122,11 +122,26 @@ def test_old_rule_takes_the_crest():
 
 def test_crest_is_not_taken():
     found = settle(*crest(), TONE)
-    # three successive windows of a 6 ns ring spread by at least 0.83 of its amplitude, 0.36 dB times exp(-t / 6 ns),
-    # which is within 0.05 dB only after 11.8 ns
+    # Any three successive windows of this record spread by at least 0.83 of the ring's amplitude, 0.36 dB times
+    # exp(-t / 6 ns), which is within 0.05 dB only after 11.8 ns.
     assert found.start >= 11e-9
     assert abs(20 * np.log10(found.amplitude / 0.4)) < 0.05
     assert abs(found.collector_peak - 1.45) < 5e-3
+
+
+def test_any_three_windows_of_a_5_ns_ring_spread():
+    time = np.arange(int(round(8e-9 / STEP)) + 1) * STEP
+    carrier = np.cos(2 * np.pi * TONE * time)
+    narrowest_three, narrowest_two = np.inf, np.inf
+    for phase in np.linspace(0, 2 * np.pi, 24, endpoint=False):
+        ring = 0.01 * np.cos(2 * np.pi * time / 5e-9 + phase)
+        laid = windows(time, (1 + ring) * carrier, 1.45 + 0 * time, TONE)
+        amplitudes = np.array([item.amplitude for item in laid]) - 1
+        for index in range(len(laid) - 2):
+            narrowest_three = min(narrowest_three, np.ptp(amplitudes[index:index + 3]))
+            narrowest_two = min(narrowest_two, np.ptp(amplitudes[index:index + 2]))
+    assert 0.64 * 0.01 < narrowest_three < 0.66 * 0.01
+    assert narrowest_two < 0.02 * 0.01
 
 
 def test_crest_of_a_slow_decay_never_settles():
