@@ -49,7 +49,9 @@ foreach bit2 0 1
       let low_db = vecmin(db(2*v(rfout)))
       let error_db = abs(low_db - $trim_target)
       echo "trim search: code $&code gives $&low_db dB at the lower band edge"
-      if error_db < $trim_error - 1e-6
+      * A higher code must be better by a thousandth of a dB, so equal
+      * codes resolve to the lowest.
+      if error_db < $trim_error - 1e-3
         set trim_error = "$&error_db"
         set trim_code = "$&code"
         set trim_low = "$&low_db"

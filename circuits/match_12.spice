@@ -1,7 +1,7 @@
 .subckt match_12 IN OUT VCC GND
 
 * COLLECTOR FEED
-XFEED IN VCC line l=27.6p rdc=0.040
+XFEED IN VCC line l=29.2p rdc=0.040
 
 * RF SHORT
 * Five 0.5 pF plates resonate with their own leads near 62 GHz, so the
@@ -32,6 +32,6 @@ XCD2 ND GND cap_cmim w=40.6u l=40.6u
 * COUPLING
 * A small coupling capacitor cuts the chain's gain below 40 GHz, where the
 * stages share the rail.
-XC1 IN N1 cap_cmim w=12.71u l=12.71u       ; 244 fF
-XLS N1 OUT line l=11.5p rdc=0.592          ; 0.7 pH of series line plus 10.8 pH of XC1's lead
+XC1 IN N1 cap_cmim w=14.66u l=14.66u       ; 325 fF
+XLS N1 OUT line l=11.9p rdc=0.592          ; 0.3 pH of series line plus 11.6 pH of XC1's lead
 .ends match_12

@@ -1,7 +1,7 @@
 .subckt match_23 IN OUT VCC GND
 
 * COLLECTOR FEED
-XFEED IN VCC line l=20.2p rdc=0.037
+XFEED IN VCC line l=20.9p rdc=0.037
 
 * RF SHORT
 * Five 0.5 pF plates resonate with their own leads near 62 GHz, so the
@@ -30,6 +30,6 @@ XCD1 ND GND cap_cmim w=40.6u l=40.6u       ; 2.5 pF units
 XCD2 ND GND cap_cmim w=40.6u l=40.6u
 
 * COUPLING
-XC1 IN N1 cap_cmim w=12.05u l=12.05u       ; 220 fF
-XLS N1 OUT line l=12.8p rdc=0.604          ; 2.3 pH of series line plus 10.5 pH of XC1's lead
+XC1 IN N1 cap_cmim w=11.45u l=11.45u       ; 198 fF
+XLS N1 OUT line l=11.0p rdc=0.604          ; 0.8 pH of series line plus 10.2 pH of XC1's lead
 .ends match_23

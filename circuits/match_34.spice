@@ -1,7 +1,10 @@
 .subckt match_34 IN OUT VCC GND
 
 * COLLECTOR FEED
-XFEED IN VCC line l=143.9p rdc=0.080
+* The feed and coupling hold the third stage's load near 15 to 20 ohm at
+* its devices, so it keeps 3 dB of room at the chain's P1dB. The gain
+* optimum, near 6 ohm, left it less than 2.5 dB.
+XFEED IN VCC line l=21.8p rdc=0.038
 
 * RF SHORT
 * Five 0.5 pF plates resonate with their own leads near 62 GHz, so the
@@ -30,6 +33,6 @@ XCD1 ND GND cap_cmim w=40.6u l=40.6u       ; 2.5 pF units
 XCD2 ND GND cap_cmim w=40.6u l=40.6u
 
 * COUPLING
-XC1 IN N1 cap_cmim w=18.45u l=18.45u       ; 514 fF
-XLS N1 OUT line l=29.8p rdc=0.587          ; 16.6 pH of series line plus 13.2 pH of XC1's lead
+XC1 IN N1 cap_cmim w=13.08u l=13.08u       ; 259 fF
+XLS N1 OUT line l=11.1p rdc=0.587          ; 0.2 pH of series line plus 10.9 pH of XC1's lead
 .ends match_34

@@ -4,7 +4,7 @@
 * 60 pH resonates the output capacitance of the 40 emitters, the feedback
 * network and the drawn collector bus near 61 GHz. The L section below sets
 * the load line, about 8 ohm at the devices from 57 to 66 GHz.
-XFEED IN VCC line l=59.9p rdc=0.050
+XFEED IN VCC line l=59.4p rdc=0.050
 
 * RF SHORT
 * Five 0.5 pF plates resonate with their own leads near 62 GHz, so the
