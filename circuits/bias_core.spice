@@ -9,7 +9,7 @@
 * to 1.15 times VT ln 8 at every corner, the excess being moderate inversion.
 * With XM2's drain tied to XM1's it fell to 0.80 times at fast_hot.
 XM1 vn vn GND GND sg13_lv_nmos w=200u l=0.5u ng=20
-+ as=41p ad=38p ps=228.2u pd=207.6u                           ; W/L = 400: IC 0.05 to 0.075 at 15 to 26 uA
++ as=41p ad=38p ps=228.2u pd=207.6u                           ; W/L = 400, IC 0.05 to 0.075 at 15 to 26 uA
 XM2a vd2 vn ns GND sg13_lv_nmos w=200u l=0.5u ng=20
 + as=41p ad=38p ps=228.2u pd=207.6u                           ; unit of the 1:8 group
 XM2b vd2 vn ns GND sg13_lv_nmos w=200u l=0.5u ng=20
@@ -36,7 +36,7 @@ XRA va vn GND rppd w=2u l=22.8u b=0                 ; copy of XR1, puts va at vn
 * millivolt when VCC moves. With one level XM2's drain moved 5 mV from 1.08
 * to 1.32 V, and the outputs moved 0.9% more at fast_hot.
 XMC1 vc vc va GND sg13_lv_nmos w=80u l=0.5u ng=8
-+ as=18.2p ad=15.2p ps=103.64u pd=83.04u                      ; diode, IC 0.15; sets vc for every first-level cascode
++ as=18.2p ad=15.2p ps=103.64u pd=83.04u                      ; diode at IC 0.15, sets vc for the first level
 XMC2 vq2 vc vd2 GND sg13_lv_nmos w=80u l=0.5u ng=8
 + as=18.2p ad=15.2p ps=103.64u pd=83.04u                      ; as XMC1 at the same current, so vd2 = va
 XMC2B vpc vc2 vq2 GND sg13_lv_nmos w=80u l=0.5u ng=8
@@ -296,8 +296,9 @@ XMCE32 vg vc2 nq32 GND sg13_lv_nmos w=80u l=0.5u ng=8
 * at every supply. A finger at 5 uA gives about 3% more current at 0.43 V
 * than at 0.19 V (slow_cold), which a diode reference would pass straight to
 * the outputs. Above about 1.15 V at fast_hot XPH runs out of drain room and
-* XPR's drain sits up to 90 mV above IB4, so the outputs there move 1.1% from
-* 1.08 to 1.32 V against 0.6% at tt.
+* XPR's drain sits up to 105 mV above IB4, so IB3 and IB4 there move 1.1%
+* from 1.08 to 1.32 V against 0.6% at tt. IB1 and IB2 sit 30 mV below IB4 at
+* code 0 and 20 mV above it at code 7, and move at most 2.1% (code 7).
 XPR vr vg VCC VCC sg13_lv_pmos w=1280u l=2u ng=128
 + as=246.2p ad=243.2p ps=1349.24u pd=1328.64u                 ; 128 fingers of 10u x 2u at 5 uA
 XPH vg vk vr VCC sg13_lv_pmos w=640u l=0.5u ng=64
