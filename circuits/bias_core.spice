@@ -4,10 +4,11 @@
 * Nine equal units in a 3 x 3 common-centroid array, XM1 in the centre.
 * The pair is held at equal drain-source voltage, so XM2's drain sits one
 * core-resistor drop above XM1's. XM1 has only 0.10 V of drain at fast_hot
-* (about 3 UT), so 6% of its current flows in reverse, and equal Vds makes the
+* (3.4 UT), so 3.5% of its current flows in reverse, and equal Vds makes the
 * same fraction of XM2's current reverse. The core resistor then carries 1.09
 * to 1.15 times VT ln 8 at every corner, the excess being moderate inversion.
-* With XM2's drain tied to XM1's it fell to 0.80 times at fast_hot.
+* With ideal mirrors and XM2's drain tied to XM1's, it carried 0.91 times at
+* fast_hot against 1.07 at tt.
 XM1 vn vn GND GND sg13_lv_nmos w=200u l=0.5u ng=20
 + as=41p ad=38p ps=228.2u pd=207.6u                           ; W/L = 400, IC 0.05 to 0.075 at 15 to 26 uA
 XM2a vd2 vn ns GND sg13_lv_nmos w=200u l=0.5u ng=20
