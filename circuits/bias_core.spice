@@ -42,7 +42,7 @@ XMC2 vq2 vc vd2 GND sg13_lv_nmos w=80u l=0.5u ng=8
 + as=18.2p ad=15.2p ps=103.64u pd=83.04u                      ; as XMC1 at the same current, so vd2 = va
 XMC2B vpc vc2 vq2 GND sg13_lv_nmos w=80u l=0.5u ng=8
 + as=18.2p ad=15.2p ps=103.64u pd=83.04u                      ; second level, takes the supply swing
-XRC vc2 vc GND rppd w=2u l=60u b=0              ; 0.13 to 0.16 V between the cascode gates
+XRC vc2 vc GND rppd w=2u l=60u b=0              ; 0.13 to 0.19 V between the cascode gates
 
 * CORE MIRROR
 * Self-biased cascode. XP1 and XP2 keep 0.13 V of drain at slow_cold and see
