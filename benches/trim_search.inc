@@ -45,8 +45,17 @@ foreach bit2 0 1
         set search_vdd = "$&vdd_seen"
       end
 
-      ac lin 2 57g 66g
-      let low_db = vecmin(db(2*v(rfout)))
+      * ngspice returns a single point for lin 2, so three points are run and
+      * the middle one is not used.
+      ac lin 3 57g 66g
+      if length(frequency) <> 3
+        echo "Error: the trim search's ac run gave $&length(frequency) points, not 3"
+      end
+      let edges = db(2*v(rfout))
+      let low_db = edges[0]
+      if edges[2] < low_db
+        let low_db = edges[2]
+      end
       let error_db = abs(low_db - $trim_target)
       echo "trim search: code $&code gives $&low_db dB at the lower band edge"
       * A higher code must be better by a thousandth of a dB, so equal

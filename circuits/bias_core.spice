@@ -448,170 +448,170 @@ XTB7P tb7 t7 VCC VCC sg13_lv_pmos w=4u l=0.13u ng=1
 * Finger counts are the map's currents over 5 uA. The n pass device is
 * 0.5u long because at 0.13u it stayed in weak inversion at slow_cold, and
 * the large segments lagged the gate line by 17 mV at 600 ns.
-XPO1B IB1 vg VCC VCC sg13_lv_pmos w=920u l=2u ng=92
-+ as=177.8p ad=174.8p ps=975.56u pd=954.96u                   ; 0.46 mA at code 0
-XPO1S1 IB1 g1s1 VCC VCC sg13_lv_pmos w=180u l=2u ng=18
-+ as=37.2p ad=34.2p ps=207.44u pd=186.84u                     ; to 0.55 mA at code 1
+XPO1B IB1 vg VCC VCC sg13_lv_pmos w=1120u l=2u ng=112
++ as=215.8p ad=212.8p ps=1183.16u pd=1162.56u                 ; 0.56 mA at code 0
+XPO1S1 IB1 g1s1 VCC VCC sg13_lv_pmos w=100u l=2u ng=10
++ as=22.0p ad=19.0p ps=124.40u pd=103.80u                     ; to 0.61 mA at code 1
 XTN1S1 g1s1 t1 vg GND sg13_lv_nmos w=2u l=0.5u ng=1
 + as=0.68p ad=0.68p ps=4.68u pd=4.68u                         ; 0.1 um a finger, 25 ns at slow_cold
 XTP1S1 g1s1 tb1 vg VCC sg13_lv_pmos w=2u l=0.13u ng=1
 + as=0.68p ad=0.68p ps=4.68u pd=4.68u                         ; helps at the hot corners
 XTU1S1 g1s1 t1 VCC VCC sg13_lv_pmos w=0.5u l=0.5u ng=1
 + as=0.17p ad=0.17p ps=1.68u pd=1.68u                         ; pull-up, long against leakage
-XPO1S2 IB1 g1s2 VCC VCC sg13_lv_pmos w=220u l=2u ng=22
-+ as=44.8p ad=41.8p ps=248.96u pd=228.36u                     ; to 0.66 mA at code 2
+XPO1S2 IB1 g1s2 VCC VCC sg13_lv_pmos w=120u l=2u ng=12
++ as=25.8p ad=22.8p ps=145.16u pd=124.56u                     ; to 0.67 mA at code 2
 XTN1S2 g1s2 t2 vg GND sg13_lv_nmos w=2u l=0.5u ng=1
 + as=0.68p ad=0.68p ps=4.68u pd=4.68u                         ; 0.1 um a finger, 25 ns at slow_cold
 XTP1S2 g1s2 tb2 vg VCC sg13_lv_pmos w=2u l=0.13u ng=1
 + as=0.68p ad=0.68p ps=4.68u pd=4.68u                         ; helps at the hot corners
 XTU1S2 g1s2 t2 VCC VCC sg13_lv_pmos w=0.5u l=0.5u ng=1
 + as=0.17p ad=0.17p ps=1.68u pd=1.68u                         ; pull-up, long against leakage
-XPO1S3 IB1 g1s3 VCC VCC sg13_lv_pmos w=220u l=2u ng=22
-+ as=44.8p ad=41.8p ps=248.96u pd=228.36u                     ; to 0.77 mA at code 3
+XPO1S3 IB1 g1s3 VCC VCC sg13_lv_pmos w=160u l=2u ng=16
++ as=33.4p ad=30.4p ps=186.68u pd=166.08u                     ; to 0.75 mA at code 3
 XTN1S3 g1s3 t3 vg GND sg13_lv_nmos w=2u l=0.5u ng=1
 + as=0.68p ad=0.68p ps=4.68u pd=4.68u                         ; 0.1 um a finger, 25 ns at slow_cold
 XTP1S3 g1s3 tb3 vg VCC sg13_lv_pmos w=2u l=0.13u ng=1
 + as=0.68p ad=0.68p ps=4.68u pd=4.68u                         ; helps at the hot corners
 XTU1S3 g1s3 t3 VCC VCC sg13_lv_pmos w=0.5u l=0.5u ng=1
 + as=0.17p ad=0.17p ps=1.68u pd=1.68u                         ; pull-up, long against leakage
-XPO1S4 IB1 g1s4 VCC VCC sg13_lv_pmos w=440u l=2u ng=44
-+ as=86.6p ad=83.6p ps=477.32u pd=456.72u                     ; to 0.99 mA at code 4
-XTN1S4 g1s4 t4 vg GND sg13_lv_nmos w=4u l=0.5u ng=1
-+ as=1.36p ad=1.36p ps=8.68u pd=8.68u                         ; 0.1 um a finger, 25 ns at slow_cold
-XTP1S4 g1s4 tb4 vg VCC sg13_lv_pmos w=4u l=0.13u ng=1
-+ as=1.36p ad=1.36p ps=8.68u pd=8.68u                         ; helps at the hot corners
+XPO1S4 IB1 g1s4 VCC VCC sg13_lv_pmos w=320u l=2u ng=32
++ as=63.8p ad=60.8p ps=352.76u pd=332.16u                     ; to 0.91 mA at code 4
+XTN1S4 g1s4 t4 vg GND sg13_lv_nmos w=3u l=0.5u ng=1
++ as=1.02p ad=1.02p ps=6.68u pd=6.68u                         ; 0.1 um a finger, 25 ns at slow_cold
+XTP1S4 g1s4 tb4 vg VCC sg13_lv_pmos w=3u l=0.13u ng=1
++ as=1.02p ad=1.02p ps=6.68u pd=6.68u                         ; helps at the hot corners
 XTU1S4 g1s4 t4 VCC VCC sg13_lv_pmos w=0.5u l=0.5u ng=1
 + as=0.17p ad=0.17p ps=1.68u pd=1.68u                         ; pull-up, long against leakage
-XPO1S5 IB1 g1s5 VCC VCC sg13_lv_pmos w=780u l=2u ng=78
-+ as=151.2p ad=148.2p ps=830.24u pd=809.64u                   ; to 1.38 mA at code 5
-XTN1S5 g1s5 t5 vg GND sg13_lv_nmos w=8u l=0.5u ng=1
-+ as=2.72p ad=2.72p ps=16.68u pd=16.68u                       ; 0.1 um a finger, 25 ns at slow_cold
-XTP1S5 g1s5 tb5 vg VCC sg13_lv_pmos w=8u l=0.13u ng=1
-+ as=2.72p ad=2.72p ps=16.68u pd=16.68u                       ; helps at the hot corners
+XPO1S5 IB1 g1s5 VCC VCC sg13_lv_pmos w=480u l=2u ng=48
++ as=94.2p ad=91.2p ps=518.84u pd=498.24u                     ; to 1.15 mA at code 5
+XTN1S5 g1s5 t5 vg GND sg13_lv_nmos w=5u l=0.5u ng=1
++ as=1.70p ad=1.70p ps=10.68u pd=10.68u                       ; 0.1 um a finger, 25 ns at slow_cold
+XTP1S5 g1s5 tb5 vg VCC sg13_lv_pmos w=5u l=0.13u ng=1
++ as=1.70p ad=1.70p ps=10.68u pd=10.68u                       ; helps at the hot corners
 XTU1S5 g1s5 t5 VCC VCC sg13_lv_pmos w=0.5u l=0.5u ng=1
 + as=0.17p ad=0.17p ps=1.68u pd=1.68u                         ; pull-up, long against leakage
-XPO1S6 IB1 g1s6 VCC VCC sg13_lv_pmos w=1220u l=2u ng=122
-+ as=234.8p ad=231.8p ps=1286.96u pd=1266.36u                 ; to 1.99 mA at code 6
-XTN1S6 g1s6 t6 vg GND sg13_lv_nmos w=12u l=0.5u ng=1
-+ as=4.08p ad=4.08p ps=24.68u pd=24.68u                       ; 0.1 um a finger, 25 ns at slow_cold
-XTP1S6 g1s6 tb6 vg VCC sg13_lv_pmos w=12u l=0.13u ng=1
-+ as=4.08p ad=4.08p ps=24.68u pd=24.68u                       ; helps at the hot corners
+XPO1S6 IB1 g1s6 VCC VCC sg13_lv_pmos w=700u l=2u ng=70
++ as=136.0p ad=133.0p ps=747.20u pd=726.60u                   ; to 1.50 mA at code 6
+XTN1S6 g1s6 t6 vg GND sg13_lv_nmos w=7u l=0.5u ng=1
++ as=2.38p ad=2.38p ps=14.68u pd=14.68u                       ; 0.1 um a finger, 25 ns at slow_cold
+XTP1S6 g1s6 tb6 vg VCC sg13_lv_pmos w=7u l=0.13u ng=1
++ as=2.38p ad=2.38p ps=14.68u pd=14.68u                       ; helps at the hot corners
 XTU1S6 g1s6 t6 VCC VCC sg13_lv_pmos w=0.5u l=0.5u ng=1
 + as=0.17p ad=0.17p ps=1.68u pd=1.68u                         ; pull-up, long against leakage
-XPO1S7 IB1 g1s7 VCC VCC sg13_lv_pmos w=2140u l=2u ng=214
-+ as=409.6p ad=406.6p ps=2241.92u pd=2221.32u                 ; to 3.06 mA at code 7
-XTN1S7 g1s7 t7 vg GND sg13_lv_nmos w=21u l=0.5u ng=1
-+ as=7.14p ad=7.14p ps=42.68u pd=42.68u                       ; 0.1 um a finger, 25 ns at slow_cold
-XTP1S7 g1s7 tb7 vg VCC sg13_lv_pmos w=21u l=0.13u ng=1
-+ as=7.14p ad=7.14p ps=42.68u pd=42.68u                       ; helps at the hot corners
+XPO1S7 IB1 g1s7 VCC VCC sg13_lv_pmos w=2880u l=2u ng=288
++ as=550.2p ad=547.2p ps=3010.04u pd=2989.44u                 ; to 2.94 mA at code 7
+XTN1S7 g1s7 t7 vg GND sg13_lv_nmos w=29u l=0.5u ng=1
++ as=9.86p ad=9.86p ps=58.68u pd=58.68u                       ; 0.1 um a finger, 25 ns at slow_cold
+XTP1S7 g1s7 tb7 vg VCC sg13_lv_pmos w=29u l=0.13u ng=1
++ as=9.86p ad=9.86p ps=58.68u pd=58.68u                       ; helps at the hot corners
 XTU1S7 g1s7 t7 VCC VCC sg13_lv_pmos w=0.5u l=0.5u ng=1
 + as=0.17p ad=0.17p ps=1.68u pd=1.68u                         ; pull-up, long against leakage
 
 * OUTPUT 2
-XPO2B IB2 vg VCC VCC sg13_lv_pmos w=1300u l=2u ng=130
-+ as=250p ad=247p ps=1370u pd=1349.4u                         ; 0.65 mA at code 0
-XPO2S1 IB2 g2s1 VCC VCC sg13_lv_pmos w=260u l=2u ng=26
-+ as=52.4p ad=49.4p ps=290.48u pd=269.88u                     ; to 0.78 mA at code 1
-XTN2S1 g2s1 t1 vg GND sg13_lv_nmos w=3u l=0.5u ng=1
-+ as=1.02p ad=1.02p ps=6.68u pd=6.68u                         ; 0.1 um a finger, 25 ns at slow_cold
-XTP2S1 g2s1 tb1 vg VCC sg13_lv_pmos w=3u l=0.13u ng=1
-+ as=1.02p ad=1.02p ps=6.68u pd=6.68u                         ; helps at the hot corners
+XPO2B IB2 vg VCC VCC sg13_lv_pmos w=1540u l=2u ng=154
++ as=295.6p ad=292.6p ps=1619.12u pd=1598.52u                 ; 0.77 mA at code 0
+XPO2S1 IB2 g2s1 VCC VCC sg13_lv_pmos w=160u l=2u ng=16
++ as=33.4p ad=30.4p ps=186.68u pd=166.08u                     ; to 0.85 mA at code 1
+XTN2S1 g2s1 t1 vg GND sg13_lv_nmos w=2u l=0.5u ng=1
++ as=0.68p ad=0.68p ps=4.68u pd=4.68u                         ; 0.1 um a finger, 25 ns at slow_cold
+XTP2S1 g2s1 tb1 vg VCC sg13_lv_pmos w=2u l=0.13u ng=1
++ as=0.68p ad=0.68p ps=4.68u pd=4.68u                         ; helps at the hot corners
 XTU2S1 g2s1 t1 VCC VCC sg13_lv_pmos w=0.5u l=0.5u ng=1
 + as=0.17p ad=0.17p ps=1.68u pd=1.68u                         ; pull-up, long against leakage
-XPO2S2 IB2 g2s2 VCC VCC sg13_lv_pmos w=300u l=2u ng=30
-+ as=60p ad=57p ps=332u pd=311.4u                             ; to 0.93 mA at code 2
-XTN2S2 g2s2 t2 vg GND sg13_lv_nmos w=3u l=0.5u ng=1
-+ as=1.02p ad=1.02p ps=6.68u pd=6.68u                         ; 0.1 um a finger, 25 ns at slow_cold
-XTP2S2 g2s2 tb2 vg VCC sg13_lv_pmos w=3u l=0.13u ng=1
-+ as=1.02p ad=1.02p ps=6.68u pd=6.68u                         ; helps at the hot corners
+XPO2S2 IB2 g2s2 VCC VCC sg13_lv_pmos w=160u l=2u ng=16
++ as=33.4p ad=30.4p ps=186.68u pd=166.08u                     ; to 0.93 mA at code 2
+XTN2S2 g2s2 t2 vg GND sg13_lv_nmos w=2u l=0.5u ng=1
++ as=0.68p ad=0.68p ps=4.68u pd=4.68u                         ; 0.1 um a finger, 25 ns at slow_cold
+XTP2S2 g2s2 tb2 vg VCC sg13_lv_pmos w=2u l=0.13u ng=1
++ as=0.68p ad=0.68p ps=4.68u pd=4.68u                         ; helps at the hot corners
 XTU2S2 g2s2 t2 VCC VCC sg13_lv_pmos w=0.5u l=0.5u ng=1
 + as=0.17p ad=0.17p ps=1.68u pd=1.68u                         ; pull-up, long against leakage
-XPO2S3 IB2 g2s3 VCC VCC sg13_lv_pmos w=300u l=2u ng=30
-+ as=60p ad=57p ps=332u pd=311.4u                             ; to 1.08 mA at code 3
-XTN2S3 g2s3 t3 vg GND sg13_lv_nmos w=3u l=0.5u ng=1
-+ as=1.02p ad=1.02p ps=6.68u pd=6.68u                         ; 0.1 um a finger, 25 ns at slow_cold
-XTP2S3 g2s3 tb3 vg VCC sg13_lv_pmos w=3u l=0.13u ng=1
-+ as=1.02p ad=1.02p ps=6.68u pd=6.68u                         ; helps at the hot corners
+XPO2S3 IB2 g2s3 VCC VCC sg13_lv_pmos w=220u l=2u ng=22
++ as=44.8p ad=41.8p ps=248.96u pd=228.36u                     ; to 1.04 mA at code 3
+XTN2S3 g2s3 t3 vg GND sg13_lv_nmos w=2u l=0.5u ng=1
++ as=0.68p ad=0.68p ps=4.68u pd=4.68u                         ; 0.1 um a finger, 25 ns at slow_cold
+XTP2S3 g2s3 tb3 vg VCC sg13_lv_pmos w=2u l=0.13u ng=1
++ as=0.68p ad=0.68p ps=4.68u pd=4.68u                         ; helps at the hot corners
 XTU2S3 g2s3 t3 VCC VCC sg13_lv_pmos w=0.5u l=0.5u ng=1
 + as=0.17p ad=0.17p ps=1.68u pd=1.68u                         ; pull-up, long against leakage
-XPO2S4 IB2 g2s4 VCC VCC sg13_lv_pmos w=640u l=2u ng=64
-+ as=124.6p ad=121.6p ps=684.92u pd=664.32u                   ; to 1.40 mA at code 4
-XTN2S4 g2s4 t4 vg GND sg13_lv_nmos w=6u l=0.5u ng=1
-+ as=2.04p ad=2.04p ps=12.68u pd=12.68u                       ; 0.1 um a finger, 25 ns at slow_cold
-XTP2S4 g2s4 tb4 vg VCC sg13_lv_pmos w=6u l=0.13u ng=1
-+ as=2.04p ad=2.04p ps=12.68u pd=12.68u                       ; helps at the hot corners
+XPO2S4 IB2 g2s4 VCC VCC sg13_lv_pmos w=460u l=2u ng=46
++ as=90.4p ad=87.4p ps=498.08u pd=477.48u                     ; to 1.27 mA at code 4
+XTN2S4 g2s4 t4 vg GND sg13_lv_nmos w=5u l=0.5u ng=1
++ as=1.70p ad=1.70p ps=10.68u pd=10.68u                       ; 0.1 um a finger, 25 ns at slow_cold
+XTP2S4 g2s4 tb4 vg VCC sg13_lv_pmos w=5u l=0.13u ng=1
++ as=1.70p ad=1.70p ps=10.68u pd=10.68u                       ; helps at the hot corners
 XTU2S4 g2s4 t4 VCC VCC sg13_lv_pmos w=0.5u l=0.5u ng=1
 + as=0.17p ad=0.17p ps=1.68u pd=1.68u                         ; pull-up, long against leakage
-XPO2S5 IB2 g2s5 VCC VCC sg13_lv_pmos w=1080u l=2u ng=108
-+ as=208.2p ad=205.2p ps=1141.64u pd=1121.04u                 ; to 1.94 mA at code 5
-XTN2S5 g2s5 t5 vg GND sg13_lv_nmos w=11u l=0.5u ng=1
-+ as=3.74p ad=3.74p ps=22.68u pd=22.68u                       ; 0.1 um a finger, 25 ns at slow_cold
-XTP2S5 g2s5 tb5 vg VCC sg13_lv_pmos w=11u l=0.13u ng=1
-+ as=3.74p ad=3.74p ps=22.68u pd=22.68u                       ; helps at the hot corners
+XPO2S5 IB2 g2s5 VCC VCC sg13_lv_pmos w=660u l=2u ng=66
++ as=128.4p ad=125.4p ps=705.68u pd=685.08u                   ; to 1.60 mA at code 5
+XTN2S5 g2s5 t5 vg GND sg13_lv_nmos w=7u l=0.5u ng=1
++ as=2.38p ad=2.38p ps=14.68u pd=14.68u                       ; 0.1 um a finger, 25 ns at slow_cold
+XTP2S5 g2s5 tb5 vg VCC sg13_lv_pmos w=7u l=0.13u ng=1
++ as=2.38p ad=2.38p ps=14.68u pd=14.68u                       ; helps at the hot corners
 XTU2S5 g2s5 t5 VCC VCC sg13_lv_pmos w=0.5u l=0.5u ng=1
 + as=0.17p ad=0.17p ps=1.68u pd=1.68u                         ; pull-up, long against leakage
-XPO2S6 IB2 g2s6 VCC VCC sg13_lv_pmos w=1720u l=2u ng=172
-+ as=329.8p ad=326.8p ps=1805.96u pd=1785.36u                 ; to 2.80 mA at code 6
-XTN2S6 g2s6 t6 vg GND sg13_lv_nmos w=17u l=0.5u ng=1
-+ as=5.78p ad=5.78p ps=34.68u pd=34.68u                       ; 0.1 um a finger, 25 ns at slow_cold
-XTP2S6 g2s6 tb6 vg VCC sg13_lv_pmos w=17u l=0.13u ng=1
-+ as=5.78p ad=5.78p ps=34.68u pd=34.68u                       ; helps at the hot corners
+XPO2S6 IB2 g2s6 VCC VCC sg13_lv_pmos w=980u l=2u ng=98
++ as=189.2p ad=186.2p ps=1037.84u pd=1017.24u                 ; to 2.09 mA at code 6
+XTN2S6 g2s6 t6 vg GND sg13_lv_nmos w=10u l=0.5u ng=1
++ as=3.40p ad=3.40p ps=20.68u pd=20.68u                       ; 0.1 um a finger, 25 ns at slow_cold
+XTP2S6 g2s6 tb6 vg VCC sg13_lv_pmos w=10u l=0.13u ng=1
++ as=3.40p ad=3.40p ps=20.68u pd=20.68u                       ; helps at the hot corners
 XTU2S6 g2s6 t6 VCC VCC sg13_lv_pmos w=0.5u l=0.5u ng=1
 + as=0.17p ad=0.17p ps=1.68u pd=1.68u                         ; pull-up, long against leakage
-XPO2S7 IB2 g2s7 VCC VCC sg13_lv_pmos w=3020u l=2u ng=302
-+ as=576.8p ad=573.8p ps=3155.36u pd=3134.76u                 ; to 4.31 mA at code 7
-XTN2S7 g2s7 t7 vg GND sg13_lv_nmos w=30u l=0.5u ng=1
-+ as=10.2p ad=10.2p ps=60.68u pd=60.68u                       ; 0.1 um a finger, 25 ns at slow_cold
-XTP2S7 g2s7 tb7 vg VCC sg13_lv_pmos w=30u l=0.13u ng=1
-+ as=10.2p ad=10.2p ps=60.68u pd=60.68u                       ; helps at the hot corners
+XPO2S7 IB2 g2s7 VCC VCC sg13_lv_pmos w=4060u l=2u ng=406
++ as=774.4p ad=771.4p ps=4234.88u pd=4214.28u                 ; to 4.12 mA at code 7
+XTN2S7 g2s7 t7 vg GND sg13_lv_nmos w=41u l=0.5u ng=1
++ as=13.94p ad=13.94p ps=82.68u pd=82.68u                       ; 0.1 um a finger, 25 ns at slow_cold
+XTP2S7 g2s7 tb7 vg VCC sg13_lv_pmos w=41u l=0.13u ng=1
++ as=13.94p ad=13.94p ps=82.68u pd=82.68u                       ; helps at the hot corners
 XTU2S7 g2s7 t7 VCC VCC sg13_lv_pmos w=0.5u l=0.5u ng=1
 + as=0.17p ad=0.17p ps=1.68u pd=1.68u                         ; pull-up, long against leakage
 
 * OUTPUT 3
-XPO3B IB3 vg VCC VCC sg13_lv_pmos w=3760u l=2u ng=376
-+ as=717.4p ad=714.4p ps=3923.48u pd=3902.88u                 ; 1.88 mA at code 0
-XPO3S1 IB3 g3s1 VCC VCC sg13_lv_pmos w=140u l=2u ng=14
-+ as=29.6p ad=26.6p ps=165.92u pd=145.32u                     ; to 1.95 mA at code 1
-XTN3S1 g3s1 t1 vg GND sg13_lv_nmos w=1u l=0.5u ng=1
-+ as=0.34p ad=0.34p ps=2.68u pd=2.68u                         ; 0.1 um a finger, 25 ns at slow_cold
-XTP3S1 g3s1 tb1 vg VCC sg13_lv_pmos w=1u l=0.13u ng=1
-+ as=0.34p ad=0.34p ps=2.68u pd=2.68u                         ; helps at the hot corners
+XPO3B IB3 vg VCC VCC sg13_lv_pmos w=3700u l=2u ng=370
++ as=706.0p ad=703.0p ps=3861.20u pd=3840.60u                 ; 1.85 mA at code 0
+XPO3S1 IB3 g3s1 VCC VCC sg13_lv_pmos w=120u l=2u ng=12
++ as=25.8p ad=22.8p ps=145.16u pd=124.56u                     ; to 1.91 mA at code 1
+XTN3S1 g3s1 t1 vg GND sg13_lv_nmos w=2u l=0.5u ng=1
++ as=0.68p ad=0.68p ps=4.68u pd=4.68u                         ; 0.1 um a finger, 25 ns at slow_cold
+XTP3S1 g3s1 tb1 vg VCC sg13_lv_pmos w=2u l=0.13u ng=1
++ as=0.68p ad=0.68p ps=4.68u pd=4.68u                         ; helps at the hot corners
 XTU3S1 g3s1 t1 VCC VCC sg13_lv_pmos w=0.5u l=0.5u ng=1
 + as=0.17p ad=0.17p ps=1.68u pd=1.68u                         ; pull-up, long against leakage
-XPO3S2 IB3 g3s2 VCC VCC sg13_lv_pmos w=280u l=2u ng=28
-+ as=56.2p ad=53.2p ps=311.24u pd=290.64u                     ; to 2.09 mA at code 2
+XPO3S2 IB3 g3s2 VCC VCC sg13_lv_pmos w=300u l=2u ng=30
++ as=60.0p ad=57.0p ps=332.00u pd=311.40u                     ; to 2.06 mA at code 2
 XTN3S2 g3s2 t2 vg GND sg13_lv_nmos w=3u l=0.5u ng=1
 + as=1.02p ad=1.02p ps=6.68u pd=6.68u                         ; 0.1 um a finger, 25 ns at slow_cold
 XTP3S2 g3s2 tb2 vg VCC sg13_lv_pmos w=3u l=0.13u ng=1
 + as=1.02p ad=1.02p ps=6.68u pd=6.68u                         ; helps at the hot corners
 XTU3S2 g3s2 t2 VCC VCC sg13_lv_pmos w=0.5u l=0.5u ng=1
 + as=0.17p ad=0.17p ps=1.68u pd=1.68u                         ; pull-up, long against leakage
-XPO3S3 IB3 g3s3 VCC VCC sg13_lv_pmos w=280u l=2u ng=28
-+ as=56.2p ad=53.2p ps=311.24u pd=290.64u                     ; to 2.23 mA at code 3
-XTN3S3 g3s3 t3 vg GND sg13_lv_nmos w=3u l=0.5u ng=1
-+ as=1.02p ad=1.02p ps=6.68u pd=6.68u                         ; 0.1 um a finger, 25 ns at slow_cold
-XTP3S3 g3s3 tb3 vg VCC sg13_lv_pmos w=3u l=0.13u ng=1
-+ as=1.02p ad=1.02p ps=6.68u pd=6.68u                         ; helps at the hot corners
+XPO3S3 IB3 g3s3 VCC VCC sg13_lv_pmos w=400u l=2u ng=40
++ as=79.0p ad=76.0p ps=435.80u pd=415.20u                     ; to 2.26 mA at code 3
+XTN3S3 g3s3 t3 vg GND sg13_lv_nmos w=4u l=0.5u ng=1
++ as=1.36p ad=1.36p ps=8.68u pd=8.68u                         ; 0.1 um a finger, 25 ns at slow_cold
+XTP3S3 g3s3 tb3 vg VCC sg13_lv_pmos w=4u l=0.13u ng=1
++ as=1.36p ad=1.36p ps=8.68u pd=8.68u                         ; helps at the hot corners
 XTU3S3 g3s3 t3 VCC VCC sg13_lv_pmos w=0.5u l=0.5u ng=1
 + as=0.17p ad=0.17p ps=1.68u pd=1.68u                         ; pull-up, long against leakage
-XPO3S4 IB3 g3s4 VCC VCC sg13_lv_pmos w=360u l=2u ng=36
-+ as=71.4p ad=68.4p ps=394.28u pd=373.68u                     ; to 2.41 mA at code 4
-XTN3S4 g3s4 t4 vg GND sg13_lv_nmos w=4u l=0.5u ng=1
-+ as=1.36p ad=1.36p ps=8.68u pd=8.68u                         ; 0.1 um a finger, 25 ns at slow_cold
-XTP3S4 g3s4 tb4 vg VCC sg13_lv_pmos w=4u l=0.13u ng=1
-+ as=1.36p ad=1.36p ps=8.68u pd=8.68u                         ; helps at the hot corners
+XPO3S4 IB3 g3s4 VCC VCC sg13_lv_pmos w=240u l=2u ng=24
++ as=48.6p ad=45.6p ps=269.72u pd=249.12u                     ; to 2.38 mA at code 4
+XTN3S4 g3s4 t4 vg GND sg13_lv_nmos w=2u l=0.5u ng=1
++ as=0.68p ad=0.68p ps=4.68u pd=4.68u                         ; 0.1 um a finger, 25 ns at slow_cold
+XTP3S4 g3s4 tb4 vg VCC sg13_lv_pmos w=2u l=0.13u ng=1
++ as=0.68p ad=0.68p ps=4.68u pd=4.68u                         ; helps at the hot corners
 XTU3S4 g3s4 t4 VCC VCC sg13_lv_pmos w=0.5u l=0.5u ng=1
 + as=0.17p ad=0.17p ps=1.68u pd=1.68u                         ; pull-up, long against leakage
-XPO3S5 IB3 g3s5 VCC VCC sg13_lv_pmos w=360u l=2u ng=36
-+ as=71.4p ad=68.4p ps=394.28u pd=373.68u                     ; to 2.59 mA at code 5
-XTN3S5 g3s5 t5 vg GND sg13_lv_nmos w=4u l=0.5u ng=1
-+ as=1.36p ad=1.36p ps=8.68u pd=8.68u                         ; 0.1 um a finger, 25 ns at slow_cold
-XTP3S5 g3s5 tb5 vg VCC sg13_lv_pmos w=4u l=0.13u ng=1
-+ as=1.36p ad=1.36p ps=8.68u pd=8.68u                         ; helps at the hot corners
+XPO3S5 IB3 g3s5 VCC VCC sg13_lv_pmos w=240u l=2u ng=24
++ as=48.6p ad=45.6p ps=269.72u pd=249.12u                     ; to 2.50 mA at code 5
+XTN3S5 g3s5 t5 vg GND sg13_lv_nmos w=2u l=0.5u ng=1
++ as=0.68p ad=0.68p ps=4.68u pd=4.68u                         ; 0.1 um a finger, 25 ns at slow_cold
+XTP3S5 g3s5 tb5 vg VCC sg13_lv_pmos w=2u l=0.13u ng=1
++ as=0.68p ad=0.68p ps=4.68u pd=4.68u                         ; helps at the hot corners
 XTU3S5 g3s5 t5 VCC VCC sg13_lv_pmos w=0.5u l=0.5u ng=1
 + as=0.17p ad=0.17p ps=1.68u pd=1.68u                         ; pull-up, long against leakage
-XPO3S6 IB3 g3s6 VCC VCC sg13_lv_pmos w=220u l=2u ng=22
-+ as=44.8p ad=41.8p ps=248.96u pd=228.36u                     ; to 2.70 mA at code 6
+XPO3S6 IB3 g3s6 VCC VCC sg13_lv_pmos w=240u l=2u ng=24
++ as=48.6p ad=45.6p ps=269.72u pd=249.12u                     ; to 2.62 mA at code 6
 XTN3S6 g3s6 t6 vg GND sg13_lv_nmos w=2u l=0.5u ng=1
 + as=0.68p ad=0.68p ps=4.68u pd=4.68u                         ; 0.1 um a finger, 25 ns at slow_cold
 XTP3S6 g3s6 tb6 vg VCC sg13_lv_pmos w=2u l=0.13u ng=1
@@ -619,7 +619,7 @@ XTP3S6 g3s6 tb6 vg VCC sg13_lv_pmos w=2u l=0.13u ng=1
 XTU3S6 g3s6 t6 VCC VCC sg13_lv_pmos w=0.5u l=0.5u ng=1
 + as=0.17p ad=0.17p ps=1.68u pd=1.68u                         ; pull-up, long against leakage
 XPO3S7 IB3 g3s7 VCC VCC sg13_lv_pmos w=240u l=2u ng=24
-+ as=48.6p ad=45.6p ps=269.72u pd=249.12u                     ; to 2.82 mA at code 7
++ as=48.6p ad=45.6p ps=269.72u pd=249.12u                     ; to 2.74 mA at code 7
 XTN3S7 g3s7 t7 vg GND sg13_lv_nmos w=2u l=0.5u ng=1
 + as=0.68p ad=0.68p ps=4.68u pd=4.68u                         ; 0.1 um a finger, 25 ns at slow_cold
 XTP3S7 g3s7 tb7 vg VCC sg13_lv_pmos w=2u l=0.13u ng=1
@@ -628,10 +628,10 @@ XTU3S7 g3s7 t7 VCC VCC sg13_lv_pmos w=0.5u l=0.5u ng=1
 + as=0.17p ad=0.17p ps=1.68u pd=1.68u                         ; pull-up, long against leakage
 
 * OUTPUT 4
-XPO4B IB4 vg VCC VCC sg13_lv_pmos w=4360u l=2u ng=436
-+ as=831.4p ad=828.4p ps=4546.28u pd=4525.68u                 ; 2.17 mA at code 0
+XPO4B IB4 vg VCC VCC sg13_lv_pmos w=4440u l=2u ng=444
++ as=846.6p ad=843.6p ps=4629.32u pd=4608.72u                 ; 2.21 mA at code 0
 XPO4S1 IB4 g4s1 VCC VCC sg13_lv_pmos w=160u l=2u ng=16
-+ as=33.4p ad=30.4p ps=186.68u pd=166.08u                     ; to 2.25 mA at code 1
++ as=33.4p ad=30.4p ps=186.68u pd=166.08u                     ; to 2.29 mA at code 1
 XTN4S1 g4s1 t1 vg GND sg13_lv_nmos w=2u l=0.5u ng=1
 + as=0.68p ad=0.68p ps=4.68u pd=4.68u                         ; 0.1 um a finger, 25 ns at slow_cold
 XTP4S1 g4s1 tb1 vg VCC sg13_lv_pmos w=2u l=0.13u ng=1
@@ -639,51 +639,51 @@ XTP4S1 g4s1 tb1 vg VCC sg13_lv_pmos w=2u l=0.13u ng=1
 XTU4S1 g4s1 t1 VCC VCC sg13_lv_pmos w=0.5u l=0.5u ng=1
 + as=0.17p ad=0.17p ps=1.68u pd=1.68u                         ; pull-up, long against leakage
 XPO4S2 IB4 g4s2 VCC VCC sg13_lv_pmos w=540u l=2u ng=54
-+ as=105.6p ad=102.6p ps=581.12u pd=560.52u                   ; to 2.52 mA at code 2
++ as=105.6p ad=102.6p ps=581.12u pd=560.52u                   ; to 2.56 mA at code 2
 XTN4S2 g4s2 t2 vg GND sg13_lv_nmos w=5u l=0.5u ng=1
-+ as=1.7p ad=1.7p ps=10.68u pd=10.68u                         ; 0.1 um a finger, 25 ns at slow_cold
++ as=1.70p ad=1.70p ps=10.68u pd=10.68u                         ; 0.1 um a finger, 25 ns at slow_cold
 XTP4S2 g4s2 tb2 vg VCC sg13_lv_pmos w=5u l=0.13u ng=1
-+ as=1.7p ad=1.7p ps=10.68u pd=10.68u                         ; helps at the hot corners
++ as=1.70p ad=1.70p ps=10.68u pd=10.68u                         ; helps at the hot corners
 XTU4S2 g4s2 t2 VCC VCC sg13_lv_pmos w=0.5u l=0.5u ng=1
 + as=0.17p ad=0.17p ps=1.68u pd=1.68u                         ; pull-up, long against leakage
-XPO4S3 IB4 g4s3 VCC VCC sg13_lv_pmos w=580u l=2u ng=58
-+ as=113.2p ad=110.2p ps=622.64u pd=602.04u                   ; to 2.81 mA at code 3
+XPO4S3 IB4 g4s3 VCC VCC sg13_lv_pmos w=600u l=2u ng=60
++ as=117.0p ad=114.0p ps=643.40u pd=622.80u                   ; to 2.86 mA at code 3
 XTN4S3 g4s3 t3 vg GND sg13_lv_nmos w=6u l=0.5u ng=1
 + as=2.04p ad=2.04p ps=12.68u pd=12.68u                       ; 0.1 um a finger, 25 ns at slow_cold
 XTP4S3 g4s3 tb3 vg VCC sg13_lv_pmos w=6u l=0.13u ng=1
 + as=2.04p ad=2.04p ps=12.68u pd=12.68u                       ; helps at the hot corners
 XTU4S3 g4s3 t3 VCC VCC sg13_lv_pmos w=0.5u l=0.5u ng=1
 + as=0.17p ad=0.17p ps=1.68u pd=1.68u                         ; pull-up, long against leakage
-XPO4S4 IB4 g4s4 VCC VCC sg13_lv_pmos w=580u l=2u ng=58
-+ as=113.2p ad=110.2p ps=622.64u pd=602.04u                   ; to 3.10 mA at code 4
-XTN4S4 g4s4 t4 vg GND sg13_lv_nmos w=6u l=0.5u ng=1
-+ as=2.04p ad=2.04p ps=12.68u pd=12.68u                       ; 0.1 um a finger, 25 ns at slow_cold
-XTP4S4 g4s4 tb4 vg VCC sg13_lv_pmos w=6u l=0.13u ng=1
-+ as=2.04p ad=2.04p ps=12.68u pd=12.68u                       ; helps at the hot corners
+XPO4S4 IB4 g4s4 VCC VCC sg13_lv_pmos w=480u l=2u ng=48
++ as=94.2p ad=91.2p ps=518.84u pd=498.24u                     ; to 3.10 mA at code 4
+XTN4S4 g4s4 t4 vg GND sg13_lv_nmos w=5u l=0.5u ng=1
++ as=1.70p ad=1.70p ps=10.68u pd=10.68u                       ; 0.1 um a finger, 25 ns at slow_cold
+XTP4S4 g4s4 tb4 vg VCC sg13_lv_pmos w=5u l=0.13u ng=1
++ as=1.70p ad=1.70p ps=10.68u pd=10.68u                       ; helps at the hot corners
 XTU4S4 g4s4 t4 VCC VCC sg13_lv_pmos w=0.5u l=0.5u ng=1
 + as=0.17p ad=0.17p ps=1.68u pd=1.68u                         ; pull-up, long against leakage
-XPO4S5 IB4 g4s5 VCC VCC sg13_lv_pmos w=540u l=2u ng=54
-+ as=105.6p ad=102.6p ps=581.12u pd=560.52u                   ; to 3.37 mA at code 5
-XTN4S5 g4s5 t5 vg GND sg13_lv_nmos w=5u l=0.5u ng=1
-+ as=1.7p ad=1.7p ps=10.68u pd=10.68u                         ; 0.1 um a finger, 25 ns at slow_cold
-XTP4S5 g4s5 tb5 vg VCC sg13_lv_pmos w=5u l=0.13u ng=1
-+ as=1.7p ad=1.7p ps=10.68u pd=10.68u                         ; helps at the hot corners
+XPO4S5 IB4 g4s5 VCC VCC sg13_lv_pmos w=360u l=2u ng=36
++ as=71.4p ad=68.4p ps=394.28u pd=373.68u                     ; to 3.28 mA at code 5
+XTN4S5 g4s5 t5 vg GND sg13_lv_nmos w=4u l=0.5u ng=1
++ as=1.36p ad=1.36p ps=8.68u pd=8.68u                         ; 0.1 um a finger, 25 ns at slow_cold
+XTP4S5 g4s5 tb5 vg VCC sg13_lv_pmos w=4u l=0.13u ng=1
++ as=1.36p ad=1.36p ps=8.68u pd=8.68u                         ; helps at the hot corners
 XTU4S5 g4s5 t5 VCC VCC sg13_lv_pmos w=0.5u l=0.5u ng=1
 + as=0.17p ad=0.17p ps=1.68u pd=1.68u                         ; pull-up, long against leakage
-XPO4S6 IB4 g4s6 VCC VCC sg13_lv_pmos w=280u l=2u ng=28
-+ as=56.2p ad=53.2p ps=311.24u pd=290.64u                     ; to 3.51 mA at code 6
+XPO4S6 IB4 g4s6 VCC VCC sg13_lv_pmos w=300u l=2u ng=30
++ as=60.0p ad=57.0p ps=332.00u pd=311.40u                     ; to 3.43 mA at code 6
 XTN4S6 g4s6 t6 vg GND sg13_lv_nmos w=3u l=0.5u ng=1
 + as=1.02p ad=1.02p ps=6.68u pd=6.68u                         ; 0.1 um a finger, 25 ns at slow_cold
 XTP4S6 g4s6 tb6 vg VCC sg13_lv_pmos w=3u l=0.13u ng=1
 + as=1.02p ad=1.02p ps=6.68u pd=6.68u                         ; helps at the hot corners
 XTU4S6 g4s6 t6 VCC VCC sg13_lv_pmos w=0.5u l=0.5u ng=1
 + as=0.17p ad=0.17p ps=1.68u pd=1.68u                         ; pull-up, long against leakage
-XPO4S7 IB4 g4s7 VCC VCC sg13_lv_pmos w=240u l=2u ng=24
-+ as=48.6p ad=45.6p ps=269.72u pd=249.12u                     ; to 3.63 mA at code 7
-XTN4S7 g4s7 t7 vg GND sg13_lv_nmos w=2u l=0.5u ng=1
-+ as=0.68p ad=0.68p ps=4.68u pd=4.68u                         ; 0.1 um a finger, 25 ns at slow_cold
-XTP4S7 g4s7 tb7 vg VCC sg13_lv_pmos w=2u l=0.13u ng=1
-+ as=0.68p ad=0.68p ps=4.68u pd=4.68u                         ; helps at the hot corners
+XPO4S7 IB4 g4s7 VCC VCC sg13_lv_pmos w=300u l=2u ng=30
++ as=60.0p ad=57.0p ps=332.00u pd=311.40u                     ; to 3.58 mA at code 7
+XTN4S7 g4s7 t7 vg GND sg13_lv_nmos w=3u l=0.5u ng=1
++ as=1.02p ad=1.02p ps=6.68u pd=6.68u                         ; 0.1 um a finger, 25 ns at slow_cold
+XTP4S7 g4s7 tb7 vg VCC sg13_lv_pmos w=3u l=0.13u ng=1
++ as=1.02p ad=1.02p ps=6.68u pd=6.68u                         ; helps at the hot corners
 XTU4S7 g4s7 t7 VCC VCC sg13_lv_pmos w=0.5u l=0.5u ng=1
 + as=0.17p ad=0.17p ps=1.68u pd=1.68u                         ; pull-up, long against leakage
 
