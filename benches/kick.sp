@@ -13,8 +13,8 @@ RBOND vsup vbond 0.2
 LBOND vbond vcc 1n
 
 * PORTS
-* VP1 and VP2 are 50 ohm in every analysis, so the trim search's sp and
-* this deck's own analysis see the same terminations.
+* VP1 and VP2 are 50 ohm in every analysis, so the trim search's ac run
+* and this deck's own analysis see the same terminations.
 VSRC src 0 dc 0
 VP1 rfin src dc 0 ac 1 portnum 1 z0 50
 VP2 rfout 0 dc 0 ac 0 portnum 2 z0 50

@@ -14,8 +14,8 @@ LBOND vbond vcc 1n
 
 * 20 mV of open-circuit amplitude behind 50 ohm is -30 dBm available.
 * PORTS
-* VP1 and VP2 are 50 ohm in every analysis, so the trim search's sp and
-* this deck's own analysis see the same terminations.
+* VP1 and VP2 are 50 ohm in every analysis, so the trim search's ac run
+* and this deck's own analysis see the same terminations.
 VSRC src 0 dc 0 sin(0 20m 60g)
 VP1 rfin src dc 0 ac 1 portnum 1 z0 50
 VP2 rfout 0 dc 0 ac 0 portnum 2 z0 50
