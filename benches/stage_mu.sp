@@ -45,9 +45,27 @@ VP7 p7 0 dc 0 ac 0 portnum 7 z0 50
 VP8 p8 0 dc 0 ac 0 portnum 8 z0 50
 
 .control
+* REPLICA RATIO ON EVERY CODE
+* Logged for the table of typical ratios; the figures are those of the code found.
+foreach code 0 1 2 3 4 5 6 7
+  let bits = $code
+  let bit2 = floor(bits/4)
+  let bit1 = floor((bits - 4*bit2)/2)
+  let bit0 = bits - 4*bit2 - 2*bit1
+  alter etrim0 gain=$&bit0
+  alter etrim1 gain=$&bit1
+  alter etrim2 gain=$&bit2
+  op
+  let r1 = i(lc1)/i(vib1)
+  let r2 = i(lc2)/i(vib2)
+  let r3 = i(lc3)/i(vib3)
+  let r4 = i(lc4)/i(vib4)
+  echo "ratio table: code $code $&r1 $&r2 $&r3 $&r4"
+end
+alter etrim0 gain=$trim_bit0
+alter etrim1 gain=$trim_bit1
+alter etrim2 gain=$trim_bit2
 op
-
-* REPLICA RATIO
 let ratio_s1 = i(lc1)/i(vib1)
 let ratio_s2 = i(lc2)/i(vib2)
 let ratio_s3 = i(lc3)/i(vib3)

@@ -12,11 +12,21 @@ from .stability import stability
 STAGES = 4
 FIRST_PORT = 1
 _RATIO = re.compile(r"^ratio_s([1-4])\s*=\s*(\S+)\s*$")
+_CODE = re.compile(r"^trim_code\s*=\s*(\S+)\s*$")
 
-# Collector current over mirror current at 27 C typical, self-heating on,
-# from this bench's own run at tt. The replica ratio row holds each stage to
-# within 3% of it at every corner.
-TYPICAL_RATIO = {1: 8.489, 2: 7.434, 3: 8.511, 4: 8.536}
+# Collector current over mirror current at 27 C typical, self-heating on, by trim code and stage, as this bench's
+# own run at tt logs it ("ratio table" lines). The trim table's mirror currents were set with these ratios, so the
+# replica ratio row holds each stage within 3% of the value on the code that its corner found.
+TYPICAL_RATIO = {
+    0: (8.22554, 7.20107, 8.35768, 8.35561),
+    1: (8.24041, 7.21529, 8.35962, 8.35748),
+    2: (8.25612, 7.22746, 8.36351, 8.36230),
+    3: (8.27486, 7.24233, 8.36621, 8.36300),
+    4: (8.30738, 7.26884, 8.36518, 8.36008),
+    5: (8.34347, 7.29558, 8.36284, 8.35540),
+    6: (8.37516, 7.31713, 8.35879, 8.34929),
+    7: (8.37035, 7.29194, 8.34405, 8.33309),
+}
 
 
 def two_ports(path, stages=STAGES, first=FIRST_PORT):
@@ -69,6 +79,20 @@ def ratios(text):
     return found
 
 
+def trim_code(text):
+    """The code that the run's trim search applied."""
+    found = [match[1] for match in map(_CODE.match, (line.strip() for line in text.splitlines())) if match]
+    if len(found) != 1:
+        raise BadRecord(f"the run printed {len(found)} trim codes, not one")
+    try:
+        code = float(found[0])
+    except ValueError:
+        raise BadRecord(f"trim code '{found[0]}' is not a number") from None
+    if code not in TYPICAL_RATIO:
+        raise BadRecord(f"trim code {found[0]} is not one of 0 to 7")
+    return int(code)
+
+
 def main():
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
@@ -78,7 +102,9 @@ def main():
     try:
         networks = two_ports(folder / "stage_mu.txt")
         figures = [stability(network) for network in networks]
-        found = ratios((folder / "run.log").read_text())
+        log = (folder / "run.log").read_text()
+        found = ratios(log)
+        code = trim_code(log)
     except (MeasurementError, OSError) as error:
         print(f"stage_mu: {error}", file=sys.stderr)
         return 1
@@ -87,7 +113,7 @@ def main():
         print(f"mu_min_s{number} = {figure.mu_min:.5f}")
         print(f"mu_min_s{number}_ghz = {figure.mu_min_hz / 1e9:.2f}")
     for number in range(1, STAGES + 1):
-        print(f"ratio_error_s{number}_pct = {100 * (found[number] / TYPICAL_RATIO[number] - 1):.3f}")
+        print(f"ratio_error_s{number}_pct = {100 * (found[number] / TYPICAL_RATIO[code][number - 1] - 1):.3f}")
     return 0
 
 

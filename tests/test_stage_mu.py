@@ -3,7 +3,7 @@ import pytest
 
 from copperband import BadRecord
 from copperband.stability import stability
-from copperband.stage_mu import FIRST_PORT, STAGES, ratios, two_ports
+from copperband.stage_mu import FIRST_PORT, STAGES, ratios, trim_code, two_ports
 
 
 def stage_s(frequencies, k):
@@ -71,3 +71,10 @@ def test_ratios_need_every_stage():
         ratios(text.replace("ratio_s3 = 8.5\n", ""))
     with pytest.raises(BadRecord):
         ratios(text.replace("ratio_s3 = 8.5", "ratio_s3 = x8.5"))
+
+
+def test_trim_code_is_read_once_and_checked():
+    assert trim_code("trim search: code 2 gives 15.1 dB\ntrim_code = 5\nratio_s1 = 8.5\n") == 5
+    for text in ("ratio_s1 = 8.5\n", "trim_code = 5\ntrim_code = 6\n", "trim_code = 8\n", "trim_code = 2.5\n", "trim_code = x\n"):
+        with pytest.raises(BadRecord):
+            trim_code(text)
