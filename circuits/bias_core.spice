@@ -50,10 +50,10 @@ XRC vc2 vc GND rppd w=2u l=60u b=0              ; 0.13 to 0.19 V between the cas
 * on vc2, the ratio moved 1.4% from 1.08 to 1.32 V at slow_cold. XPC1 and XPC2
 * sit in their own wells with the bulk on the source, so body effect does not
 * eat XP2's drain room.
-XP1 vp1 vpc VCC VCC sg13_lv_pmos w=80u l=4u ng=8
-+ as=18.2p ad=15.2p ps=103.64u pd=83.04u                      ; IC about 5, Vsg 0.53 V at slow_cold
-XP2 vp2 vpc VCC VCC sg13_lv_pmos w=80u l=4u ng=8
-+ as=18.2p ad=15.2p ps=103.64u pd=83.04u                      ; as XP1
+XP1 vp1 vpc VCC VCC sg13_lv_pmos w=160u l=1u ng=16
++ as=34.6p ad=31.6p ps=187.16u pd=166.56u                     ; IC about 0.6, so the branch fits in 0.93 V at slow_cold
+XP2 vp2 vpc VCC VCC sg13_lv_pmos w=160u l=1u ng=16
++ as=34.6p ad=31.6p ps=187.16u pd=166.56u                      ; as XP1
 XPC1 vc2 vpc vp1 vp1 sg13_lv_pmos w=400u l=1u ng=40
 + as=79p ad=76p ps=435.8u pd=415.2u                           ; IC about 0.3, 0.13 V below XP1's Vsg
 XPC2 vpc vpc vp2 vp2 sg13_lv_pmos w=400u l=1u ng=40
