@@ -11,22 +11,8 @@
 * fast_hot against 1.07 at tt.
 XM1 vn vn GND GND sg13_lv_nmos w=200u l=0.5u ng=20
 + as=41p ad=38p ps=228.2u pd=207.6u                           ; W/L = 400, IC 0.05 to 0.075 at 15 to 26 uA
-XM2a vd2 vn ns GND sg13_lv_nmos w=200u l=0.5u ng=20
-+ as=41p ad=38p ps=228.2u pd=207.6u                           ; unit of the 1:8 group
-XM2b vd2 vn ns GND sg13_lv_nmos w=200u l=0.5u ng=20
-+ as=41p ad=38p ps=228.2u pd=207.6u                           ; unit of the 1:8 group
-XM2c vd2 vn ns GND sg13_lv_nmos w=200u l=0.5u ng=20
-+ as=41p ad=38p ps=228.2u pd=207.6u                           ; unit of the 1:8 group
-XM2d vd2 vn ns GND sg13_lv_nmos w=200u l=0.5u ng=20
-+ as=41p ad=38p ps=228.2u pd=207.6u                           ; unit of the 1:8 group
-XM2e vd2 vn ns GND sg13_lv_nmos w=200u l=0.5u ng=20
-+ as=41p ad=38p ps=228.2u pd=207.6u                           ; unit of the 1:8 group
-XM2f vd2 vn ns GND sg13_lv_nmos w=200u l=0.5u ng=20
-+ as=41p ad=38p ps=228.2u pd=207.6u                           ; unit of the 1:8 group
-XM2g vd2 vn ns GND sg13_lv_nmos w=200u l=0.5u ng=20
-+ as=41p ad=38p ps=228.2u pd=207.6u                           ; unit of the 1:8 group
-XM2h vd2 vn ns GND sg13_lv_nmos w=200u l=0.5u ng=20
-+ as=41p ad=38p ps=228.2u pd=207.6u                           ; unit of the 1:8 group
+XM2 vd2 vn ns GND sg13_lv_nmos w=1600u l=0.5u ng=160
++ as=307.00p ad=304.00p ps=1681.40u pd=1660.80u       ; eight units of XM1, drawn around it
 
 * CORE RESISTORS
 XR1 ns GND GND rppd w=2u l=22.8u b=0                ; 3.0 kohm, 20 uA at 27 C typical
@@ -60,236 +46,43 @@ XPC2 vpc vpc vp2 vp2 sg13_lv_pmos w=400u l=1u ng=40
 + as=79p ad=76p ps=435.8u pd=415.2u                           ; as XPC1
 
 * DISTRIBUTION
-* Each copy is XM1 with XRA and both cascode levels above it, so its drain
-* sits at vn as XM1's does. 32 copies sink 640 uA from the gate line, which
+* 32 copies of XM1 with XRA and both cascode levels above it, written as
+* four chains of devices eight units wide and drawn as 32 unit chains whose
+* inner nodes are joined in groups of eight. One chain 32 units wide left the
+* operating point unsolved at slow_cold on code 0. Each copy's drain sits
+* at vn as XM1's does. The copies sink 640 uA from the gate line, which
 * slews the output gates (about 480 pF at code 7) in a few hundred
 * nanoseconds. Units 0.5u long keep the 41 gates on vn small, so vn settles
 * in about 100 ns. The cascodes are short for the same reason: at 4u long,
 * the gates on vc took over 400 ns to charge through XRA and XM1.
-XMD1 nd1 vn GND GND sg13_lv_nmos w=200u l=0.5u ng=20
-+ as=41p ad=38p ps=228.2u pd=207.6u                           ; as XM1
-XRD1 ne1 nd1 GND rppd w=2u l=22.8u b=0                ; as XRA
-XMCD1 nq1 vc ne1 GND sg13_lv_nmos w=80u l=0.5u ng=8
-+ as=18.2p ad=15.2p ps=103.64u pd=83.04u                      ; as XMC1
-XMCE1 vg vc2 nq1 GND sg13_lv_nmos w=80u l=0.5u ng=8
-+ as=18.2p ad=15.2p ps=103.64u pd=83.04u                      ; as XMC2B
-XMD2 nd2 vn GND GND sg13_lv_nmos w=200u l=0.5u ng=20
-+ as=41p ad=38p ps=228.2u pd=207.6u                           ; as XM1
-XRD2 ne2 nd2 GND rppd w=2u l=22.8u b=0                ; as XRA
-XMCD2 nq2 vc ne2 GND sg13_lv_nmos w=80u l=0.5u ng=8
-+ as=18.2p ad=15.2p ps=103.64u pd=83.04u                      ; as XMC1
-XMCE2 vg vc2 nq2 GND sg13_lv_nmos w=80u l=0.5u ng=8
-+ as=18.2p ad=15.2p ps=103.64u pd=83.04u                      ; as XMC2B
-XMD3 nd3 vn GND GND sg13_lv_nmos w=200u l=0.5u ng=20
-+ as=41p ad=38p ps=228.2u pd=207.6u                           ; as XM1
-XRD3 ne3 nd3 GND rppd w=2u l=22.8u b=0                ; as XRA
-XMCD3 nq3 vc ne3 GND sg13_lv_nmos w=80u l=0.5u ng=8
-+ as=18.2p ad=15.2p ps=103.64u pd=83.04u                      ; as XMC1
-XMCE3 vg vc2 nq3 GND sg13_lv_nmos w=80u l=0.5u ng=8
-+ as=18.2p ad=15.2p ps=103.64u pd=83.04u                      ; as XMC2B
-XMD4 nd4 vn GND GND sg13_lv_nmos w=200u l=0.5u ng=20
-+ as=41p ad=38p ps=228.2u pd=207.6u                           ; as XM1
-XRD4 ne4 nd4 GND rppd w=2u l=22.8u b=0                ; as XRA
-XMCD4 nq4 vc ne4 GND sg13_lv_nmos w=80u l=0.5u ng=8
-+ as=18.2p ad=15.2p ps=103.64u pd=83.04u                      ; as XMC1
-XMCE4 vg vc2 nq4 GND sg13_lv_nmos w=80u l=0.5u ng=8
-+ as=18.2p ad=15.2p ps=103.64u pd=83.04u                      ; as XMC2B
-XMD5 nd5 vn GND GND sg13_lv_nmos w=200u l=0.5u ng=20
-+ as=41p ad=38p ps=228.2u pd=207.6u                           ; as XM1
-XRD5 ne5 nd5 GND rppd w=2u l=22.8u b=0                ; as XRA
-XMCD5 nq5 vc ne5 GND sg13_lv_nmos w=80u l=0.5u ng=8
-+ as=18.2p ad=15.2p ps=103.64u pd=83.04u                      ; as XMC1
-XMCE5 vg vc2 nq5 GND sg13_lv_nmos w=80u l=0.5u ng=8
-+ as=18.2p ad=15.2p ps=103.64u pd=83.04u                      ; as XMC2B
-XMD6 nd6 vn GND GND sg13_lv_nmos w=200u l=0.5u ng=20
-+ as=41p ad=38p ps=228.2u pd=207.6u                           ; as XM1
-XRD6 ne6 nd6 GND rppd w=2u l=22.8u b=0                ; as XRA
-XMCD6 nq6 vc ne6 GND sg13_lv_nmos w=80u l=0.5u ng=8
-+ as=18.2p ad=15.2p ps=103.64u pd=83.04u                      ; as XMC1
-XMCE6 vg vc2 nq6 GND sg13_lv_nmos w=80u l=0.5u ng=8
-+ as=18.2p ad=15.2p ps=103.64u pd=83.04u                      ; as XMC2B
-XMD7 nd7 vn GND GND sg13_lv_nmos w=200u l=0.5u ng=20
-+ as=41p ad=38p ps=228.2u pd=207.6u                           ; as XM1
-XRD7 ne7 nd7 GND rppd w=2u l=22.8u b=0                ; as XRA
-XMCD7 nq7 vc ne7 GND sg13_lv_nmos w=80u l=0.5u ng=8
-+ as=18.2p ad=15.2p ps=103.64u pd=83.04u                      ; as XMC1
-XMCE7 vg vc2 nq7 GND sg13_lv_nmos w=80u l=0.5u ng=8
-+ as=18.2p ad=15.2p ps=103.64u pd=83.04u                      ; as XMC2B
-XMD8 nd8 vn GND GND sg13_lv_nmos w=200u l=0.5u ng=20
-+ as=41p ad=38p ps=228.2u pd=207.6u                           ; as XM1
-XRD8 ne8 nd8 GND rppd w=2u l=22.8u b=0                ; as XRA
-XMCD8 nq8 vc ne8 GND sg13_lv_nmos w=80u l=0.5u ng=8
-+ as=18.2p ad=15.2p ps=103.64u pd=83.04u                      ; as XMC1
-XMCE8 vg vc2 nq8 GND sg13_lv_nmos w=80u l=0.5u ng=8
-+ as=18.2p ad=15.2p ps=103.64u pd=83.04u                      ; as XMC2B
-XMD9 nd9 vn GND GND sg13_lv_nmos w=200u l=0.5u ng=20
-+ as=41p ad=38p ps=228.2u pd=207.6u                           ; as XM1
-XRD9 ne9 nd9 GND rppd w=2u l=22.8u b=0                ; as XRA
-XMCD9 nq9 vc ne9 GND sg13_lv_nmos w=80u l=0.5u ng=8
-+ as=18.2p ad=15.2p ps=103.64u pd=83.04u                      ; as XMC1
-XMCE9 vg vc2 nq9 GND sg13_lv_nmos w=80u l=0.5u ng=8
-+ as=18.2p ad=15.2p ps=103.64u pd=83.04u                      ; as XMC2B
-XMD10 nd10 vn GND GND sg13_lv_nmos w=200u l=0.5u ng=20
-+ as=41p ad=38p ps=228.2u pd=207.6u                           ; as XM1
-XRD10 ne10 nd10 GND rppd w=2u l=22.8u b=0                ; as XRA
-XMCD10 nq10 vc ne10 GND sg13_lv_nmos w=80u l=0.5u ng=8
-+ as=18.2p ad=15.2p ps=103.64u pd=83.04u                      ; as XMC1
-XMCE10 vg vc2 nq10 GND sg13_lv_nmos w=80u l=0.5u ng=8
-+ as=18.2p ad=15.2p ps=103.64u pd=83.04u                      ; as XMC2B
-XMD11 nd11 vn GND GND sg13_lv_nmos w=200u l=0.5u ng=20
-+ as=41p ad=38p ps=228.2u pd=207.6u                           ; as XM1
-XRD11 ne11 nd11 GND rppd w=2u l=22.8u b=0                ; as XRA
-XMCD11 nq11 vc ne11 GND sg13_lv_nmos w=80u l=0.5u ng=8
-+ as=18.2p ad=15.2p ps=103.64u pd=83.04u                      ; as XMC1
-XMCE11 vg vc2 nq11 GND sg13_lv_nmos w=80u l=0.5u ng=8
-+ as=18.2p ad=15.2p ps=103.64u pd=83.04u                      ; as XMC2B
-XMD12 nd12 vn GND GND sg13_lv_nmos w=200u l=0.5u ng=20
-+ as=41p ad=38p ps=228.2u pd=207.6u                           ; as XM1
-XRD12 ne12 nd12 GND rppd w=2u l=22.8u b=0                ; as XRA
-XMCD12 nq12 vc ne12 GND sg13_lv_nmos w=80u l=0.5u ng=8
-+ as=18.2p ad=15.2p ps=103.64u pd=83.04u                      ; as XMC1
-XMCE12 vg vc2 nq12 GND sg13_lv_nmos w=80u l=0.5u ng=8
-+ as=18.2p ad=15.2p ps=103.64u pd=83.04u                      ; as XMC2B
-XMD13 nd13 vn GND GND sg13_lv_nmos w=200u l=0.5u ng=20
-+ as=41p ad=38p ps=228.2u pd=207.6u                           ; as XM1
-XRD13 ne13 nd13 GND rppd w=2u l=22.8u b=0                ; as XRA
-XMCD13 nq13 vc ne13 GND sg13_lv_nmos w=80u l=0.5u ng=8
-+ as=18.2p ad=15.2p ps=103.64u pd=83.04u                      ; as XMC1
-XMCE13 vg vc2 nq13 GND sg13_lv_nmos w=80u l=0.5u ng=8
-+ as=18.2p ad=15.2p ps=103.64u pd=83.04u                      ; as XMC2B
-XMD14 nd14 vn GND GND sg13_lv_nmos w=200u l=0.5u ng=20
-+ as=41p ad=38p ps=228.2u pd=207.6u                           ; as XM1
-XRD14 ne14 nd14 GND rppd w=2u l=22.8u b=0                ; as XRA
-XMCD14 nq14 vc ne14 GND sg13_lv_nmos w=80u l=0.5u ng=8
-+ as=18.2p ad=15.2p ps=103.64u pd=83.04u                      ; as XMC1
-XMCE14 vg vc2 nq14 GND sg13_lv_nmos w=80u l=0.5u ng=8
-+ as=18.2p ad=15.2p ps=103.64u pd=83.04u                      ; as XMC2B
-XMD15 nd15 vn GND GND sg13_lv_nmos w=200u l=0.5u ng=20
-+ as=41p ad=38p ps=228.2u pd=207.6u                           ; as XM1
-XRD15 ne15 nd15 GND rppd w=2u l=22.8u b=0                ; as XRA
-XMCD15 nq15 vc ne15 GND sg13_lv_nmos w=80u l=0.5u ng=8
-+ as=18.2p ad=15.2p ps=103.64u pd=83.04u                      ; as XMC1
-XMCE15 vg vc2 nq15 GND sg13_lv_nmos w=80u l=0.5u ng=8
-+ as=18.2p ad=15.2p ps=103.64u pd=83.04u                      ; as XMC2B
-XMD16 nd16 vn GND GND sg13_lv_nmos w=200u l=0.5u ng=20
-+ as=41p ad=38p ps=228.2u pd=207.6u                           ; as XM1
-XRD16 ne16 nd16 GND rppd w=2u l=22.8u b=0                ; as XRA
-XMCD16 nq16 vc ne16 GND sg13_lv_nmos w=80u l=0.5u ng=8
-+ as=18.2p ad=15.2p ps=103.64u pd=83.04u                      ; as XMC1
-XMCE16 vg vc2 nq16 GND sg13_lv_nmos w=80u l=0.5u ng=8
-+ as=18.2p ad=15.2p ps=103.64u pd=83.04u                      ; as XMC2B
-XMD17 nd17 vn GND GND sg13_lv_nmos w=200u l=0.5u ng=20
-+ as=41p ad=38p ps=228.2u pd=207.6u                           ; as XM1
-XRD17 ne17 nd17 GND rppd w=2u l=22.8u b=0                ; as XRA
-XMCD17 nq17 vc ne17 GND sg13_lv_nmos w=80u l=0.5u ng=8
-+ as=18.2p ad=15.2p ps=103.64u pd=83.04u                      ; as XMC1
-XMCE17 vg vc2 nq17 GND sg13_lv_nmos w=80u l=0.5u ng=8
-+ as=18.2p ad=15.2p ps=103.64u pd=83.04u                      ; as XMC2B
-XMD18 nd18 vn GND GND sg13_lv_nmos w=200u l=0.5u ng=20
-+ as=41p ad=38p ps=228.2u pd=207.6u                           ; as XM1
-XRD18 ne18 nd18 GND rppd w=2u l=22.8u b=0                ; as XRA
-XMCD18 nq18 vc ne18 GND sg13_lv_nmos w=80u l=0.5u ng=8
-+ as=18.2p ad=15.2p ps=103.64u pd=83.04u                      ; as XMC1
-XMCE18 vg vc2 nq18 GND sg13_lv_nmos w=80u l=0.5u ng=8
-+ as=18.2p ad=15.2p ps=103.64u pd=83.04u                      ; as XMC2B
-XMD19 nd19 vn GND GND sg13_lv_nmos w=200u l=0.5u ng=20
-+ as=41p ad=38p ps=228.2u pd=207.6u                           ; as XM1
-XRD19 ne19 nd19 GND rppd w=2u l=22.8u b=0                ; as XRA
-XMCD19 nq19 vc ne19 GND sg13_lv_nmos w=80u l=0.5u ng=8
-+ as=18.2p ad=15.2p ps=103.64u pd=83.04u                      ; as XMC1
-XMCE19 vg vc2 nq19 GND sg13_lv_nmos w=80u l=0.5u ng=8
-+ as=18.2p ad=15.2p ps=103.64u pd=83.04u                      ; as XMC2B
-XMD20 nd20 vn GND GND sg13_lv_nmos w=200u l=0.5u ng=20
-+ as=41p ad=38p ps=228.2u pd=207.6u                           ; as XM1
-XRD20 ne20 nd20 GND rppd w=2u l=22.8u b=0                ; as XRA
-XMCD20 nq20 vc ne20 GND sg13_lv_nmos w=80u l=0.5u ng=8
-+ as=18.2p ad=15.2p ps=103.64u pd=83.04u                      ; as XMC1
-XMCE20 vg vc2 nq20 GND sg13_lv_nmos w=80u l=0.5u ng=8
-+ as=18.2p ad=15.2p ps=103.64u pd=83.04u                      ; as XMC2B
-XMD21 nd21 vn GND GND sg13_lv_nmos w=200u l=0.5u ng=20
-+ as=41p ad=38p ps=228.2u pd=207.6u                           ; as XM1
-XRD21 ne21 nd21 GND rppd w=2u l=22.8u b=0                ; as XRA
-XMCD21 nq21 vc ne21 GND sg13_lv_nmos w=80u l=0.5u ng=8
-+ as=18.2p ad=15.2p ps=103.64u pd=83.04u                      ; as XMC1
-XMCE21 vg vc2 nq21 GND sg13_lv_nmos w=80u l=0.5u ng=8
-+ as=18.2p ad=15.2p ps=103.64u pd=83.04u                      ; as XMC2B
-XMD22 nd22 vn GND GND sg13_lv_nmos w=200u l=0.5u ng=20
-+ as=41p ad=38p ps=228.2u pd=207.6u                           ; as XM1
-XRD22 ne22 nd22 GND rppd w=2u l=22.8u b=0                ; as XRA
-XMCD22 nq22 vc ne22 GND sg13_lv_nmos w=80u l=0.5u ng=8
-+ as=18.2p ad=15.2p ps=103.64u pd=83.04u                      ; as XMC1
-XMCE22 vg vc2 nq22 GND sg13_lv_nmos w=80u l=0.5u ng=8
-+ as=18.2p ad=15.2p ps=103.64u pd=83.04u                      ; as XMC2B
-XMD23 nd23 vn GND GND sg13_lv_nmos w=200u l=0.5u ng=20
-+ as=41p ad=38p ps=228.2u pd=207.6u                           ; as XM1
-XRD23 ne23 nd23 GND rppd w=2u l=22.8u b=0                ; as XRA
-XMCD23 nq23 vc ne23 GND sg13_lv_nmos w=80u l=0.5u ng=8
-+ as=18.2p ad=15.2p ps=103.64u pd=83.04u                      ; as XMC1
-XMCE23 vg vc2 nq23 GND sg13_lv_nmos w=80u l=0.5u ng=8
-+ as=18.2p ad=15.2p ps=103.64u pd=83.04u                      ; as XMC2B
-XMD24 nd24 vn GND GND sg13_lv_nmos w=200u l=0.5u ng=20
-+ as=41p ad=38p ps=228.2u pd=207.6u                           ; as XM1
-XRD24 ne24 nd24 GND rppd w=2u l=22.8u b=0                ; as XRA
-XMCD24 nq24 vc ne24 GND sg13_lv_nmos w=80u l=0.5u ng=8
-+ as=18.2p ad=15.2p ps=103.64u pd=83.04u                      ; as XMC1
-XMCE24 vg vc2 nq24 GND sg13_lv_nmos w=80u l=0.5u ng=8
-+ as=18.2p ad=15.2p ps=103.64u pd=83.04u                      ; as XMC2B
-XMD25 nd25 vn GND GND sg13_lv_nmos w=200u l=0.5u ng=20
-+ as=41p ad=38p ps=228.2u pd=207.6u                           ; as XM1
-XRD25 ne25 nd25 GND rppd w=2u l=22.8u b=0                ; as XRA
-XMCD25 nq25 vc ne25 GND sg13_lv_nmos w=80u l=0.5u ng=8
-+ as=18.2p ad=15.2p ps=103.64u pd=83.04u                      ; as XMC1
-XMCE25 vg vc2 nq25 GND sg13_lv_nmos w=80u l=0.5u ng=8
-+ as=18.2p ad=15.2p ps=103.64u pd=83.04u                      ; as XMC2B
-XMD26 nd26 vn GND GND sg13_lv_nmos w=200u l=0.5u ng=20
-+ as=41p ad=38p ps=228.2u pd=207.6u                           ; as XM1
-XRD26 ne26 nd26 GND rppd w=2u l=22.8u b=0                ; as XRA
-XMCD26 nq26 vc ne26 GND sg13_lv_nmos w=80u l=0.5u ng=8
-+ as=18.2p ad=15.2p ps=103.64u pd=83.04u                      ; as XMC1
-XMCE26 vg vc2 nq26 GND sg13_lv_nmos w=80u l=0.5u ng=8
-+ as=18.2p ad=15.2p ps=103.64u pd=83.04u                      ; as XMC2B
-XMD27 nd27 vn GND GND sg13_lv_nmos w=200u l=0.5u ng=20
-+ as=41p ad=38p ps=228.2u pd=207.6u                           ; as XM1
-XRD27 ne27 nd27 GND rppd w=2u l=22.8u b=0                ; as XRA
-XMCD27 nq27 vc ne27 GND sg13_lv_nmos w=80u l=0.5u ng=8
-+ as=18.2p ad=15.2p ps=103.64u pd=83.04u                      ; as XMC1
-XMCE27 vg vc2 nq27 GND sg13_lv_nmos w=80u l=0.5u ng=8
-+ as=18.2p ad=15.2p ps=103.64u pd=83.04u                      ; as XMC2B
-XMD28 nd28 vn GND GND sg13_lv_nmos w=200u l=0.5u ng=20
-+ as=41p ad=38p ps=228.2u pd=207.6u                           ; as XM1
-XRD28 ne28 nd28 GND rppd w=2u l=22.8u b=0                ; as XRA
-XMCD28 nq28 vc ne28 GND sg13_lv_nmos w=80u l=0.5u ng=8
-+ as=18.2p ad=15.2p ps=103.64u pd=83.04u                      ; as XMC1
-XMCE28 vg vc2 nq28 GND sg13_lv_nmos w=80u l=0.5u ng=8
-+ as=18.2p ad=15.2p ps=103.64u pd=83.04u                      ; as XMC2B
-XMD29 nd29 vn GND GND sg13_lv_nmos w=200u l=0.5u ng=20
-+ as=41p ad=38p ps=228.2u pd=207.6u                           ; as XM1
-XRD29 ne29 nd29 GND rppd w=2u l=22.8u b=0                ; as XRA
-XMCD29 nq29 vc ne29 GND sg13_lv_nmos w=80u l=0.5u ng=8
-+ as=18.2p ad=15.2p ps=103.64u pd=83.04u                      ; as XMC1
-XMCE29 vg vc2 nq29 GND sg13_lv_nmos w=80u l=0.5u ng=8
-+ as=18.2p ad=15.2p ps=103.64u pd=83.04u                      ; as XMC2B
-XMD30 nd30 vn GND GND sg13_lv_nmos w=200u l=0.5u ng=20
-+ as=41p ad=38p ps=228.2u pd=207.6u                           ; as XM1
-XRD30 ne30 nd30 GND rppd w=2u l=22.8u b=0                ; as XRA
-XMCD30 nq30 vc ne30 GND sg13_lv_nmos w=80u l=0.5u ng=8
-+ as=18.2p ad=15.2p ps=103.64u pd=83.04u                      ; as XMC1
-XMCE30 vg vc2 nq30 GND sg13_lv_nmos w=80u l=0.5u ng=8
-+ as=18.2p ad=15.2p ps=103.64u pd=83.04u                      ; as XMC2B
-XMD31 nd31 vn GND GND sg13_lv_nmos w=200u l=0.5u ng=20
-+ as=41p ad=38p ps=228.2u pd=207.6u                           ; as XM1
-XRD31 ne31 nd31 GND rppd w=2u l=22.8u b=0                ; as XRA
-XMCD31 nq31 vc ne31 GND sg13_lv_nmos w=80u l=0.5u ng=8
-+ as=18.2p ad=15.2p ps=103.64u pd=83.04u                      ; as XMC1
-XMCE31 vg vc2 nq31 GND sg13_lv_nmos w=80u l=0.5u ng=8
-+ as=18.2p ad=15.2p ps=103.64u pd=83.04u                      ; as XMC2B
-XMD32 nd32 vn GND GND sg13_lv_nmos w=200u l=0.5u ng=20
-+ as=41p ad=38p ps=228.2u pd=207.6u                           ; as XM1
-XRD32 ne32 nd32 GND rppd w=2u l=22.8u b=0                ; as XRA
-XMCD32 nq32 vc ne32 GND sg13_lv_nmos w=80u l=0.5u ng=8
-+ as=18.2p ad=15.2p ps=103.64u pd=83.04u                      ; as XMC1
-XMCE32 vg vc2 nq32 GND sg13_lv_nmos w=80u l=0.5u ng=8
-+ as=18.2p ad=15.2p ps=103.64u pd=83.04u                      ; as XMC2B
+XMD1 nd1 vn GND GND sg13_lv_nmos w=1600u l=0.5u ng=160
++ as=307.00p ad=304.00p ps=1681.40u pd=1660.80u
+XRD1 ne1 nd1 GND rppd w=16u l=22.8u b=0
+XMCD1 nq1 vc ne1 GND sg13_lv_nmos w=640u l=0.5u ng=64
++ as=124.60p ad=121.60p ps=684.92u pd=664.32u
+XMCE1 vg vc2 nq1 GND sg13_lv_nmos w=640u l=0.5u ng=64
++ as=124.60p ad=121.60p ps=684.92u pd=664.32u
+XMD2 nd2 vn GND GND sg13_lv_nmos w=1600u l=0.5u ng=160
++ as=307.00p ad=304.00p ps=1681.40u pd=1660.80u
+XRD2 ne2 nd2 GND rppd w=16u l=22.8u b=0
+XMCD2 nq2 vc ne2 GND sg13_lv_nmos w=640u l=0.5u ng=64
++ as=124.60p ad=121.60p ps=684.92u pd=664.32u
+XMCE2 vg vc2 nq2 GND sg13_lv_nmos w=640u l=0.5u ng=64
++ as=124.60p ad=121.60p ps=684.92u pd=664.32u
+XMD3 nd3 vn GND GND sg13_lv_nmos w=1600u l=0.5u ng=160
++ as=307.00p ad=304.00p ps=1681.40u pd=1660.80u
+XRD3 ne3 nd3 GND rppd w=16u l=22.8u b=0
+XMCD3 nq3 vc ne3 GND sg13_lv_nmos w=640u l=0.5u ng=64
++ as=124.60p ad=121.60p ps=684.92u pd=664.32u
+XMCE3 vg vc2 nq3 GND sg13_lv_nmos w=640u l=0.5u ng=64
++ as=124.60p ad=121.60p ps=684.92u pd=664.32u
+XMD4 nd4 vn GND GND sg13_lv_nmos w=1600u l=0.5u ng=160
++ as=307.00p ad=304.00p ps=1681.40u pd=1660.80u
+XRD4 ne4 nd4 GND rppd w=16u l=22.8u b=0
+XMCD4 nq4 vc ne4 GND sg13_lv_nmos w=640u l=0.5u ng=64
++ as=124.60p ad=121.60p ps=684.92u pd=664.32u
+XMCE4 vg vc2 nq4 GND sg13_lv_nmos w=640u l=0.5u ng=64
++ as=124.60p ad=121.60p ps=684.92u pd=664.32u
 
 * REFERENCE
 * XPR is not a diode. XPH holds its drain at IB4's voltage, brought down by
@@ -412,280 +205,157 @@ XT7N1 t7 nb1 GND GND sg13_lv_nmos w=0.5u l=0.13u ng=1
 XT7N2 t7 nb2 GND GND sg13_lv_nmos w=0.5u l=0.13u ng=1
 + as=0.17p ad=0.17p ps=1.68u pd=1.68u                         ; minimum
 XTB1N tb1 t1 GND GND sg13_lv_nmos w=2u l=0.13u ng=1
-+ as=0.68p ad=0.68p ps=4.68u pd=4.68u                         ; drives four pass gates
++ as=0.68p ad=0.68p ps=4.68u pd=4.68u                         ; drives the step's pass gate
 XTB1P tb1 t1 VCC VCC sg13_lv_pmos w=4u l=0.13u ng=1
-+ as=1.36p ad=1.36p ps=8.68u pd=8.68u                         ; drives four pass gates
++ as=1.36p ad=1.36p ps=8.68u pd=8.68u                         ; drives the step's pass gate
 XTB2N tb2 t2 GND GND sg13_lv_nmos w=2u l=0.13u ng=1
-+ as=0.68p ad=0.68p ps=4.68u pd=4.68u                         ; drives four pass gates
++ as=0.68p ad=0.68p ps=4.68u pd=4.68u                         ; drives the step's pass gate
 XTB2P tb2 t2 VCC VCC sg13_lv_pmos w=4u l=0.13u ng=1
-+ as=1.36p ad=1.36p ps=8.68u pd=8.68u                         ; drives four pass gates
++ as=1.36p ad=1.36p ps=8.68u pd=8.68u                         ; drives the step's pass gate
 XTB3N tb3 t3 GND GND sg13_lv_nmos w=2u l=0.13u ng=1
-+ as=0.68p ad=0.68p ps=4.68u pd=4.68u                         ; drives four pass gates
++ as=0.68p ad=0.68p ps=4.68u pd=4.68u                         ; drives the step's pass gate
 XTB3P tb3 t3 VCC VCC sg13_lv_pmos w=4u l=0.13u ng=1
-+ as=1.36p ad=1.36p ps=8.68u pd=8.68u                         ; drives four pass gates
++ as=1.36p ad=1.36p ps=8.68u pd=8.68u                         ; drives the step's pass gate
 XTB4N tb4 t4 GND GND sg13_lv_nmos w=2u l=0.13u ng=1
-+ as=0.68p ad=0.68p ps=4.68u pd=4.68u                         ; drives four pass gates
++ as=0.68p ad=0.68p ps=4.68u pd=4.68u                         ; drives the step's pass gate
 XTB4P tb4 t4 VCC VCC sg13_lv_pmos w=4u l=0.13u ng=1
-+ as=1.36p ad=1.36p ps=8.68u pd=8.68u                         ; drives four pass gates
++ as=1.36p ad=1.36p ps=8.68u pd=8.68u                         ; drives the step's pass gate
 XTB5N tb5 t5 GND GND sg13_lv_nmos w=2u l=0.13u ng=1
-+ as=0.68p ad=0.68p ps=4.68u pd=4.68u                         ; drives four pass gates
++ as=0.68p ad=0.68p ps=4.68u pd=4.68u                         ; drives the step's pass gate
 XTB5P tb5 t5 VCC VCC sg13_lv_pmos w=4u l=0.13u ng=1
-+ as=1.36p ad=1.36p ps=8.68u pd=8.68u                         ; drives four pass gates
++ as=1.36p ad=1.36p ps=8.68u pd=8.68u                         ; drives the step's pass gate
 XTB6N tb6 t6 GND GND sg13_lv_nmos w=2u l=0.13u ng=1
-+ as=0.68p ad=0.68p ps=4.68u pd=4.68u                         ; drives four pass gates
++ as=0.68p ad=0.68p ps=4.68u pd=4.68u                         ; drives the step's pass gate
 XTB6P tb6 t6 VCC VCC sg13_lv_pmos w=4u l=0.13u ng=1
-+ as=1.36p ad=1.36p ps=8.68u pd=8.68u                         ; drives four pass gates
++ as=1.36p ad=1.36p ps=8.68u pd=8.68u                         ; drives the step's pass gate
 XTB7N tb7 t7 GND GND sg13_lv_nmos w=2u l=0.13u ng=1
-+ as=0.68p ad=0.68p ps=4.68u pd=4.68u                         ; drives four pass gates
++ as=0.68p ad=0.68p ps=4.68u pd=4.68u                         ; drives the step's pass gate
 XTB7P tb7 t7 VCC VCC sg13_lv_pmos w=4u l=0.13u ng=1
-+ as=1.36p ad=1.36p ps=8.68u pd=8.68u                         ; drives four pass gates
++ as=1.36p ad=1.36p ps=8.68u pd=8.68u                         ; drives the step's pass gate
+
+* SEGMENT SWITCHES
+* One set a code step, shared by the four outputs, whose step-s segments
+* turn on together. A gate goes to vg through the transmission gate while
+* ts is high and to VCC through the pull-up while it is low. The n pass
+* device is 0.5u long, 0.1 um a finger it drives, because at 0.13u it stayed
+* in weak inversion at slow_cold and the large segments lagged the gate line.
+XTNS1 gs1 t1 vg GND sg13_lv_nmos w=5u l=0.5u ng=1
++ as=1.70p ad=1.70p ps=10.68u pd=10.68u    ; 54 fingers
+XTPS1 gs1 tb1 vg VCC sg13_lv_pmos w=5u l=0.13u ng=1
++ as=1.70p ad=1.70p ps=10.68u pd=10.68u
+XTUS1 gs1 t1 VCC VCC sg13_lv_pmos w=0.5u l=0.5u ng=1
++ as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XTNS2 gs2 t2 vg GND sg13_lv_nmos w=11u l=0.5u ng=2
++ as=3.74p ad=2.09p ps=23.36u pd=11.76u    ; 112 fingers
+XTPS2 gs2 tb2 vg VCC sg13_lv_pmos w=11u l=0.13u ng=2
++ as=3.74p ad=2.09p ps=23.36u pd=11.76u
+XTUS2 gs2 t2 VCC VCC sg13_lv_pmos w=0.5u l=0.5u ng=1
++ as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XTNS3 gs3 t3 vg GND sg13_lv_nmos w=14u l=0.5u ng=2
++ as=4.76p ad=2.66p ps=29.36u pd=14.76u    ; 138 fingers
+XTPS3 gs3 tb3 vg VCC sg13_lv_pmos w=14u l=0.13u ng=2
++ as=4.76p ad=2.66p ps=29.36u pd=14.76u
+XTUS3 gs3 t3 VCC VCC sg13_lv_pmos w=0.5u l=0.5u ng=1
++ as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XTNS4 gs4 t4 vg GND sg13_lv_nmos w=15u l=0.5u ng=2
++ as=5.10p ad=2.85p ps=31.36u pd=15.76u    ; 150 fingers
+XTPS4 gs4 tb4 vg VCC sg13_lv_pmos w=15u l=0.13u ng=2
++ as=5.10p ad=2.85p ps=31.36u pd=15.76u
+XTUS4 gs4 t4 VCC VCC sg13_lv_pmos w=0.5u l=0.5u ng=1
++ as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XTNS5 gs5 t5 vg GND sg13_lv_nmos w=17u l=0.5u ng=2
++ as=5.78p ad=3.23p ps=35.36u pd=17.76u    ; 174 fingers
+XTPS5 gs5 tb5 vg VCC sg13_lv_pmos w=17u l=0.13u ng=2
++ as=5.78p ad=3.23p ps=35.36u pd=17.76u
+XTUS5 gs5 t5 VCC VCC sg13_lv_pmos w=0.5u l=0.5u ng=1
++ as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XTNS6 gs6 t6 vg GND sg13_lv_nmos w=22u l=0.5u ng=3
++ as=6.38p ad=4.18p ps=38.41u pd=23.14u    ; 222 fingers
+XTPS6 gs6 tb6 vg VCC sg13_lv_pmos w=22u l=0.13u ng=3
++ as=6.38p ad=4.18p ps=38.41u pd=23.14u
+XTUS6 gs6 t6 VCC VCC sg13_lv_pmos w=0.5u l=0.5u ng=1
++ as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XTNS7 gs7 t7 vg GND sg13_lv_nmos w=75u l=0.5u ng=8
++ as=17.06p ad=14.25p ps=97.39u pd=78.04u    ; 748 fingers
+XTPS7 gs7 tb7 vg VCC sg13_lv_pmos w=75u l=0.13u ng=8
++ as=17.06p ad=14.25p ps=97.39u pd=78.04u
+XTUS7 gs7 t7 VCC VCC sg13_lv_pmos w=0.5u l=0.5u ng=1
++ as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * OUTPUT 1
-* A base group and seven segments of the reference finger (10u x 2u, 5 uA).
-* A segment's gate goes to vg through a transmission gate while its line
-* is high and to VCC through the pull-up while it is low. The switches
-* carry no current in the operating point and sit away from the drains.
-* Finger counts are the map's currents over 5 uA. The n pass device is
-* 0.5u long because at 0.13u it stayed in weak inversion at slow_cold, and
-* the large segments lagged the gate line by 17 mV at 600 ns.
+* A base group and seven segments of the reference finger (10u x 2u, 5 uA),
+* the segments on the shared gate lines gs1 to gs7. Finger counts are the
+* map's currents over 5 uA.
 XPO1B IB1 vg VCC VCC sg13_lv_pmos w=1120u l=2u ng=112
 + as=215.8p ad=212.8p ps=1183.16u pd=1162.56u                 ; 0.56 mA at code 0
-XPO1S1 IB1 g1s1 VCC VCC sg13_lv_pmos w=100u l=2u ng=10
+XPO1S1 IB1 gs1 VCC VCC sg13_lv_pmos w=100u l=2u ng=10
 + as=22.0p ad=19.0p ps=124.40u pd=103.80u                     ; to 0.61 mA at code 1
-XTN1S1 g1s1 t1 vg GND sg13_lv_nmos w=2u l=0.5u ng=1
-+ as=0.68p ad=0.68p ps=4.68u pd=4.68u                         ; 0.1 um a finger, 25 ns at slow_cold
-XTP1S1 g1s1 tb1 vg VCC sg13_lv_pmos w=2u l=0.13u ng=1
-+ as=0.68p ad=0.68p ps=4.68u pd=4.68u                         ; helps at the hot corners
-XTU1S1 g1s1 t1 VCC VCC sg13_lv_pmos w=0.5u l=0.5u ng=1
-+ as=0.17p ad=0.17p ps=1.68u pd=1.68u                         ; pull-up, long against leakage
-XPO1S2 IB1 g1s2 VCC VCC sg13_lv_pmos w=120u l=2u ng=12
+XPO1S2 IB1 gs2 VCC VCC sg13_lv_pmos w=120u l=2u ng=12
 + as=25.8p ad=22.8p ps=145.16u pd=124.56u                     ; to 0.67 mA at code 2
-XTN1S2 g1s2 t2 vg GND sg13_lv_nmos w=2u l=0.5u ng=1
-+ as=0.68p ad=0.68p ps=4.68u pd=4.68u                         ; 0.1 um a finger, 25 ns at slow_cold
-XTP1S2 g1s2 tb2 vg VCC sg13_lv_pmos w=2u l=0.13u ng=1
-+ as=0.68p ad=0.68p ps=4.68u pd=4.68u                         ; helps at the hot corners
-XTU1S2 g1s2 t2 VCC VCC sg13_lv_pmos w=0.5u l=0.5u ng=1
-+ as=0.17p ad=0.17p ps=1.68u pd=1.68u                         ; pull-up, long against leakage
-XPO1S3 IB1 g1s3 VCC VCC sg13_lv_pmos w=160u l=2u ng=16
+XPO1S3 IB1 gs3 VCC VCC sg13_lv_pmos w=160u l=2u ng=16
 + as=33.4p ad=30.4p ps=186.68u pd=166.08u                     ; to 0.75 mA at code 3
-XTN1S3 g1s3 t3 vg GND sg13_lv_nmos w=2u l=0.5u ng=1
-+ as=0.68p ad=0.68p ps=4.68u pd=4.68u                         ; 0.1 um a finger, 25 ns at slow_cold
-XTP1S3 g1s3 tb3 vg VCC sg13_lv_pmos w=2u l=0.13u ng=1
-+ as=0.68p ad=0.68p ps=4.68u pd=4.68u                         ; helps at the hot corners
-XTU1S3 g1s3 t3 VCC VCC sg13_lv_pmos w=0.5u l=0.5u ng=1
-+ as=0.17p ad=0.17p ps=1.68u pd=1.68u                         ; pull-up, long against leakage
-XPO1S4 IB1 g1s4 VCC VCC sg13_lv_pmos w=320u l=2u ng=32
+XPO1S4 IB1 gs4 VCC VCC sg13_lv_pmos w=320u l=2u ng=32
 + as=63.8p ad=60.8p ps=352.76u pd=332.16u                     ; to 0.91 mA at code 4
-XTN1S4 g1s4 t4 vg GND sg13_lv_nmos w=3u l=0.5u ng=1
-+ as=1.02p ad=1.02p ps=6.68u pd=6.68u                         ; 0.1 um a finger, 25 ns at slow_cold
-XTP1S4 g1s4 tb4 vg VCC sg13_lv_pmos w=3u l=0.13u ng=1
-+ as=1.02p ad=1.02p ps=6.68u pd=6.68u                         ; helps at the hot corners
-XTU1S4 g1s4 t4 VCC VCC sg13_lv_pmos w=0.5u l=0.5u ng=1
-+ as=0.17p ad=0.17p ps=1.68u pd=1.68u                         ; pull-up, long against leakage
-XPO1S5 IB1 g1s5 VCC VCC sg13_lv_pmos w=480u l=2u ng=48
+XPO1S5 IB1 gs5 VCC VCC sg13_lv_pmos w=480u l=2u ng=48
 + as=94.2p ad=91.2p ps=518.84u pd=498.24u                     ; to 1.15 mA at code 5
-XTN1S5 g1s5 t5 vg GND sg13_lv_nmos w=5u l=0.5u ng=1
-+ as=1.70p ad=1.70p ps=10.68u pd=10.68u                       ; 0.1 um a finger, 25 ns at slow_cold
-XTP1S5 g1s5 tb5 vg VCC sg13_lv_pmos w=5u l=0.13u ng=1
-+ as=1.70p ad=1.70p ps=10.68u pd=10.68u                       ; helps at the hot corners
-XTU1S5 g1s5 t5 VCC VCC sg13_lv_pmos w=0.5u l=0.5u ng=1
-+ as=0.17p ad=0.17p ps=1.68u pd=1.68u                         ; pull-up, long against leakage
-XPO1S6 IB1 g1s6 VCC VCC sg13_lv_pmos w=700u l=2u ng=70
+XPO1S6 IB1 gs6 VCC VCC sg13_lv_pmos w=700u l=2u ng=70
 + as=136.0p ad=133.0p ps=747.20u pd=726.60u                   ; to 1.50 mA at code 6
-XTN1S6 g1s6 t6 vg GND sg13_lv_nmos w=7u l=0.5u ng=1
-+ as=2.38p ad=2.38p ps=14.68u pd=14.68u                       ; 0.1 um a finger, 25 ns at slow_cold
-XTP1S6 g1s6 tb6 vg VCC sg13_lv_pmos w=7u l=0.13u ng=1
-+ as=2.38p ad=2.38p ps=14.68u pd=14.68u                       ; helps at the hot corners
-XTU1S6 g1s6 t6 VCC VCC sg13_lv_pmos w=0.5u l=0.5u ng=1
-+ as=0.17p ad=0.17p ps=1.68u pd=1.68u                         ; pull-up, long against leakage
-XPO1S7 IB1 g1s7 VCC VCC sg13_lv_pmos w=2880u l=2u ng=288
+XPO1S7 IB1 gs7 VCC VCC sg13_lv_pmos w=2880u l=2u ng=288
 + as=550.2p ad=547.2p ps=3010.04u pd=2989.44u                 ; to 2.94 mA at code 7
-XTN1S7 g1s7 t7 vg GND sg13_lv_nmos w=29u l=0.5u ng=1
-+ as=9.86p ad=9.86p ps=58.68u pd=58.68u                       ; 0.1 um a finger, 25 ns at slow_cold
-XTP1S7 g1s7 tb7 vg VCC sg13_lv_pmos w=29u l=0.13u ng=1
-+ as=9.86p ad=9.86p ps=58.68u pd=58.68u                       ; helps at the hot corners
-XTU1S7 g1s7 t7 VCC VCC sg13_lv_pmos w=0.5u l=0.5u ng=1
-+ as=0.17p ad=0.17p ps=1.68u pd=1.68u                         ; pull-up, long against leakage
 
 * OUTPUT 2
 XPO2B IB2 vg VCC VCC sg13_lv_pmos w=1540u l=2u ng=154
 + as=295.6p ad=292.6p ps=1619.12u pd=1598.52u                 ; 0.77 mA at code 0
-XPO2S1 IB2 g2s1 VCC VCC sg13_lv_pmos w=160u l=2u ng=16
+XPO2S1 IB2 gs1 VCC VCC sg13_lv_pmos w=160u l=2u ng=16
 + as=33.4p ad=30.4p ps=186.68u pd=166.08u                     ; to 0.85 mA at code 1
-XTN2S1 g2s1 t1 vg GND sg13_lv_nmos w=2u l=0.5u ng=1
-+ as=0.68p ad=0.68p ps=4.68u pd=4.68u                         ; 0.1 um a finger, 25 ns at slow_cold
-XTP2S1 g2s1 tb1 vg VCC sg13_lv_pmos w=2u l=0.13u ng=1
-+ as=0.68p ad=0.68p ps=4.68u pd=4.68u                         ; helps at the hot corners
-XTU2S1 g2s1 t1 VCC VCC sg13_lv_pmos w=0.5u l=0.5u ng=1
-+ as=0.17p ad=0.17p ps=1.68u pd=1.68u                         ; pull-up, long against leakage
-XPO2S2 IB2 g2s2 VCC VCC sg13_lv_pmos w=160u l=2u ng=16
+XPO2S2 IB2 gs2 VCC VCC sg13_lv_pmos w=160u l=2u ng=16
 + as=33.4p ad=30.4p ps=186.68u pd=166.08u                     ; to 0.93 mA at code 2
-XTN2S2 g2s2 t2 vg GND sg13_lv_nmos w=2u l=0.5u ng=1
-+ as=0.68p ad=0.68p ps=4.68u pd=4.68u                         ; 0.1 um a finger, 25 ns at slow_cold
-XTP2S2 g2s2 tb2 vg VCC sg13_lv_pmos w=2u l=0.13u ng=1
-+ as=0.68p ad=0.68p ps=4.68u pd=4.68u                         ; helps at the hot corners
-XTU2S2 g2s2 t2 VCC VCC sg13_lv_pmos w=0.5u l=0.5u ng=1
-+ as=0.17p ad=0.17p ps=1.68u pd=1.68u                         ; pull-up, long against leakage
-XPO2S3 IB2 g2s3 VCC VCC sg13_lv_pmos w=220u l=2u ng=22
+XPO2S3 IB2 gs3 VCC VCC sg13_lv_pmos w=220u l=2u ng=22
 + as=44.8p ad=41.8p ps=248.96u pd=228.36u                     ; to 1.04 mA at code 3
-XTN2S3 g2s3 t3 vg GND sg13_lv_nmos w=2u l=0.5u ng=1
-+ as=0.68p ad=0.68p ps=4.68u pd=4.68u                         ; 0.1 um a finger, 25 ns at slow_cold
-XTP2S3 g2s3 tb3 vg VCC sg13_lv_pmos w=2u l=0.13u ng=1
-+ as=0.68p ad=0.68p ps=4.68u pd=4.68u                         ; helps at the hot corners
-XTU2S3 g2s3 t3 VCC VCC sg13_lv_pmos w=0.5u l=0.5u ng=1
-+ as=0.17p ad=0.17p ps=1.68u pd=1.68u                         ; pull-up, long against leakage
-XPO2S4 IB2 g2s4 VCC VCC sg13_lv_pmos w=460u l=2u ng=46
+XPO2S4 IB2 gs4 VCC VCC sg13_lv_pmos w=460u l=2u ng=46
 + as=90.4p ad=87.4p ps=498.08u pd=477.48u                     ; to 1.27 mA at code 4
-XTN2S4 g2s4 t4 vg GND sg13_lv_nmos w=5u l=0.5u ng=1
-+ as=1.70p ad=1.70p ps=10.68u pd=10.68u                       ; 0.1 um a finger, 25 ns at slow_cold
-XTP2S4 g2s4 tb4 vg VCC sg13_lv_pmos w=5u l=0.13u ng=1
-+ as=1.70p ad=1.70p ps=10.68u pd=10.68u                       ; helps at the hot corners
-XTU2S4 g2s4 t4 VCC VCC sg13_lv_pmos w=0.5u l=0.5u ng=1
-+ as=0.17p ad=0.17p ps=1.68u pd=1.68u                         ; pull-up, long against leakage
-XPO2S5 IB2 g2s5 VCC VCC sg13_lv_pmos w=660u l=2u ng=66
+XPO2S5 IB2 gs5 VCC VCC sg13_lv_pmos w=660u l=2u ng=66
 + as=128.4p ad=125.4p ps=705.68u pd=685.08u                   ; to 1.60 mA at code 5
-XTN2S5 g2s5 t5 vg GND sg13_lv_nmos w=7u l=0.5u ng=1
-+ as=2.38p ad=2.38p ps=14.68u pd=14.68u                       ; 0.1 um a finger, 25 ns at slow_cold
-XTP2S5 g2s5 tb5 vg VCC sg13_lv_pmos w=7u l=0.13u ng=1
-+ as=2.38p ad=2.38p ps=14.68u pd=14.68u                       ; helps at the hot corners
-XTU2S5 g2s5 t5 VCC VCC sg13_lv_pmos w=0.5u l=0.5u ng=1
-+ as=0.17p ad=0.17p ps=1.68u pd=1.68u                         ; pull-up, long against leakage
-XPO2S6 IB2 g2s6 VCC VCC sg13_lv_pmos w=980u l=2u ng=98
+XPO2S6 IB2 gs6 VCC VCC sg13_lv_pmos w=980u l=2u ng=98
 + as=189.2p ad=186.2p ps=1037.84u pd=1017.24u                 ; to 2.09 mA at code 6
-XTN2S6 g2s6 t6 vg GND sg13_lv_nmos w=10u l=0.5u ng=1
-+ as=3.40p ad=3.40p ps=20.68u pd=20.68u                       ; 0.1 um a finger, 25 ns at slow_cold
-XTP2S6 g2s6 tb6 vg VCC sg13_lv_pmos w=10u l=0.13u ng=1
-+ as=3.40p ad=3.40p ps=20.68u pd=20.68u                       ; helps at the hot corners
-XTU2S6 g2s6 t6 VCC VCC sg13_lv_pmos w=0.5u l=0.5u ng=1
-+ as=0.17p ad=0.17p ps=1.68u pd=1.68u                         ; pull-up, long against leakage
-XPO2S7 IB2 g2s7 VCC VCC sg13_lv_pmos w=4060u l=2u ng=406
+XPO2S7 IB2 gs7 VCC VCC sg13_lv_pmos w=4060u l=2u ng=406
 + as=774.4p ad=771.4p ps=4234.88u pd=4214.28u                 ; to 4.12 mA at code 7
-XTN2S7 g2s7 t7 vg GND sg13_lv_nmos w=41u l=0.5u ng=1
-+ as=13.94p ad=13.94p ps=82.68u pd=82.68u                       ; 0.1 um a finger, 25 ns at slow_cold
-XTP2S7 g2s7 tb7 vg VCC sg13_lv_pmos w=41u l=0.13u ng=1
-+ as=13.94p ad=13.94p ps=82.68u pd=82.68u                       ; helps at the hot corners
-XTU2S7 g2s7 t7 VCC VCC sg13_lv_pmos w=0.5u l=0.5u ng=1
-+ as=0.17p ad=0.17p ps=1.68u pd=1.68u                         ; pull-up, long against leakage
 
 * OUTPUT 3
 XPO3B IB3 vg VCC VCC sg13_lv_pmos w=3700u l=2u ng=370
 + as=706.0p ad=703.0p ps=3861.20u pd=3840.60u                 ; 1.85 mA at code 0
-XPO3S1 IB3 g3s1 VCC VCC sg13_lv_pmos w=120u l=2u ng=12
+XPO3S1 IB3 gs1 VCC VCC sg13_lv_pmos w=120u l=2u ng=12
 + as=25.8p ad=22.8p ps=145.16u pd=124.56u                     ; to 1.91 mA at code 1
-XTN3S1 g3s1 t1 vg GND sg13_lv_nmos w=2u l=0.5u ng=1
-+ as=0.68p ad=0.68p ps=4.68u pd=4.68u                         ; 0.1 um a finger, 25 ns at slow_cold
-XTP3S1 g3s1 tb1 vg VCC sg13_lv_pmos w=2u l=0.13u ng=1
-+ as=0.68p ad=0.68p ps=4.68u pd=4.68u                         ; helps at the hot corners
-XTU3S1 g3s1 t1 VCC VCC sg13_lv_pmos w=0.5u l=0.5u ng=1
-+ as=0.17p ad=0.17p ps=1.68u pd=1.68u                         ; pull-up, long against leakage
-XPO3S2 IB3 g3s2 VCC VCC sg13_lv_pmos w=300u l=2u ng=30
+XPO3S2 IB3 gs2 VCC VCC sg13_lv_pmos w=300u l=2u ng=30
 + as=60.0p ad=57.0p ps=332.00u pd=311.40u                     ; to 2.06 mA at code 2
-XTN3S2 g3s2 t2 vg GND sg13_lv_nmos w=3u l=0.5u ng=1
-+ as=1.02p ad=1.02p ps=6.68u pd=6.68u                         ; 0.1 um a finger, 25 ns at slow_cold
-XTP3S2 g3s2 tb2 vg VCC sg13_lv_pmos w=3u l=0.13u ng=1
-+ as=1.02p ad=1.02p ps=6.68u pd=6.68u                         ; helps at the hot corners
-XTU3S2 g3s2 t2 VCC VCC sg13_lv_pmos w=0.5u l=0.5u ng=1
-+ as=0.17p ad=0.17p ps=1.68u pd=1.68u                         ; pull-up, long against leakage
-XPO3S3 IB3 g3s3 VCC VCC sg13_lv_pmos w=400u l=2u ng=40
+XPO3S3 IB3 gs3 VCC VCC sg13_lv_pmos w=400u l=2u ng=40
 + as=79.0p ad=76.0p ps=435.80u pd=415.20u                     ; to 2.26 mA at code 3
-XTN3S3 g3s3 t3 vg GND sg13_lv_nmos w=4u l=0.5u ng=1
-+ as=1.36p ad=1.36p ps=8.68u pd=8.68u                         ; 0.1 um a finger, 25 ns at slow_cold
-XTP3S3 g3s3 tb3 vg VCC sg13_lv_pmos w=4u l=0.13u ng=1
-+ as=1.36p ad=1.36p ps=8.68u pd=8.68u                         ; helps at the hot corners
-XTU3S3 g3s3 t3 VCC VCC sg13_lv_pmos w=0.5u l=0.5u ng=1
-+ as=0.17p ad=0.17p ps=1.68u pd=1.68u                         ; pull-up, long against leakage
-XPO3S4 IB3 g3s4 VCC VCC sg13_lv_pmos w=240u l=2u ng=24
+XPO3S4 IB3 gs4 VCC VCC sg13_lv_pmos w=240u l=2u ng=24
 + as=48.6p ad=45.6p ps=269.72u pd=249.12u                     ; to 2.38 mA at code 4
-XTN3S4 g3s4 t4 vg GND sg13_lv_nmos w=2u l=0.5u ng=1
-+ as=0.68p ad=0.68p ps=4.68u pd=4.68u                         ; 0.1 um a finger, 25 ns at slow_cold
-XTP3S4 g3s4 tb4 vg VCC sg13_lv_pmos w=2u l=0.13u ng=1
-+ as=0.68p ad=0.68p ps=4.68u pd=4.68u                         ; helps at the hot corners
-XTU3S4 g3s4 t4 VCC VCC sg13_lv_pmos w=0.5u l=0.5u ng=1
-+ as=0.17p ad=0.17p ps=1.68u pd=1.68u                         ; pull-up, long against leakage
-XPO3S5 IB3 g3s5 VCC VCC sg13_lv_pmos w=240u l=2u ng=24
+XPO3S5 IB3 gs5 VCC VCC sg13_lv_pmos w=240u l=2u ng=24
 + as=48.6p ad=45.6p ps=269.72u pd=249.12u                     ; to 2.50 mA at code 5
-XTN3S5 g3s5 t5 vg GND sg13_lv_nmos w=2u l=0.5u ng=1
-+ as=0.68p ad=0.68p ps=4.68u pd=4.68u                         ; 0.1 um a finger, 25 ns at slow_cold
-XTP3S5 g3s5 tb5 vg VCC sg13_lv_pmos w=2u l=0.13u ng=1
-+ as=0.68p ad=0.68p ps=4.68u pd=4.68u                         ; helps at the hot corners
-XTU3S5 g3s5 t5 VCC VCC sg13_lv_pmos w=0.5u l=0.5u ng=1
-+ as=0.17p ad=0.17p ps=1.68u pd=1.68u                         ; pull-up, long against leakage
-XPO3S6 IB3 g3s6 VCC VCC sg13_lv_pmos w=240u l=2u ng=24
+XPO3S6 IB3 gs6 VCC VCC sg13_lv_pmos w=240u l=2u ng=24
 + as=48.6p ad=45.6p ps=269.72u pd=249.12u                     ; to 2.62 mA at code 6
-XTN3S6 g3s6 t6 vg GND sg13_lv_nmos w=2u l=0.5u ng=1
-+ as=0.68p ad=0.68p ps=4.68u pd=4.68u                         ; 0.1 um a finger, 25 ns at slow_cold
-XTP3S6 g3s6 tb6 vg VCC sg13_lv_pmos w=2u l=0.13u ng=1
-+ as=0.68p ad=0.68p ps=4.68u pd=4.68u                         ; helps at the hot corners
-XTU3S6 g3s6 t6 VCC VCC sg13_lv_pmos w=0.5u l=0.5u ng=1
-+ as=0.17p ad=0.17p ps=1.68u pd=1.68u                         ; pull-up, long against leakage
-XPO3S7 IB3 g3s7 VCC VCC sg13_lv_pmos w=240u l=2u ng=24
+XPO3S7 IB3 gs7 VCC VCC sg13_lv_pmos w=240u l=2u ng=24
 + as=48.6p ad=45.6p ps=269.72u pd=249.12u                     ; to 2.74 mA at code 7
-XTN3S7 g3s7 t7 vg GND sg13_lv_nmos w=2u l=0.5u ng=1
-+ as=0.68p ad=0.68p ps=4.68u pd=4.68u                         ; 0.1 um a finger, 25 ns at slow_cold
-XTP3S7 g3s7 tb7 vg VCC sg13_lv_pmos w=2u l=0.13u ng=1
-+ as=0.68p ad=0.68p ps=4.68u pd=4.68u                         ; helps at the hot corners
-XTU3S7 g3s7 t7 VCC VCC sg13_lv_pmos w=0.5u l=0.5u ng=1
-+ as=0.17p ad=0.17p ps=1.68u pd=1.68u                         ; pull-up, long against leakage
 
 * OUTPUT 4
 XPO4B IB4 vg VCC VCC sg13_lv_pmos w=4440u l=2u ng=444
 + as=846.6p ad=843.6p ps=4629.32u pd=4608.72u                 ; 2.21 mA at code 0
-XPO4S1 IB4 g4s1 VCC VCC sg13_lv_pmos w=160u l=2u ng=16
+XPO4S1 IB4 gs1 VCC VCC sg13_lv_pmos w=160u l=2u ng=16
 + as=33.4p ad=30.4p ps=186.68u pd=166.08u                     ; to 2.29 mA at code 1
-XTN4S1 g4s1 t1 vg GND sg13_lv_nmos w=2u l=0.5u ng=1
-+ as=0.68p ad=0.68p ps=4.68u pd=4.68u                         ; 0.1 um a finger, 25 ns at slow_cold
-XTP4S1 g4s1 tb1 vg VCC sg13_lv_pmos w=2u l=0.13u ng=1
-+ as=0.68p ad=0.68p ps=4.68u pd=4.68u                         ; helps at the hot corners
-XTU4S1 g4s1 t1 VCC VCC sg13_lv_pmos w=0.5u l=0.5u ng=1
-+ as=0.17p ad=0.17p ps=1.68u pd=1.68u                         ; pull-up, long against leakage
-XPO4S2 IB4 g4s2 VCC VCC sg13_lv_pmos w=540u l=2u ng=54
+XPO4S2 IB4 gs2 VCC VCC sg13_lv_pmos w=540u l=2u ng=54
 + as=105.6p ad=102.6p ps=581.12u pd=560.52u                   ; to 2.56 mA at code 2
-XTN4S2 g4s2 t2 vg GND sg13_lv_nmos w=5u l=0.5u ng=1
-+ as=1.70p ad=1.70p ps=10.68u pd=10.68u                         ; 0.1 um a finger, 25 ns at slow_cold
-XTP4S2 g4s2 tb2 vg VCC sg13_lv_pmos w=5u l=0.13u ng=1
-+ as=1.70p ad=1.70p ps=10.68u pd=10.68u                         ; helps at the hot corners
-XTU4S2 g4s2 t2 VCC VCC sg13_lv_pmos w=0.5u l=0.5u ng=1
-+ as=0.17p ad=0.17p ps=1.68u pd=1.68u                         ; pull-up, long against leakage
-XPO4S3 IB4 g4s3 VCC VCC sg13_lv_pmos w=600u l=2u ng=60
+XPO4S3 IB4 gs3 VCC VCC sg13_lv_pmos w=600u l=2u ng=60
 + as=117.0p ad=114.0p ps=643.40u pd=622.80u                   ; to 2.86 mA at code 3
-XTN4S3 g4s3 t3 vg GND sg13_lv_nmos w=6u l=0.5u ng=1
-+ as=2.04p ad=2.04p ps=12.68u pd=12.68u                       ; 0.1 um a finger, 25 ns at slow_cold
-XTP4S3 g4s3 tb3 vg VCC sg13_lv_pmos w=6u l=0.13u ng=1
-+ as=2.04p ad=2.04p ps=12.68u pd=12.68u                       ; helps at the hot corners
-XTU4S3 g4s3 t3 VCC VCC sg13_lv_pmos w=0.5u l=0.5u ng=1
-+ as=0.17p ad=0.17p ps=1.68u pd=1.68u                         ; pull-up, long against leakage
-XPO4S4 IB4 g4s4 VCC VCC sg13_lv_pmos w=480u l=2u ng=48
+XPO4S4 IB4 gs4 VCC VCC sg13_lv_pmos w=480u l=2u ng=48
 + as=94.2p ad=91.2p ps=518.84u pd=498.24u                     ; to 3.10 mA at code 4
-XTN4S4 g4s4 t4 vg GND sg13_lv_nmos w=5u l=0.5u ng=1
-+ as=1.70p ad=1.70p ps=10.68u pd=10.68u                       ; 0.1 um a finger, 25 ns at slow_cold
-XTP4S4 g4s4 tb4 vg VCC sg13_lv_pmos w=5u l=0.13u ng=1
-+ as=1.70p ad=1.70p ps=10.68u pd=10.68u                       ; helps at the hot corners
-XTU4S4 g4s4 t4 VCC VCC sg13_lv_pmos w=0.5u l=0.5u ng=1
-+ as=0.17p ad=0.17p ps=1.68u pd=1.68u                         ; pull-up, long against leakage
-XPO4S5 IB4 g4s5 VCC VCC sg13_lv_pmos w=360u l=2u ng=36
+XPO4S5 IB4 gs5 VCC VCC sg13_lv_pmos w=360u l=2u ng=36
 + as=71.4p ad=68.4p ps=394.28u pd=373.68u                     ; to 3.28 mA at code 5
-XTN4S5 g4s5 t5 vg GND sg13_lv_nmos w=4u l=0.5u ng=1
-+ as=1.36p ad=1.36p ps=8.68u pd=8.68u                         ; 0.1 um a finger, 25 ns at slow_cold
-XTP4S5 g4s5 tb5 vg VCC sg13_lv_pmos w=4u l=0.13u ng=1
-+ as=1.36p ad=1.36p ps=8.68u pd=8.68u                         ; helps at the hot corners
-XTU4S5 g4s5 t5 VCC VCC sg13_lv_pmos w=0.5u l=0.5u ng=1
-+ as=0.17p ad=0.17p ps=1.68u pd=1.68u                         ; pull-up, long against leakage
-XPO4S6 IB4 g4s6 VCC VCC sg13_lv_pmos w=300u l=2u ng=30
+XPO4S6 IB4 gs6 VCC VCC sg13_lv_pmos w=300u l=2u ng=30
 + as=60.0p ad=57.0p ps=332.00u pd=311.40u                     ; to 3.43 mA at code 6
-XTN4S6 g4s6 t6 vg GND sg13_lv_nmos w=3u l=0.5u ng=1
-+ as=1.02p ad=1.02p ps=6.68u pd=6.68u                         ; 0.1 um a finger, 25 ns at slow_cold
-XTP4S6 g4s6 tb6 vg VCC sg13_lv_pmos w=3u l=0.13u ng=1
-+ as=1.02p ad=1.02p ps=6.68u pd=6.68u                         ; helps at the hot corners
-XTU4S6 g4s6 t6 VCC VCC sg13_lv_pmos w=0.5u l=0.5u ng=1
-+ as=0.17p ad=0.17p ps=1.68u pd=1.68u                         ; pull-up, long against leakage
-XPO4S7 IB4 g4s7 VCC VCC sg13_lv_pmos w=300u l=2u ng=30
+XPO4S7 IB4 gs7 VCC VCC sg13_lv_pmos w=300u l=2u ng=30
 + as=60.0p ad=57.0p ps=332.00u pd=311.40u                     ; to 3.58 mA at code 7
-XTN4S7 g4s7 t7 vg GND sg13_lv_nmos w=3u l=0.5u ng=1
-+ as=1.02p ad=1.02p ps=6.68u pd=6.68u                         ; 0.1 um a finger, 25 ns at slow_cold
-XTP4S7 g4s7 tb7 vg VCC sg13_lv_pmos w=3u l=0.13u ng=1
-+ as=1.02p ad=1.02p ps=6.68u pd=6.68u                         ; helps at the hot corners
-XTU4S7 g4s7 t7 VCC VCC sg13_lv_pmos w=0.5u l=0.5u ng=1
-+ as=0.17p ad=0.17p ps=1.68u pd=1.68u                         ; pull-up, long against leakage
 
 * START-UP
 * XSU lifts su while the gate line carries no current, and XSS pulls vpc into
@@ -704,30 +374,30 @@ XSK su nk GND GND sg13_lv_nmos w=4u l=4u ng=1
 + as=1.36p ad=1.36p ps=8.68u pd=8.68u                         ; as XSN
 
 * WIRE LOADS
-* The gate line runs past every output group, vn, vc and vc2 along the copies,
-* the trim lines to all four outputs, and each output to its stage.
-Cwire_vg vg GND 100f
-Cwire_vn vn GND 30f
-Cwire_vc vc GND 20f
-Cwire_vc2 vc2 GND 20f
-Cwire_vpc vpc GND 10f
-Cwire_vr vr GND 10f
-Cwire_t1 t1 GND 10f
-Cwire_t2 t2 GND 10f
-Cwire_t3 t3 GND 10f
-Cwire_t4 t4 GND 10f
-Cwire_t5 t5 GND 10f
-Cwire_t6 t6 GND 10f
-Cwire_t7 t7 GND 10f
-Cwire_tb1 tb1 GND 10f
-Cwire_tb2 tb2 GND 10f
-Cwire_tb3 tb3 GND 10f
-Cwire_tb4 tb4 GND 10f
-Cwire_tb5 tb5 GND 10f
-Cwire_tb6 tb6 GND 10f
-Cwire_tb7 tb7 GND 10f
-Cwire_ib1 IB1 GND 40f
-Cwire_ib2 IB2 GND 40f
-Cwire_ib3 IB3 GND 40f
-Cwire_ib4 IB4 GND 40f
+* From the extraction of the first drawing of the core. The gate line and
+* the outputs run over the VCC straps of the common finger array.
+Cwire_vg vg VCC 8.3p
+Cwire_vr vr VCC 2.7p
+Cwire_vn vn GND 1.5p
+Cwire_vc vc GND 0.8p
+Cwire_vc2 vc2 GND 0.8p
+Cwire_vpc vpc GND 0.2p
+Cwire_t1 t1 GND 0.2p
+Cwire_tb1 tb1 GND 0.2p
+Cwire_t2 t2 GND 0.2p
+Cwire_tb2 tb2 GND 0.2p
+Cwire_t3 t3 GND 0.2p
+Cwire_tb3 tb3 GND 0.2p
+Cwire_t4 t4 GND 0.2p
+Cwire_tb4 tb4 GND 0.2p
+Cwire_t5 t5 GND 0.2p
+Cwire_tb5 tb5 GND 0.2p
+Cwire_t6 t6 GND 0.2p
+Cwire_tb6 tb6 GND 0.2p
+Cwire_t7 t7 GND 0.2p
+Cwire_tb7 tb7 GND 0.2p
+Cwire_ib1 IB1 VCC 4.3p
+Cwire_ib2 IB2 VCC 5.0p
+Cwire_ib3 IB3 VCC 4.3p
+Cwire_ib4 IB4 VCC 4.7p
 .ends bias_core

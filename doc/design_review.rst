@@ -2,9 +2,10 @@ Design review
 =============
 
 The plan was reviewed before any circuit was drawn, by reading and hand calculation against the kit's model
-parameters. A second review of the revised plan added three cases (S1 to S3). Each row below gives the failing
-case, its severity, what the design does about it, and the check that covers it. Where a check is pending, its
-row in ``signoff/pending`` says why.
+parameters. A second review of the revised plan added three cases (S1 to S3). The first cut was then measured one
+factor at a time at every corner, which gave R11 to R19, and a review of the revision with a process trim gave R20
+to R24. Each row below gives the failing case, its severity, what the design does about it, and the check that
+covers it. Where a check is pending, its row in ``signoff/pending`` says why.
 
 .. list-table::
    :header-rows: 1
@@ -104,3 +105,91 @@ row in ``signoff/pending`` says why.
      - The transistor p1db bench also runs at fast_hot and is held to 1.6 V. The model must take its peak Vce
        from the S4 block simulation's collector waveform.
      - vce_peak_transistors now. The model rule stands with the model's pending row.
+   * - R11
+     - Every collector feed leaned on one ideal rail node. 5 pH of rail between the feeds took S21 from 18.6 to
+       10.1 dB.
+     - high
+     - Each feed has its own series-resonant RF short (five 0.5 pF plates with their cap_rfcmim leads and one
+       1 pH via stack), below 0.3 ohm from 57 to 66 GHz at every cap corner. The rail runs as four lines from the
+       pad along the chain, 150 um a stage pitch.
+     - Project row rail_sensitivity (sparam bench, 10 pH more in every rail segment, at most 0.5 dB), and the
+       kick bench.
+   * - R12
+     - No emitter-return inductance, and extraction adds none. 2.5 pH cost 0.74 dB of S21.
+     - high
+     - Each stage returns its emitters and replicas through E, and an estimate from the drawn strap and via stack
+       (2.1 to 2.5 pH) sits beside the drawn stage in every bench. The stages are drawn as two rows facing the
+       ground point to keep it short.
+     - Every bench of the whole amplifier and stage_mu carry the estimates.
+   * - R13
+     - stage_mu biased the stages with ideal PTAT sources and hid a mu of 0.99 at fast_hot.
+     - high
+     - stage_mu feeds each stage from a second bias core on the same trim pins. The replica-node bypass returns to
+       the ground mesh, because a bypass to E let the core's output capacitance short the emitter return and took
+       mu below 0.9 near 100 GHz.
+     - Project rows stage_mu_s1 to s4 at every corner.
+   * - R14
+     - The PTAT core ran in moderate inversion with 0.48 V of drain difference, and S4 current moved 14.8% over
+       the supply range.
+     - high
+     - XM1 at IC 0.05 to 0.08, the pair at equal drain-source voltage through a copy of the core resistor, two
+       NMOS cascode levels, a cascoded core mirror and a reference that sees the outputs' drain voltage.
+     - Project rows supply_sensitivity (supply bench, 3%) and core_branch (startup bench, 0.95 V).
+   * - R15
+     - The npn13G2 corner alone spans 9.7 dB of S21.
+     - high
+     - Three-bit trim set at test, 27 C and 1.2 V.
+     - Rows s21_min, s21_max, gain_60g at every corner with the code each bench finds.
+   * - R16
+     - S4's DC current rose 21 to 48% with drive, so compression at fast_hot came late and peaked at 1.706 V.
+     - high
+     - 300 ohm rsil ballasts with replica ballasts scaled to them, and the trim's S4 map.
+     - Rows op1db, vce_peak_transistors, vce_peak_code0 and vce_peak_code1; the p1db bench prints S4's DC
+       current at each level and its rise to P1dB.
+   * - R17
+     - The drivers gave half the compression at slow while their back-offs read 4 to 5 dB.
+     - medium
+     - The third stage's load is held at 15 to 20 ohm at its devices, so the output stage sets the compression.
+     - The p1db bench prints each stage's gain drop; project row driver_drop (a third of a dB) at tt and slow.
+   * - R18
+     - Fixed P1dB levels could fall 4.5 dB apart around a corner's P1dB, and the settle rule took a crest as
+       settled.
+     - medium
+     - A coarse pass finds each corner's own input P1dB, and six levels 1.5 dB apart are centred on it. A level is
+       settled when three successive 1 ns windows agree pairwise.
+     - Unit tests of the level placement and of a record that rings so that two windows astride a crest agree.
+   * - R19
+     - The whole amplifier's mu minimum sits at 1 GHz, where it says nothing about the active chain.
+     - low
+     - The sparam bench also prints mu_active_min, the lowest mu where S21 is above -20 dB.
+     - The sparam bench.
+   * - R20
+     - Scaling every stage current cannot bring a slow part to target.
+     - critical
+     - The trim scales S1 and S2 over a thermometer-decoded ladder (middle code near half the first cut's current,
+       top code four times that) and S3 and S4 over a gentler map. The stabilising networks lose gain below the
+       band only (bypassed series base resistors, lighter feedback through large capacitors).
+     - Rows s21_min, s21_max and gain_60g at every corner; the one-factor runs in doc/failures.rst.
+   * - R21
+     - A 60 GHz trim target left slow without margin.
+     - high
+     - The search targets the lower of S21 at 57 and 66 GHz.
+     - The sparam bench prints S21 at 57, 60 and 66 GHz and the code.
+   * - R22
+     - A stiff S4 base feed costs typical OP1dB.
+     - high
+     - The ballast stops at 300 ohm. 600 ohm took the DC rise only from 28.5 to 25.2% and cost 0.38 dB of OP1dB.
+     - Row op1db at tt and slow, project rows on peak Vce at fast_hot.
+   * - R23
+     - At the lowest codes the start-up never released.
+     - high
+     - The start-up senses two reference fingers that the trim never switches and releases at 8 to 21% of the
+       settled current.
+     - Project row startup_off (gate-source voltage in the operating point at codes 0 and 7, fast and slow_cold),
+       and the startup benches at the found code and codes 0 and 7.
+   * - R24
+     - A trim search inside a deck can run at the corner's temperature unnoticed.
+     - medium
+     - The search sets 27 C and 1.2 V and steps the codes by alter with no reset between them, then resets and
+       applies the code.
+     - Project rows search_temp_BENCH and search_vdd_BENCH on every bench.
