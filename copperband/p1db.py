@@ -51,7 +51,12 @@ FINE_STEP_DB = 1.5
 FINE_COUNT = 6
 HIGH_OFFSETS_DB = (8.0,)
 
-# Codes also swept at the breakdown corner, for the output stage's peak Vce
+# The high level serves Psat and the driver back-offs, whose rows are judged at these corners only
+HIGH_CORNERS = ("tt", "slow")
+
+# Codes also swept at the breakdown corner, for the output stage's peak Vce. They take the found code's estimate of
+# input P1dB, moved by the difference of small-signal gain, since the output stage sets the output P1dB and its
+# current changes little between neighbouring codes.
 LOW_CODES = (0, 1)
 LOW_CODE_CORNER = "fast_hot"
 
@@ -412,7 +417,7 @@ def estimate_ip1db(drives_dbm, drops_db):
     return float(drives[nearest] - knee_offset(drops[nearest]) + target)
 
 
-def placement(estimate_dbm):
+def placement(estimate_dbm, high=True):
     """Drives of the fine and high levels around an estimate of input P1dB."""
     if not math.isfinite(estimate_dbm):
         raise BadRecord(f"the P1dB estimate {estimate_dbm!r} is not a number")
@@ -421,7 +426,7 @@ def placement(estimate_dbm):
                             f"the small-signal level ({SMALL_SIGNAL_DBM:g} dBm)")
     offsets = FINE_STEP_DB * (np.arange(FINE_COUNT) - (FINE_COUNT - 1) / 2)
     fine = tuple(float(estimate_dbm + offset) for offset in offsets)
-    high = tuple(float(estimate_dbm + offset) for offset in HIGH_OFFSETS_DB)
+    high = tuple(float(estimate_dbm + offset) for offset in HIGH_OFFSETS_DB) if high else ()
     return fine, high
 
 
@@ -489,21 +494,21 @@ def vce_peak(levels):
     return at_drive([level.drive_dbm for level in levels], [level.vce_peak_v for level in levels], chain.ip1db_dbm)
 
 
-def figures(levels):
-    """Every figure of one sweep, in print order."""
-    drives = [level.drive_dbm for level in levels]
+def figures(levels, high=True):
+    """Every figure of one sweep, in print order. Without the high level a sweep has no Psat, PAE or back-off."""
     chain = chain_compression(levels)
     found = {
         "op1db_dbm": chain.op1db_dbm,
         "ip1db_dbm": chain.ip1db_dbm,
         "gain_db": chain.gain_db,
-        "psat_dbm": chain.psat_dbm,
-        "pae_peak_pct": chain.pae_peak_pct,
-        "vce_peak_v": vce_peak(levels),
     }
+    if high:
+        found["psat_dbm"] = chain.psat_dbm
+        found["pae_peak_pct"] = chain.pae_peak_pct
+    found["vce_peak_v"] = vce_peak(levels)
 
     # DRIVER BACK-OFF
-    for stage in DRIVERS:
+    for stage in DRIVERS if high else ():
         try:
             found[f"backoff_s{stage}_db"] = backoff(levels, stage, chain.ip1db_dbm)
         except NoCompression as error:
@@ -549,38 +554,59 @@ def _gather(jobs, what):
     return results
 
 
-def sweep(pool, folder, code, vdd, header, netlist, root, primary=True):
-    """The small-signal level and coarse pass, then the fine and high levels around the estimated P1dB."""
-    prefix = "level" if primary else f"code {code} at"
+def small_signal_gain(level):
+    return level.pout_dbm - level.drive_dbm
 
-    # SMALL SIGNAL AND COARSE PASS
-    small = pool.submit(run_level, folder / "level_0", SMALL_SIGNAL_DBM, code, vdd, header, netlist, root)
-    coarse = [(f"code {code} coarse {drive:+.1f} dBm",
-               pool.submit(run_coarse, folder / f"coarse_{index}", drive, code, header, netlist, root))
-              for index, drive in enumerate(COARSE_DBM)]
-    small, = _gather([(f"code {code} small-signal level", small)], "levels")
-    coarse = _gather(coarse, "coarse levels")
-    drops = coarse_drops(small, coarse)
-    for level, drop in zip(coarse, drops):
-        print(f"code {code} coarse {level.drive_dbm:+6.1f} dBm: drop {drop:6.3f} dB over "
-              f"{early_window()[0] * 1e9:g} to {early_window()[1] * 1e9:g} ns, cpu {level.cpu_s:.1f} s",
-              file=sys.stderr)
-    estimate = estimate_ip1db([level.drive_dbm for level in coarse], drops)
-    fine, high = placement(estimate)
-    print(f"code {code} input P1dB estimate {estimate:.2f} dBm", file=sys.stderr)
 
-    # FINE AND HIGH LEVELS
-    drives = (*fine, *high)
-    jobs = [(f"code {code} level {drive:+.2f} dBm",
-             pool.submit(run_level, folder / f"level_{index}", drive, code, vdd, header, netlist, root))
-            for index, drive in enumerate(drives, start=1)]
-    levels = [small] + _gather(jobs, "levels")
+def report(levels, prefix):
     for level in levels:
         print(f"{prefix} {level.drive_dbm:+6.2f} dBm: pout {level.pout_dbm:7.3f} dBm, pdc {level.pdc_mw:7.2f} mW, "
               f"vce peak {level.vce_peak_v:.4f} V, s4 idc {level.s4_idc_ma:6.2f} mA, settled at "
               f"{level.settled_ns:.0f} ns, cpu {level.cpu_s:.1f} s", file=sys.stderr)
-    cpu = sum(item.cpu_s for item in [*levels, *coarse])
-    return levels, cpu
+
+
+def sweeps(pool, bench, codes, vdd, header, netlist, root, high):
+    """Levels of every code. The first code gets a coarse pass; the others take its estimate of input P1dB, moved
+    by their difference of small-signal gain. Only the first code gets the high level, and only if high is set."""
+    first, others = codes[0], codes[1:]
+
+    # SMALL SIGNAL AND COARSE PASS
+    small = [(f"code {code} small-signal level",
+              pool.submit(run_level, bench / f"code_{code}" / "level_0", SMALL_SIGNAL_DBM, code, vdd, header,
+                          netlist, root))
+             for code in codes]
+    coarse = [(f"code {first} coarse {drive:+.1f} dBm",
+               pool.submit(run_coarse, bench / f"code_{first}" / f"coarse_{index}", drive, first, header, netlist,
+                           root))
+              for index, drive in enumerate(COARSE_DBM)]
+    small = dict(zip(codes, _gather(small, "levels")))
+    coarse = _gather(coarse, "coarse levels")
+    drops = coarse_drops(small[first], coarse)
+    for level, drop in zip(coarse, drops):
+        print(f"code {first} coarse {level.drive_dbm:+6.1f} dBm: drop {drop:6.3f} dB over "
+              f"{early_window()[0] * 1e9:g} to {early_window()[1] * 1e9:g} ns, cpu {level.cpu_s:.1f} s",
+              file=sys.stderr)
+    estimates = {first: estimate_ip1db([level.drive_dbm for level in coarse], drops)}
+    for code in others:
+        estimates[code] = estimates[first] + small_signal_gain(small[first]) - small_signal_gain(small[code])
+    for code in codes:
+        print(f"code {code} input P1dB estimate {estimates[code]:.2f} dBm", file=sys.stderr)
+
+    # FINE AND HIGH LEVELS
+    jobs = {}
+    for code in codes:
+        fine, top = placement(estimates[code], high=high and code == first)
+        jobs[code] = [(f"code {code} level {drive:+.2f} dBm",
+                       pool.submit(run_level, bench / f"code_{code}" / f"level_{index}", drive, code, vdd, header,
+                                   netlist, root))
+                      for index, drive in enumerate((*fine, *top), start=1)]
+    found = {}
+    for code in codes:
+        levels = [small[code]] + _gather(jobs[code], "levels")
+        report(levels, "level" if code == first else f"code {code} at")
+        found[code] = levels
+    cpu = sum(level.cpu_s for levels in found.values() for level in levels) + sum(level.cpu_s for level in coarse)
+    return found, cpu
 
 
 def _environment(name):
@@ -612,23 +638,20 @@ def main():
             codes += [code for code in LOW_CODES if code != search.code]
 
         # LEVELS, SIDE BY SIDE
-        with ThreadPoolExecutor(max_workers=JOBS) as pool, ThreadPoolExecutor(max_workers=len(codes)) as outer:
-            jobs = [(f"trim code {code}", outer.submit(sweep, pool, bench / f"code_{code}", code, vdd, header,
-                                                       netlist, root, code == search.code))
-                    for code in codes]
-        sweeps = dict(zip(codes, _gather(jobs, "sweeps")))
-        levels, _ = sweeps[search.code]
+        high = corner in HIGH_CORNERS
+        with ThreadPoolExecutor(max_workers=JOBS) as pool:
+            swept, cpu = sweeps(pool, bench, codes, vdd, header, netlist, root, high)
         found = {
             "trim_code": float(search.code),
             "search_temp_c": search.temp_c,
             "search_vdd_v": search.vdd_v,
             "trim_s21_low_db": search.s21_low_db,
-            **figures(levels),
+            **figures(swept[search.code], high),
         }
         if corner == LOW_CODE_CORNER:
             for code in LOW_CODES:
-                found[f"vce_peak_code{code}_v"] = vce_peak(sweeps[code][0])
-        cpu = search.cpu_s + sum(cpu for _, cpu in sweeps.values())
+                found[f"vce_peak_code{code}_v"] = vce_peak(swept[code])
+        cpu += search.cpu_s
         print(f"cpu of this corner: {cpu:.0f} s", file=sys.stderr)
 
         for name, value in found.items():

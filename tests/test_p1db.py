@@ -586,10 +586,16 @@ def test_main_sweeps_the_low_codes_at_fast_hot(monkeypatch, tmp_path, capsys, fo
     assert figures["vce_peak_code1_v"] == pytest.approx(1.35, abs=2e-4)
     assert figures["vce_peak_v"] == pytest.approx(1.3 + 0.05 * found_code, abs=2e-4)
     assert sorted({code for _, code, _ in amplifier.runs}) == sorted([found_code, *extra])
-    # each code has its own small-signal level, coarse pass and eight levels around its own P1dB
+    # at fast_hot no code gets the high level, so Psat and the back-offs are not printed
+    assert "psat_dbm" not in figures and not any(name.startswith("backoff") for name in figures)
+    # only the found code gets a coarse pass; every code gets its small-signal level and six fine levels, centred on
+    # its own P1dB because the estimate moves with the gain
+    assert [run[1] for run in amplifier.runs if run[0] == "coarse"] == [found_code] * len(p1db.COARSE_DBM)
     for code in [found_code, *extra]:
-        assert len([run for run in amplifier.runs if run[:2] == ("level", code)]) == 8
-        assert len([run for run in amplifier.runs if run[:2] == ("coarse", code)]) == len(p1db.COARSE_DBM)
+        drives = sorted(drive for kind, level_code, drive in amplifier.runs if (kind, level_code) == ("level", code))
+        assert len(drives) == 7 and drives[0] == p1db.SMALL_SIGNAL_DBM
+        own = rapp_ip1db(amplifier.gain(code), PSAT_DBM)
+        assert (drives[1] + drives[6]) / 2 == pytest.approx(own, abs=0.1)
 
 
 def test_main_fails_on_an_unsettled_level(monkeypatch, tmp_path, capsys):
