@@ -3,8 +3,8 @@ Failures
 
 These are the attempts that did not work, with what we measured and what replaced them.
 
-Bias core
----------
+Bias core, first cut
+--------------------
 
 The figures in this section come from ngspice runs of the bias core with stand-in replica loads, made while it
 was sized, before the stages existed.
@@ -24,8 +24,65 @@ Start-up comparator with short channels
 Output mirror length
    At L = 1u the outputs ran 6% low at slow_cold, where they have only 0.19 V of source-drain voltage against about 0.53 V in the diode. At L = 2u the error is -3.4% there.
 
-Signal chain
-------------
+Bias core, trimmed
+------------------
+
+The figures in this section come from scratch decks with the corner headers of the sign-off command and the whole
+amplifier around the core, with ammeters on IB1 to IB4 and the trim pins strapped, and from ``signoff sim`` runs of
+the startup, startup_slow, supply and kick benches at the five corners, unless a run is named.
+
+Equal drain voltages on the pair
+   XM1 at an inversion coefficient of 0.1 or less has only 2.5 to 3.4 UT of drain at fast_hot. With the wide
+   device's drain tied to XM1's, the core resistor carried 0.91 times VT ln 8 there against 1.07 at tt (0.80 with
+   1u-long units), because part of XM1's current flows in reverse. The pair is now held at equal drain-source
+   voltage through XRA, a copy of the core resistor, so the wide device's drain sits one resistor drop (40 to
+   74 mV) above XM1's.
+
+One cascode level
+   With one NMOS cascode level (L of 2u to 8u), XM2's drain and the copies' drains moved 5 to 7 mV over the supply
+   range and the outputs moved 2.3 to 2.9%. A second level (XMC2B, XMCE and XRC) holds them within a millivolt.
+
+Core mirror without a cascode
+   XP1 sat at 0.27 V of drain at slow_cold, in its knee, and the XP1 to XP2 ratio moved 1.4% over the supply
+   range, so the outputs moved 2.5%. The core mirror is now a self-biased cascode (XPC1, XPC2) with the bulks on
+   the sources.
+
+Core branch over 0.95 V
+   With XP1 and XP2 at 80u/4u (inversion coefficient near 5), the branch needed 1.02 V at slow and slow_cold:
+   0.53 V of PMOS diode, two cascode levels at 4 kT/q and the wide device's drain (startup bench, corner runs of
+   commit 949ddc2). At 160u/1u (near 0.6) it needs 0.889 V at slow and 0.929 V at slow_cold, with start-up within
+   0.64 us and the outputs within 1.38% over the supply range.
+
+Large cascodes
+   At 320u/4u the gates on vc charged through XRA and XM1 for over 400 ns, and tt settled in 1.15 us. The
+   cascodes are 80u/0.5u and the PTAT units 0.5u long.
+
+Start-up strength
+   XSS at 1u/2u overshot the rail 1.95 times. At 0.5u/4u, slow on code 7 settled in 0.93 us. 1u/4u is between.
+
+Short pass devices
+   The n pass devices of the trim segments at 0.13u stayed in weak inversion at slow_cold (5 against 67 uS/um at
+   0.5u), the segment gates lagged the gate line by 17 to 52 mV at 600 ns, and slow_cold on code 7 took 0.90 us.
+   At 0.5u long and 0.1 um a finger they take 0.75 us. A kick on the gate line did not help (0.885 us).
+
+A core that made every transient seven times slower
+   The first drawing-ready core had 336 devices: 32 distribution chains and a switch set for each of the 28
+   segments. A 1 ns level of the p1db bench took 70 s of CPU against 14.4 s with the first cut's core, at the same
+   number of iterations, so the cost was device evaluation (scratch decks of the tt level at -22 dBm). The
+   segments of the four outputs that turn on at the same code now share one gate line and one switch set, and the
+   distribution is four chains of eight units, drawn as units: 37.7 s for the same record. KLU instead of
+   SPARSE gave 34.6 s. Merging the eight XM2 units and dropping the PMOS pass devices gave no more (35.8 to
+   38.3 s), so the remaining PSP devices set the cost.
+
+An operating point lost at slow_cold
+   With the distribution as one chain 32 units wide, the operating point at slow_cold on code 0 failed gmin and
+   source stepping, and ngspice's fallback left the core off, which the start-up bench reported. More iterations,
+   more steps, a larger gmin, rshunt and nodesets on the core and on the replica nodes did not help. The core
+   alone converged, and so did either merge on its own. Four chains of eight units converge at every corner and
+   code that the benches run.
+
+Signal chain, first cut
+-----------------------
 
 The figures in this section come from ngspice runs at tt made while the chain was tuned, with the decks of the
 time, not from a signoff run.
@@ -61,6 +118,155 @@ Mirror fingers against replica ratios
    to 8.5 (7.4 in the second stage, whose replica is 1:7), so the stages ran at 13.9, 14.9, 20.3 and
    24.6 mA. The fingers are now 306, 431, 446 and 538.
 
+Rail, returns and stages
+------------------------
+
+The stage figures in this section come from a scratch harness: one stage between 50 ohm bias tees, fed by an
+ideal current into IB, with its emitter return, at the corner headers of the sign-off command. The chain figures
+come from ``signoff sim`` runs of the sparam and stage_mu benches, or from a numpy cascade of the matches around
+measured stage 2-ports, which agreed with ngspice within 0.1 dB.
+
+Emitter returns and rail lines on the first cut
+   With emitter-return estimates of 2.5 to 3.5 pH and the rail drawn as lines with an RF short at every feed, the
+   first cut's chain fell from 17.65 to 18.59 dB at tt to 8.46 to 11.30 dB (sparam at tt on the first cut's stages
+   and matches with the returns, feeds and rail added, before b3e221b). The returns alone took the top of the band to 11.87 dB.
+
+Bypass units above resonance
+   Four 250 fF units with 10.8 pH leads gave 1.3 to 1.8 ohm from 57 to 66 GHz. Five 0.5 pF plates, each with the
+   cap_rfcmim lead of an 18 um plate fed across its width (fitted as 9.05 pH and 0.14 ohm, within 0.08 ohm of
+   cap_rfcmim from 50 to 70 GHz), on one 1 pH via stack, resonate near 62 GHz and stay below 0.225, 0.30 and
+   0.29 ohm at the typical, wcs and bcs cap corners. With them, 10 pH more in every rail segment moves S21 by
+   0.04 dB at most.
+
+Series base resistors lossy across the band
+   The first cut's stages gave 5.2 to 6.6 dB of maximum available gain at 60 GHz with their returns, against
+   about 12 dB for the bare devices. A capacitor across each series base resistor, lighter feedback through
+   larger capacitors and 300 ohm ballasts gave back 2 to 3 dB a stage. The largest bypass tried (0.35 pF on
+   S1 to S3) gave 1 dB more, but mu fell to 0.98 near 40 GHz at slow_cold with a 1.5 pH return, so the bypass is
+   0.2 pF (0.3 pF on S4). With 4 pF of feedback capacitance, mu fell to 0.97 to 0.99 at 1 GHz at fast_hot on the
+   highest trim current, so the drivers have 6 and 8 pF and S4 12 pF.
+
+Replica bypass returned to E
+   With the replica-node bypass on E, every stage alone fell to mu 0.83 to 0.90 near 100 GHz in the stage_mu
+   bench at tt. The bias core's output capacitance to the rail, in parallel with the bypass, shorted the emitter
+   return. In the harness, 10 pF from IB to ground took stage1 from 1.12 to 0.72. The bypass now returns to the
+   ground mesh, and the stage no longer depends on how IB is terminated.
+
+One row of cells
+   The first drawing put the gain cells in one row with the replicas between them, 40 to 65 um from the ground
+   point, and gave 4.5 to 7.8 pH of drawn return. Each pH costs a stage 0.4 to 0.8 dB of gain. The cells now face
+   each other across a channel, with the ground point between them: 2.2 to 2.9 pH with the replicas between the
+   cells.
+
+Matches tuned for gain starved the third stage
+   The gain-optimal interstage put 6.3 ohm at the third stage's devices. At tt (p1db bench, first-cut core) S3
+   backed off only 2.25 dB from its own compression at the chain's P1dB. 15% more S3 current gave 2.50 dB. With
+   the load held at 15 to 20 ohm, at no cost in gain, S3 backs off 6.55 dB, OP1dB rose from 3.56 to 4.73 dBm,
+   and the drivers take none of the chain's gain drop.
+
+Matches flat at every cap corner
+   Tuning the matches for 1 dB of flatness at the typical and both cap corners cost about 4 dB of gain against
+   a typical-only tune. Since the trim sets the level at the lower band edge, the corners now need only that the
+   band maximum stay within 2 dB of that edge and that no dip lie inside the band.
+
+Trim
+----
+
+The search read one band edge
+   ngspice returns a single point for ``ac lin 2 57g 66g`` (and for ``sp lin 2``), so the first search compared
+   only 57 GHz. Slow parts, whose 66 GHz edge is the lower one, took code 5, and the slow corner's lowest S21 was
+   15.07 dB (sparam at the five corners on the trimmed core with the retuned segments, before 24bcc35). The search now runs three points, uses
+   the two ends and fails on any other count: slow takes code 6 and its lowest S21 is 16.30 dB.
+
+Ties between codes
+   The first search stored its best error as printed text, so equal codes were compared after rounding, and the
+   p1db bench at fast_hot took code 7 from eight equal codes. A higher code must now be better by 1 mdB.
+
+One-factor runs at slow
+   S21 of the slow process on code 5, from ``signoff sim`` of the sparam bench on scratch corners (the same
+   state, with the one-point search):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Condition
+        - 57 GHz
+        - 60 GHz
+        - 66 GHz
+      * - ss, wcs, 27 C, 1.2 V
+        - 18.47
+        - 18.32
+        - 16.62
+      * - 85 C
+        - 17.27
+        - 17.11
+        - 15.38
+      * - 1.08 V
+        - 18.19
+        - 18.02
+        - 16.32
+      * - 85 C and 1.08 V (slow)
+        - 16.98
+        - 16.81
+        - 15.07
+      * - slow with the cap corner typical
+        - 16.44
+        - 16.69
+        - 15.62
+
+   Temperature and supply take about 1.5 dB off the band at slow, and the cap wcs corner tilts it by 1.9 dB
+   towards 57 GHz.
+
+Replica ratio
+-------------
+
+The ratio of a stage's collector current to its mirror current must stay within 3% of its value at tt on the same
+code. It does not yet, and the row stays open. The figures come from ``signoff sim`` of the stage_mu bench at the
+five corners and on scratch corners that change one factor from tt, on commits fd98e8b (one-factor runs and the
+300 ohm design) and on scratch clones of it for the replica ballasts.
+
+   .. list-table:: Output stage's ratio, one factor at a time from tt (8.363 on code 3)
+      :header-rows: 1
+
+      * - Factor
+        - Low side
+        - High side
+      * - Supply, 1.08 and 1.32 V
+        - 8.241 (-1.5%)
+        - 8.508 (+1.7%)
+      * - Temperature, 85 and -20 C
+        - 8.238 (-1.5%)
+        - 8.462 (+1.2%)
+      * - npn13G2 wcs (code 6) and bcs (code 0)
+        - 8.103 (-3.1%)
+        - 8.542 (+2.1%)
+      * - Resistor wcs and bcs
+        - 8.352 (-0.1%)
+        - 8.375 (+0.1%)
+      * - MOS ss and ff
+        - 8.363
+        - 8.363
+
+   The terms add up to the corners: the output stage runs 5.4% low at slow and 5.9% high at fast against the tt
+   ratio on the same code. Beta of the output cells runs from about 300 at slow to 1200 at fast against 600 at tt,
+   so the base-current share of the mirror current, (K + 1)/beta, explains about -1.4 and +0.8% of it. The rest
+   follows the power that each emitter dissipates: the stage's emitters sit at the rail, 1.08 to 1.32 V, and the
+   replicas at about 0.9 V, so the stage runs hotter than its replica by an amount that moves with the supply, the
+   temperature and the code. The 1.08 V rail leaves no room to raise the replicas' collectors.
+
+300 ohm ballasts
+   The stiffer ballasts (first cut: 30 ohm) degenerate the self-heating by about a third at tt but less at fast,
+   where beta is high. First cut: about 4.5% each way. Now -5.4 to +5.9% on the output stage.
+
+Replica ballasts 3% over the matched value
+   A replica ballast larger than matched should make the replica's base-current drop grow as beta falls and so
+   cancel the base-current share. It moved every corner up instead: +3.1 to +6.1% at fast, -1.8 to -2.3% at
+   slow_cold, +0.2 to +0.5% at tt, and the operating point at slow failed.
+
+Replica ballasts 6% over the matched value
+   +3.2 to +6.3% at fast, -1.3 to -2.0% at slow_cold, +0.4 to +1.1% at tt, and the slow run did not finish within
+   30 minutes. The ballasts stay matched.
+
 Measurement
 -----------
 
@@ -74,7 +280,26 @@ A dc run that printed zeros after an abort
    When the transient stopped with "timestep too small", ngspice went on through the control section, every average over the missing window read 0, and the deck printed power_mw = 0. The deck now checks the last time point before it prints, and writes an error line when the run stopped short or the rail current still moves.
 
 A level taken as settled on a crest of its ringing
-   At tt on the first top level, the 0 dBm level met the settle rule at 3 ns (windows 2 and 3 within 0.017 dB and 0.4 mV). Run on to 30 ns, its output fell by 0.6 dB in the next window and came to rest at 13.84 dBm, not 14.01 dBm, with a peak Vce of 1.925 V, not 2.023 V. After the drive starts, the envelope rings with a period of a few nanoseconds, and two windows astride a crest agree. Levels near P1dB (-12 and -9.5 dBm) were judged at 6 ns and read 0.03 to 0.04 dB below their 30 ns values, which is a slow thermal tail. This is not mended. The rule is kept as specified, and Psat and the driver back-offs, which rest on the 0 dBm level, carry the error. Three agreeing windows in a row, or no judgement before the envelope's ring has decayed, would catch it.
+   At tt on the first top level, the 0 dBm level met the two-window settle rule at 3 ns (windows 2 and 3 within
+   0.017 dB and 0.4 mV). Run on to 30 ns, its output fell by 0.6 dB in the next window and came to rest at
+   13.84 dBm, not 14.01 dBm, with a peak Vce of 1.925 V, not 2.023 V. After the drive starts, the envelope rings
+   with a period of a few nanoseconds, and two windows astride a crest agree. A level is now settled when three
+   successive windows agree pairwise. On 30 ns records at tt (p1db bench, first-cut stages), the old rule read
+   -9, -6 and 0 dBm at 3, 3 and 6 ns, 0.08, 0.15 and -0.18 dB off their 30 ns values; the new one at 6, 8 and
+   9 ns, within 0.05 dB.
+
+Fixed drive levels
+   At slow the input P1dB fell between fixed levels 4.5 dB apart. A coarse pass of four short levels now finds
+   each corner's input P1dB, and six levels 1.5 dB apart are centred on it. The estimate came out 0.49 to 0.83 dB
+   above the measured P1dB at tt, slow and fast_hot on the first-cut stages.
+
+Levels that take three times the CPU
+   The three-window rule waits out the ring, so levels near and above P1dB run 6 to 10 ns instead of 3 ns, and
+   the trimmed core makes every nanosecond 2.6 times dearer. A 2 ns raised-cosine start of the drive did not
+   shorten the ring (+0.41 dB of overshoot at 0 dBm, settled at 11 ns against 9 ns). A 0.5 ps maximum step
+   matched 0.25 ps within 0.0013 dB but cost the same, because reltol sets the step. The high level for Psat and
+   the back-offs therefore runs only at tt and slow, where those rows are judged, and the low codes at fast_hot
+   take the found code's estimate of P1dB instead of a coarse pass of their own.
 
 Open at the corners
 -------------------
@@ -116,3 +341,22 @@ CPU time in the ngspice log
 
 Width expressions
    In a scratch deck, ``w={4*5}u`` was read as 20 m instead of 20 um, because the unit after the braces is dropped. The mirror sweeps were wrong until the widths were written out as numbers.
+
+sp slows down past eight ports
+   With the whole amplifier's two ports beside the stages' eight, a stage_mu run spent 35 s on each frequency
+   point, against 0.5 s with eight ports and 3.9 s with nine. The trim search uses an ac run, S21 being twice
+   v(rfout) behind 50 ohm, and stage_mu keeps eight sp ports.
+
+One point from lin 2
+   ``ac lin 2 57g 66g`` and ``sp lin 2`` return a single point in ngspice-45 (see Trim).
+
+Commands held in variables
+   A tran line kept in a shell variable and written as ``$ramp`` is not run. The start-up decks name their ramp
+   with ``alias``.
+
+Hand-run decks without PSP
+   Decks run by hand outside the sign-off command found no PSP models, because the OSDI loads come from the
+   command's own ``.spiceinit``. Copy it beside the deck.
+
+The search's CPU after reset
+   ``reset`` clears the analysis time, so the p1db bench times its search by the clock.
