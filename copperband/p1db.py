@@ -20,11 +20,11 @@ SOURCE_OHM = 50.0
 LOAD_OHM = 50.0
 WINDOW = 1e-9
 LIMIT = 30e-9
-STEP = 0.25e-12  # 67 points a period, so the fifth harmonic still has 13
-# The tolerance error of each time point adds up over the 120k points of a level and moves the bias. At the default
-# reltol a level near P1dB moved by 0.6 dB between steps of 1 and 0.125 ps. At 1e-5, 0.5 and 0.25 ps agree within
-# 0.01 dB.
-RELTOL = 1e-5
+STEP = 0.5e-12  # 33 points a period
+# Against steps of 0.25 ps at reltol 1e-5, these settings read a level's output within 0.005 dB and the collector
+# peak 3 to 5 mV low (fast_hot, code 1, at 1.60 and 1.72 V), for 40% of the CPU. At the default reltol a level near
+# P1dB moved by 0.6 dB between steps of 1 and 0.125 ps.
+RELTOL = 1e-4
 TOLERANCE_DB = 0.05
 TOLERANCE_V = 5e-3
 

@@ -82,7 +82,7 @@ def test_deck_drive_and_parts():
                  "Rload rfout 0 50", "xdut rfin rfout vcc 0 trim0 trim1 trim2 copper_band", "set num_threads=1",
                  "Etrim0 trim0 0 vsup 0 0", "Etrim1 trim1 0 vsup 0 1", "Etrim2 trim2 0 vsup 0 1"):
         assert line in text.splitlines()
-    assert "stop when time > 1e-09" in text and "resume" in text and "tran 2.5e-13 3e-08 0 2.5e-13" in text
+    assert "stop when time > 1e-09" in text and "resume" in text and "tran 5e-13 3e-08 0 5e-13" in text
     body = "\n".join(line for line in text.splitlines() if not line.startswith(".include"))
     assert "trim_search" not in text and "temp" not in body.lower()
     assert f"save {' '.join(p1db.PROBES)}" in text and "i(l.xdut.xmout.xfeed.l1)" in p1db.PROBES
@@ -100,7 +100,7 @@ def test_deck_stops_when_three_windows_agree():
 
 def test_coarse_deck_is_short_and_unjudged():
     text = p1db.deck(-18.0, Path("/h/header.spice"), Path("/h/cells.spice"), ROOT, 5, windows=2)
-    assert "tran 2.5e-13 2e-09 0 2.5e-13" in text
+    assert "tran 5e-13 2e-09 0 5e-13" in text
     assert "stop when" not in text and "resume" not in text
     assert "wrdata record.txt v(rfout)\n" in text
     assert "Etrim0 trim0 0 vsup 0 1" in text and "Etrim2 trim2 0 vsup 0 1" in text
