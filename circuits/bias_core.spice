@@ -251,34 +251,34 @@ XTPS2 gs2 tb2 vg VCC sg13_lv_pmos w=11u l=0.13u ng=2
 + as=3.74p ad=2.09p ps=23.36u pd=11.76u
 XTUS2 gs2 t2 VCC VCC sg13_lv_pmos w=0.5u l=0.5u ng=1
 + as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XTNS3 gs3 t3 vg GND sg13_lv_nmos w=14u l=0.5u ng=2
-+ as=4.76p ad=2.66p ps=29.36u pd=14.76u    ; 138 fingers
-XTPS3 gs3 tb3 vg VCC sg13_lv_pmos w=14u l=0.13u ng=2
-+ as=4.76p ad=2.66p ps=29.36u pd=14.76u
+XTNS3 gs3 t3 vg GND sg13_lv_nmos w=16u l=0.5u ng=2
++ as=5.44p ad=3.04p ps=33.55u pd=16.87u    ; 162 fingers
+XTPS3 gs3 tb3 vg VCC sg13_lv_pmos w=16u l=0.13u ng=2
++ as=5.44p ad=3.04p ps=33.55u pd=16.87u
 XTUS3 gs3 t3 VCC VCC sg13_lv_pmos w=0.5u l=0.5u ng=1
 + as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XTNS4 gs4 t4 vg GND sg13_lv_nmos w=15u l=0.5u ng=2
-+ as=5.10p ad=2.85p ps=31.36u pd=15.76u    ; 150 fingers
-XTPS4 gs4 tb4 vg VCC sg13_lv_pmos w=15u l=0.13u ng=2
-+ as=5.10p ad=2.85p ps=31.36u pd=15.76u
+XTNS4 gs4 t4 vg GND sg13_lv_nmos w=13u l=0.5u ng=2
++ as=4.42p ad=2.47p ps=27.18u pd=13.66u    ; 126 fingers
+XTPS4 gs4 tb4 vg VCC sg13_lv_pmos w=13u l=0.13u ng=2
++ as=4.42p ad=2.47p ps=27.18u pd=13.66u
 XTUS4 gs4 t4 VCC VCC sg13_lv_pmos w=0.5u l=0.5u ng=1
 + as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XTNS5 gs5 t5 vg GND sg13_lv_nmos w=17u l=0.5u ng=2
-+ as=5.78p ad=3.23p ps=35.36u pd=17.76u    ; 174 fingers
-XTPS5 gs5 tb5 vg VCC sg13_lv_pmos w=17u l=0.13u ng=2
-+ as=5.78p ad=3.23p ps=35.36u pd=17.76u
+XTNS5 gs5 t5 vg GND sg13_lv_nmos w=19u l=0.5u ng=2
++ as=6.46p ad=3.61p ps=39.52u pd=19.85u    ; 186 fingers
+XTPS5 gs5 tb5 vg VCC sg13_lv_pmos w=19u l=0.13u ng=2
++ as=6.46p ad=3.61p ps=39.52u pd=19.85u
 XTUS5 gs5 t5 VCC VCC sg13_lv_pmos w=0.5u l=0.5u ng=1
 + as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XTNS6 gs6 t6 vg GND sg13_lv_nmos w=22u l=0.5u ng=3
-+ as=6.38p ad=4.18p ps=38.41u pd=23.14u    ; 222 fingers
-XTPS6 gs6 tb6 vg VCC sg13_lv_pmos w=22u l=0.13u ng=3
-+ as=6.38p ad=4.18p ps=38.41u pd=23.14u
+XTNS6 gs6 t6 vg GND sg13_lv_nmos w=29u l=0.5u ng=3
++ as=8.41p ad=5.51p ps=50.63u pd=30.50u    ; 286 fingers
+XTPS6 gs6 tb6 vg VCC sg13_lv_pmos w=29u l=0.13u ng=3
++ as=8.41p ad=5.51p ps=50.63u pd=30.50u
 XTUS6 gs6 t6 VCC VCC sg13_lv_pmos w=0.5u l=0.5u ng=1
 + as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XTNS7 gs7 t7 vg GND sg13_lv_nmos w=75u l=0.5u ng=8
-+ as=17.06p ad=14.25p ps=97.39u pd=78.04u    ; 748 fingers
-XTPS7 gs7 tb7 vg VCC sg13_lv_pmos w=75u l=0.13u ng=8
-+ as=17.06p ad=14.25p ps=97.39u pd=78.04u
+XTNS7 gs7 t7 vg GND sg13_lv_nmos w=74u l=0.5u ng=8
++ as=16.83p ad=14.06p ps=96.09u pd=77.00u    ; 744 fingers
+XTPS7 gs7 tb7 vg VCC sg13_lv_pmos w=74u l=0.13u ng=8
++ as=16.83p ad=14.06p ps=96.09u pd=77.00u
 XTUS7 gs7 t7 VCC VCC sg13_lv_pmos w=0.5u l=0.5u ng=1
 + as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
@@ -346,16 +346,16 @@ XPO4S1 IB4 gs1 VCC VCC sg13_lv_pmos w=160u l=2u ng=16
 + as=33.4p ad=30.4p ps=186.68u pd=166.08u                     ; to 2.29 mA at code 1
 XPO4S2 IB4 gs2 VCC VCC sg13_lv_pmos w=540u l=2u ng=54
 + as=105.6p ad=102.6p ps=581.12u pd=560.52u                   ; to 2.56 mA at code 2
-XPO4S3 IB4 gs3 VCC VCC sg13_lv_pmos w=600u l=2u ng=60
-+ as=117.0p ad=114.0p ps=643.40u pd=622.80u                   ; to 2.86 mA at code 3
-XPO4S4 IB4 gs4 VCC VCC sg13_lv_pmos w=480u l=2u ng=48
-+ as=94.2p ad=91.2p ps=518.84u pd=498.24u                     ; to 3.10 mA at code 4
-XPO4S5 IB4 gs5 VCC VCC sg13_lv_pmos w=360u l=2u ng=36
-+ as=71.4p ad=68.4p ps=394.28u pd=373.68u                     ; to 3.28 mA at code 5
-XPO4S6 IB4 gs6 VCC VCC sg13_lv_pmos w=300u l=2u ng=30
-+ as=60.0p ad=57.0p ps=332.00u pd=311.40u                     ; to 3.43 mA at code 6
-XPO4S7 IB4 gs7 VCC VCC sg13_lv_pmos w=300u l=2u ng=30
-+ as=60.0p ad=57.0p ps=332.00u pd=311.40u                     ; to 3.58 mA at code 7
+XPO4S3 IB4 gs3 VCC VCC sg13_lv_pmos w=840u l=2u ng=84
++ as=162.6p ad=159.6p ps=892.52u pd=871.92u                   ; to 2.98 mA at code 3
+XPO4S4 IB4 gs4 VCC VCC sg13_lv_pmos w=240u l=2u ng=24
++ as=48.6p ad=45.6p ps=269.72u pd=249.12u                     ; to 3.10 mA at code 4
+XPO4S5 IB4 gs5 VCC VCC sg13_lv_pmos w=480u l=2u ng=48
++ as=94.2p ad=91.2p ps=518.84u pd=498.24u                     ; to 3.34 mA at code 5
+XPO4S6 IB4 gs6 VCC VCC sg13_lv_pmos w=940u l=2u ng=94
++ as=181.6p ad=178.6p ps=996.32u pd=975.72u                   ; to 3.81 mA at code 6
+XPO4S7 IB4 gs7 VCC VCC sg13_lv_pmos w=260u l=2u ng=26
++ as=52.4p ad=49.4p ps=290.48u pd=269.88u                     ; to 3.94 mA at code 7
 
 * START-UP
 * XSU lifts su while the gate line carries no current, and XSS pulls vpc into

@@ -4,7 +4,7 @@
 * 60 pH resonates the output capacitance of the 40 emitters, the feedback
 * network and the drawn collector bus near 61 GHz. The L section below sets
 * the load line, about 8 ohm at the devices from 57 to 66 GHz.
-XFEED IN VCC line l=59.4p rdc=0.050
+XFEED IN VF line l=59.4p rdc=0.050
 
 * RF SHORT
 * Five 0.5 pF plates resonate with their own leads near 62 GHz, so the
@@ -12,15 +12,15 @@ XFEED IN VCC line l=59.4p rdc=0.050
 * corner without help from the rail. Each lead is the cap_rfcmim lead of an
 * 18 um plate fed across its width. The plates share one via stack down to
 * the ground mesh.
-XLB1 VCC NB1 line l=9.05p rdc=0.14
+XLB1 VF NB1 line l=9.05p rdc=0.14
 XCB1 NB1 NG cap_cmim w=18u l=18u
-XLB2 VCC NB2 line l=9.05p rdc=0.14
+XLB2 VF NB2 line l=9.05p rdc=0.14
 XCB2 NB2 NG cap_cmim w=18u l=18u
-XLB3 VCC NB3 line l=9.05p rdc=0.14
+XLB3 VF NB3 line l=9.05p rdc=0.14
 XCB3 NB3 NG cap_cmim w=18u l=18u
-XLB4 VCC NB4 line l=9.05p rdc=0.14
+XLB4 VF NB4 line l=9.05p rdc=0.14
 XCB4 NB4 NG cap_cmim w=18u l=18u
-XLB5 VCC NB5 line l=9.05p rdc=0.14
+XLB5 VF NB5 line l=9.05p rdc=0.14
 XCB5 NB5 NG cap_cmim w=18u l=18u
 XVIA NG GND line l=1.0p rdc=0.02
 
@@ -28,9 +28,16 @@ XVIA NG GND line l=1.0p rdc=0.02
 * 5 pF behind 25 ohm gives the feed a resistive rail below a few GHz, where
 * an inductive collector load would turn the stage's input resistance
 * negative. Four of them in parallel damp the bond wire with Q near 1.
-XRD VCC ND GND rppd w=8u l=0.5u
+XRD VF ND GND rppd w=8u l=0.5u
 XCD1 ND GND cap_cmim w=40.6u l=40.6u       ; 2.5 pF units
 XCD2 ND GND cap_cmim w=40.6u l=40.6u
+
+* FEED RESISTOR
+* 2.5 ohm drops 70 to 100 mV of the output stage's collector voltage, most at
+* fast_hot where the stage draws most. Its DC current rises by half with drive
+* there, so the lower Vce brings compression in and holds the peak Vce under
+* 1.6 V. It sits behind the RF short and carries no signal.
+XRFEED VF VCC GND rsil w=40u l=13u b=0         ; 1 mA/um at 40 mA
 
 * L SECTION
 XLEAD IN N1 line l=9.2p rdc=0.56           ; lead and plate of XC1
