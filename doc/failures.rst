@@ -267,6 +267,32 @@ Replica ballasts 6% over the matched value
    +3.2 to +6.3% at fast, -1.3 to -2.0% at slow_cold, +0.4 to +1.1% at tt, and the slow run did not finish within
    30 minutes. The ballasts stay matched.
 
+Output stage
+------------
+
+The figures in this section come from ``signoff sim`` runs of the p1db bench at the corner named, at 0.5 ps and
+reltol 1e-4, on scratch clones of 72cf920 with the change described, unless a run is named.
+
+Peak Vce at fast_hot
+   The first CI run over the trimmed core (72cf920) read 1.672 V at fast_hot on the found code 1 and 1.683 V on
+   code 0, against 1.6 V, with an OP1dB of 6.80 dBm. S4 drew 27.1 mA at small signal and 38.5 mA at the chain's
+   P1dB, 46% more. At 1.32 V and 85 C the stage's current grows with drive and holds its gain up to a large swing.
+   The trim cannot lower S4's current on fast parts alone: the code is chosen by S21 and the ladder only adds
+   fingers upwards, so a part that loses S4 gain on its code moves to a higher one. A 600 ohm ballast, tried at tt
+   on the first top level, cut the rise from 28.5 to 25.2% but cost 0.38 dB of OP1dB there, and it acts least
+   where beta is highest. We put 2.5 ohm of rsil in S4's collector feed, behind its RF short. At fast_hot code 1
+   then compresses at 4.89 dBm with 1.502 V (code 0 at 1.505 V), and the current rises by 25%. Slow compresses at
+   4.13 dBm with 1.174 V.
+
+Output P1dB at slow_cold and tt
+   With the feed resistor slow_cold (code 6) compressed at 2.59 dBm, below the 3 dBm that a cold headset on a
+   sagging battery needs, with 20.9 mA in S4 at small signal. The PTAT core gives 0.71 times its 85 C current at
+   -20 C. tt read 3.48 dBm, inside the row but short of its 0.5 dB margin. The output stage is current-limited
+   at both (its swing at P1dB is about its DC current times the 8 ohm load line), so S4's map was raised on the
+   codes that tt and slow parts take: code 3 from 2.86 to 2.98 mA of mirror current (24 to 25 mA in the stage),
+   codes 5, 6 and 7 to 3.34, 3.81 and 3.94 mA. The codes of fast parts (0 to 2) are unchanged.
+   On 9a52c1d tt compresses at 3.75 dBm, its S4 current rising by 18.7%, and slow_cold at 3.28 dBm (17.0%).
+
 Measurement
 -----------
 
@@ -274,7 +300,8 @@ The figures in this section come from runs of the p1db and dc benches made while
 stand-in chain and on the first top level.
 
 P1dB levels that moved with the time step
-   On a stand-in chain of the same topology, a level near P1dB read 1.41, 1.48, 1.83 and 2.10 dBm at maximum steps of 1, 0.5, 0.25 and 0.125 ps, and its DC power rose from 95.6 to 101.7 mW. No parasitic tone was in the record, and the base bias had moved by about 1 mV. The tolerance error of each time point adds up over the 10^5 points of a level. Each level deck now sets reltol to 1e-5, where 0.5 and 0.25 ps agree within 0.01 dB (1.438 and 1.436 dBm). At 0.125 ps it still read 0.05 dB high, so the step stays at 0.25 ps.
+   On a stand-in chain of the same topology, a level near P1dB read 1.41, 1.48, 1.83 and 2.10 dBm at maximum steps of 1, 0.5, 0.25 and 0.125 ps, and its DC power rose from 95.6 to 101.7 mW. No parasitic tone was in the record, and the base bias had moved by about 1 mV. The tolerance error of each time point adds up over the 10^5 points of a level. Each level deck now sets reltol to 1e-5, where 0.5 and 0.25 ps agree within 0.01 dB (1.438 and 1.436 dBm). At 0.125 ps it still read 0.05 dB high, so the step stayed at 0.25 ps until the CPU of the trimmed core forced a
+   change (see below).
 
 A dc run that printed zeros after an abort
    When the transient stopped with "timestep too small", ngspice went on through the control section, every average over the missing window read 0, and the deck printed power_mw = 0. The deck now checks the last time point before it prints, and writes an error line when the run stopped short or the rail current still moves.
@@ -301,30 +328,25 @@ Levels that take three times the CPU
    the back-offs therefore runs only at tt and slow, where those rows are judged, and the low codes at fast_hot
    take the found code's estimate of P1dB instead of a coarse pass of their own.
 
-Open at the corners
--------------------
+A CI run of 43 minutes
+   The first CI run over the trimmed core took 2609 s against 30 minutes. The p1db bench alone took about
+   12,600 s of CPU over its four corners, 240 to 400 s for each fine level, because the trimmed core's 154 MOS
+   devices are evaluated at every time point. On the levels at 1.60 and 1.72 V of fast_hot code 1, a 0.5 ps step
+   at reltol 1e-4 read the output within 0.005 dB and the collector peak 2.8 and 5.2 mV low, against 0.25 ps at
+   1e-5, for 40% of the CPU (130 against 325 s). 0.5 ps at 1e-5 cost more (399 s), 0.25 ps at 1e-4 saved only
+   24%, and trtol 1 was stopped after it had spent more than the reference. The level decks now run at 0.5 ps and
+   1e-4, and the peak Vce rows keep more than 5 mV of margin. The tone bench settled at 4 ns on every corner but
+   ran to 8 ns, so it now ends at 6 ns. At 0.5 ps with gear it read 0.17 dB low, so its step stays at 0.25 ps.
+   The kicks now come 5.1 ns apart from 0.2 ns instead of 6 ns apart from 1 ns, with the same windows after each.
 
-These failures showed in the first signoff run over all corners, and the CI run whose table the README gives
-printed the same figures. They are not mended yet. Each stands in ``signoff/pending``.
+Still open
+----------
 
-Gain spread over the corners
-   S21 runs from 10.3 dB at slow to 24.5 dB at fast against 17.7 to 18.6 dB at tt. The wcs corner of the
-   npn13G2 raises tf by 11% and its junction capacitances by 13 to 17%, and 85 C adds to it, in each of four
-   stages. The feedback resistors track the core's rppd, but at 60 GHz the gain is set more by fT than by
-   gm times R.
-
-First stage alone at fast_hot
-   The first stage alone reaches mu of 0.972 at fast_hot, where its current and fT are highest.
-
-Replica ratio over temperature
-   The ratio of stage to mirror current moves about 4.5% each way between -20 and 85 C. Two causes are likely
-   and have not been told apart yet: the stage runs at 1.2 V of collector voltage and its replica at 0.85 V,
-   so self-heating sets them at different temperatures, and the rsil ballasts (3100 ppm/K) drift against the
-   rppd series resistors (170 ppm/K).
-
-Output-stage peak Vce at fast_hot
-   The bias core gives 1.43 times its typical current at fast_hot, and the output stage reaches 1.71 V at P1dB
-   drive there.
+The CI run of a531835, the first over all corners, missed S21 and the tone gain at slow and fast (10.3 to 24.5 dB),
+OP1dB at slow, the first stage alone at fast_hot (mu of 0.972) and the peak Vce at fast_hot. The trim, the
+stabilising networks and the output stage's feed resistor mended those, as the sections above describe. The
+replica ratio still misses its 3% (see Replica ratio) after three attempts, and stays in ``signoff/pending``
+with its best figures.
 
 Tools
 -----
