@@ -143,9 +143,11 @@ covers it. Where a check is pending, its row in ``signoff/pending`` says why.
    * - R16
      - S4's DC current rose 21 to 48% with drive, so compression at fast_hot came late and peaked at 1.706 V.
      - high
-     - 300 ohm rsil ballasts with replica ballasts scaled to them, and the trim's S4 map.
-     - Rows op1db, vce_peak_transistors, vce_peak_code0 and vce_peak_code1; the p1db bench prints S4's DC
-       current at each level and its rise to P1dB.
+     - 300 ohm rsil ballasts with replica ballasts scaled to them, the trim's S4 map, and 2.5 ohm of rsil in
+       S4's collector feed behind its RF short. The rise is now 19% at tt and 25% at fast_hot, where the stage
+       peaks at 1.50 V.
+     - Rows op1db, op1db_cold, vce_peak_transistors, vce_peak_code0 and vce_peak_code1; the p1db bench prints
+       S4's DC current at each level and its rise to P1dB.
    * - R17
      - The drivers gave half the compression at slow while their back-offs read 4 to 5 dB.
      - medium
@@ -186,7 +188,8 @@ covers it. Where a check is pending, its row in ``signoff/pending`` says why.
      - The start-up senses two reference fingers that the trim never switches and releases at 8 to 21% of the
        settled current.
      - Project row startup_off (gate-source voltage in the operating point at codes 0 and 7, fast and slow_cold),
-       and the startup benches at the found code and codes 0 and 7.
+       the startup benches at the found code and codes 0 and 7, and a planted fault (kill device's gate on ground)
+       that this row catches.
    * - R24
      - A trim search inside a deck can run at the corner's temperature unnoticed.
      - medium
