@@ -23,9 +23,8 @@ XDUT rfin rfout vcc 0 trim0 trim1 trim2 copper_band
 .include benches/trim_search.inc
 
 .control
-option method=gear
 save src rfout xdut.c4 vsup#branch
-tran 0.25p 6n 0 0.25p
+tran 0.5p 6n 0 0.5p
 set wr_vecnames
 set wr_singlescale
 wrdata tone.txt v(src) v(rfout) v(xdut.c4) vsup#branch

@@ -336,7 +336,9 @@ A CI run of 43 minutes
    1e-5, for 40% of the CPU (130 against 325 s). 0.5 ps at 1e-5 cost more (399 s), 0.25 ps at 1e-4 saved only
    24%, and trtol 1 was stopped after it had spent more than the reference. The level decks now run at 0.5 ps and
    1e-4, and the peak Vce rows keep more than 5 mV of margin. The tone bench settled at 4 ns on every corner but
-   ran to 8 ns, so it now ends at 6 ns. At 0.5 ps with gear it read 0.17 dB low, so its step stays at 0.25 ps.
+   ran to 8 ns, so it now ends at 6 ns. With gear at 0.5 ps it read 0.17 dB low, so it now runs the p1db bench's
+   trapezoidal rule at 0.5 ps: 18.397 dB at tt against 18.368 dB with gear at 0.25 ps and 18.390 dB from the p1db
+   bench's small-signal level (CI run of fb95154 and a tt run of the change), for 112 s of CPU.
    The kicks now come 5.1 ns apart from 0.2 ns instead of 6 ns apart from 1 ns, with the same windows after each.
 
 Still open
