@@ -5,7 +5,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := sparam tone stage_mu kick startup startup_slow dc p1db
 
-.PHONY: all test venv plots
+.PHONY: all test venv plots crossings
 
 # TYPICAL BENCHES
 all: $(VENV)/.done
@@ -25,6 +25,10 @@ test: $(VENV)/.done
 # FIGURES FOR THE DOCUMENTS
 plots: $(VENV)/.done
 	$(PYTHON) doc/plots.py
+
+# CROSSINGS, KEPT OUT OF CI
+crossings: $(VENV)/.done
+	signoff run crossings/crossings.toml -j 2
 
 venv: $(VENV)/.done
 
