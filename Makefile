@@ -5,7 +5,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := sparam tone stage_mu kick startup startup_slow dc p1db
 
-.PHONY: all test venv plots crossings
+.PHONY: all test venv plots crossings crossings_rfcmim
 
 # TYPICAL BENCHES
 all: $(VENV)/.done
@@ -29,6 +29,10 @@ plots: $(VENV)/.done
 # CROSSINGS, KEPT OUT OF CI
 crossings: $(VENV)/.done
 	signoff run crossings/crossings.toml -j 2
+
+crossings_rfcmim: $(VENV)/.done
+	$(PYTHON) -m copperband.rfcmim build/crossings/rfcmim
+	signoff sim crossings/crossings.toml sparam -j 2 -D matches=build/crossings/rfcmim --out build/signoff/crossings_rfcmim
 
 venv: $(VENV)/.done
 
