@@ -105,7 +105,11 @@ package `copperband`, with its tests in `tests/`.
 ```
 make          # the typical benches, printing their figures
 make test     # unit tests, then signoff run on every configuration in signoff/, then signoff/pending
+make crossings          # the shortest benches at the crossing corners, outside CI
+make crossings_rfcmim   # sparam with cap_rfcmim in place of the match capacitors, at the same corners
 ```
+
+The note *Crossings* in `doc/` records the crossing runs and their figures.
 
 `.ci/run` installs what these use (Debian's make and python3-venv where missing, and a virtual environment from
 the pinned `requirements.txt`) and calls `make test`.
