@@ -262,8 +262,8 @@ Start-up device at 85 C
    The start-up device's gate sits only 80 mV below its source at fast_hot_low. The project's own fast_hot corner
    (ff at 85 C, 1.32 V and bcs passives) gives -0.0808 V on the same commit, so the figure is set by the
    transistors and the temperature, not by the supply or the passives. The likely cause is the fall of the
-   thresholds with temperature. The project's configuration judges this row only at fast and slow_cold, so no
-   corner at 85 C holds it.
+   thresholds with temperature. The project's configuration judged this row only at fast and slow_cold, so no
+   corner at 85 C held it. It now also holds it at fast_hot (row startup_off_hot), where it stays open.
 
 Output mirrors at the low end of the supply
    At slow_cold_high the bench sweeps the supply from 1.08 to 1.32 V on code 7, the highest current. The second
