@@ -1,11 +1,12 @@
+SHELL := /bin/bash
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BLOCK_CONFIGS := $(filter-out signoff/copper_band%,$(wildcard signoff/*.toml))
 BENCHES := sparam tone stage_mu kick startup startup_slow dc p1db
 
-.PHONY: all test venv plots crossings crossings_rfcmim
+.PHONY: all test venv plots crossings crossings_rfcmim layout layout_views extract
 
 # TYPICAL BENCHES
 all: $(VENV)/.done
@@ -14,17 +15,54 @@ all: $(VENV)/.done
 	done
 
 # UNIT TESTS AND SIGN-OFF
-test: $(VENV)/.done
+# The drawn blocks' configurations run beside the amplifier's, which sets the
+# wall time, and their logs follow it. The amplifier's verdict comes last.
+test: $(VENV)/.done layout
 	$(PYTHON) -m pytest -q tests
-	@status=0; for config in $(CONFIGS); do \
-		signoff run $$config || status=1; \
+	@echo "== signoff/pending"; cat signoff/pending
+	@mkdir -p build/signoff; status=0; pids=""; \
+	for config in $(BLOCK_CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		signoff run $$config > build/signoff/$$name.log 2>&1 & pids="$$pids $$!"; \
 	done; \
-	echo "== signoff/pending"; cat signoff/pending; \
-	exit $$status
+	signoff run signoff/copper_band.toml | tee build/signoff/copper_band.log; \
+	main=$${PIPESTATUS[0]}; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(BLOCK_CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		echo "== $$config"; cat build/signoff/$$name.log; \
+	done; \
+	echo "== signoff/copper_band.toml"; tail -n 1 build/signoff/copper_band.log; \
+	[ $$main -eq 0 ] && exit $$status || exit $$main
 
 # FIGURES FOR THE DOCUMENTS
 plots: $(VENV)/.done
 	$(PYTHON) doc/plots.py
+
+# DRAWN BLOCKS
+# Each block is drawn from its schematic into build/layout. lvs reads a copy of
+# the schematic without the wire-load estimates (Cwire lines) in build/lvs.
+PDK_ROOT ?= /opt/pdk
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+BLOCKS ?= stage1 stage2 stage3 stage4 bias_core
+
+layout:
+	@test -d "$(PDK_ROOT)/ihp-sg13g2" || { echo "PDK_ROOT must point at the IHP SG13G2 kit"; exit 1; }
+	BLOCKS="$(BLOCKS)" $(KLAYOUT) -r layout/draw.py
+	@mkdir -p build/lvs; for block in $(BLOCKS); do \
+		awk '/^Cwire/ {skip = 1; next} skip && /^\+/ {next} {skip = 0; print}' circuits/$$block.spice > build/lvs/$$block.spice; \
+	done
+
+layout_views: layout
+	BLOCKS="$(BLOCKS)" $(KLAYOUT) -r layout/snapshot.py
+
+# Magic's netlist of each block into build/extracted/magic, and the same with
+# parallel fingers and capacitors merged into build/extracted.
+extract: layout
+	@for block in $(BLOCKS); do \
+		signoff extract signoff/$$block.toml --to build/extracted/magic || exit 1; \
+		python3 layout/reduce.py build/extracted/magic/$$block.spice build/extracted/$$block.spice || exit 1; \
+	done
 
 # CROSSINGS, KEPT OUT OF CI
 crossings: $(VENV)/.done

@@ -293,6 +293,21 @@ Output P1dB at slow_cold and tt
    codes 5, 6 and 7 to 3.34, 3.81 and 3.94 mA. The codes of fast parts (0 to 2) are unchanged.
    On 9a52c1d tt compresses at 3.75 dBm, its S4 current rising by 18.7%, and slow_cold at 3.28 dBm (17.0%).
 
+Drawn blocks in the amplifier
+-----------------------------
+
+The figures in this section come from ``signoff sim`` of the sparam bench at tt on a scratch configuration of
+commit 4c90a16 of the drawing work, once with the schematics and once with each block's Magic extraction merged
+by ``layout/reduce.py``.
+
+Three decibels lost on the extracted stages
+   With the five drawn blocks extracted between the line models, S21 at the lower band edge falls by 2.4 to
+   3.3 dB on every code (17.44 against 14.43 dB on code 3), so tt finds code 6 and slow parts would run out of
+   codes. The cause has not been isolated yet. The likely one is that the extracted wiring, and the RF devices
+   simulated finger by finger, load the stages beyond the estimates on which the matches were tuned. The whole amplifier's benches therefore still simulate the schematics,
+   and the drawn blocks are checked in their own configurations only. The matches must be tuned again on the
+   extracted stages before the amplifier can take them.
+
 Measurement
 -----------
 

@@ -1,0 +1,15 @@
+copper-band third stage alone, stage current over the current into IB
+* IB takes the replica units' typical share of the mirror current, OUT sits
+* at the rail, E and GND at ground, and IN is biased through the ballast.
+VSUP vcc 0 {vdd}
+IREF vcc ib 2.23m
+VOUT vcc out 0
+XDUT in out ib 0 0 stage3
+
+.control
+set num_threads=1
+op
+let ratio = i(vout)/2.23m
+print ratio
+.endc
+.end
