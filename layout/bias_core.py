@@ -4,7 +4,7 @@ from collections import Counter, defaultdict
 
 import pya
 
-from draw import ROOT, Drawing, DrawError, number, pcell_params, read_block, snap
+from draw import ROOT, Drawing, DrawError, number, pcell_params, read_block, snap, substrate_ring
 
 # ROWS
 # Heights in a row run from the bottom of its fingers, which all start on the
@@ -659,15 +659,7 @@ def draw_bias_core(name="bias_core"):
 
     # SUBSTRATE RING
     # GND comes down onto it along both sides.
-    inner = drawing.top.dbbox()
-    x0, y0 = inner.left - MARGIN - RING, inner.bottom - MARGIN - RING
-    x1, y1 = inner.right + MARGIN + RING, inner.top + MARGIN + RING
-    strips = [(x0, y0, x1 - x0, RING), (x0, y1 - RING, x1 - x0, RING),
-              (x0, y0 + RING, RING, y1 - y0 - 2 * RING), (x1 - RING, y0 + RING, RING, y1 - y0 - 2 * RING)]
-    for left, bottom, w, h in strips:
-        drawing.place(drawing.pcell("ptap1", {"w": f"{snap(w):.3f}u", "l": f"{snap(h):.3f}u"}), left, bottom)
-    for left, bottom, right, top in [(x0, y0, x1, y0 + RING), (x0, y1 - RING, x1, y1), (x0, y0, x0 + RING, y1), (x1 - RING, y0, x1, y1)]:
-        drawing.box("Metal1", left + 0.14, bottom + 0.14, right - 0.14, top - 0.14)
+    x0, y0, x1, y1 = substrate_ring(drawing, MARGIN, RING)
     low, high = reach[plan.gnd]
     for left, right, ring in ((x0 + 0.14, bars[0][0], x0), (bars[1][1], x1 - 0.14, x1 - RING)):
         drawing.box("Metal5", left, low, right, high)

@@ -64,6 +64,21 @@ def snap(value):
     return round(value / GRID) * GRID
 
 
+def substrate_ring(drawing, margin, width):
+    """ptap1 strips with their Metal1 around everything drawn so far; returns the ring's outer corners."""
+    inner = drawing.top.dbbox()
+    x0, y0 = inner.left - margin - width, inner.bottom - margin - width
+    x1, y1 = inner.right + margin + width, inner.top + margin + width
+    strips = [(x0, y0, x1 - x0, width), (x0, y1 - width, x1 - x0, width),
+              (x0, y0 + width, width, y1 - y0 - 2 * width), (x1 - width, y0 + width, width, y1 - y0 - 2 * width)]
+    for left, bottom, w, h in strips:
+        drawing.place(drawing.pcell("ptap1", {"w": f"{snap(w):.3f}u", "l": f"{snap(h):.3f}u"}), left, bottom)
+    for left, bottom, right, top in [(x0, y0, x1, y0 + width), (x0, y1 - width, x1, y1), (x0, y0, x0 + width, y1),
+                                     (x1 - width, y0, x1, y1)]:
+        drawing.box("Metal1", left + 0.14, bottom + 0.14, right - 0.14, top - 0.14)
+    return x0, y0, x1, y1
+
+
 def number(text):
     scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
     found = re.fullmatch(r"([-+0-9.eE]+)(meg|[fpnumkg])?\w*", text.strip().lower())
@@ -710,15 +725,7 @@ def stage_drawing(name, stacked):
     drawing.box("TopMetal1", -SPINE / 2, -in_bus[-1]["near"] - IN_BUS, SPINE / 2, in_bus[1]["near"] + IN_BUS)
 
     # SUBSTRATE RING
-    inner = drawing.top.dbbox()
-    x0, y0 = inner.left - MARGIN - TAP, inner.bottom - MARGIN - TAP
-    x1, y1 = inner.right + MARGIN + TAP, inner.top + MARGIN + TAP
-    strips = [(x0, y0, x1 - x0, TAP), (x0, y1 - TAP, x1 - x0, TAP),
-              (x0, y0 + TAP, TAP, y1 - y0 - 2 * TAP), (x1 - TAP, y0 + TAP, TAP, y1 - y0 - 2 * TAP)]
-    for left, bottom, width, height in strips:
-        drawing.place(drawing.pcell("ptap1", {"w": f"{snap(width):.3f}u", "l": f"{snap(height):.3f}u"}), left, bottom)
-    for left, bottom, right, top in [(x0, y0, x1, y0 + TAP), (x0, y1 - TAP, x1, y1), (x0, y0, x0 + TAP, y1), (x1 - TAP, y0, x1, y1)]:
-        drawing.box("Metal1", left + 0.14, bottom + 0.14, right - 0.14, top - 0.14)
+    x0, y0, x1, y1 = substrate_ring(drawing, MARGIN, TAP)
     drawing.box("Metal1", ground_left, -LANDING, x1 - 0.2, LANDING)
 
     # PORTS
