@@ -23,8 +23,8 @@ XCS4 IN B4 cap_cmim w=11.49u l=11.49u
 * 150 ohm through 6 pF holds mu above 1 at 1 GHz up to the top trim code
 * at fast_hot. 4 pF left mu at 0.97 there.
 XRF OUT F GND rppd w=2u l=0.889u
-* The bottom plates sit on F, behind the resistor, so their substrate
-* capacitance stays off IN.
+* The bottom plates sit on F, behind the resistor. In the band the plates
+* tie F to IN, so their substrate capacitance still loads the input.
 XCF1 IN F cap_cmim w=44.7u l=44.7u        ; 3 pF plates
 XCF2 IN F cap_cmim w=44.7u l=44.7u
 

@@ -25,8 +25,8 @@ XCS4 IN B4 cap_cmim w=11.49u l=11.49u
 * 150 ohm through 8 pF holds mu above 1 at 1 GHz at fast_hot with the
 * highest current of the trim map. 4 pF left mu at 0.97 there.
 XRF OUT F GND rppd w=2u l=0.889u
-* The bottom plates sit on F, behind the resistor, so their substrate
-* capacitance stays off IN.
+* The bottom plates sit on F, behind the resistor. In the band the plates
+* tie F to IN, so their substrate capacitance still loads the input.
 XCF1 IN F cap_cmim w=51.6u l=51.6u        ; 4 pF plates
 XCF2 IN F cap_cmim w=51.6u l=51.6u
 

@@ -27,8 +27,8 @@ XCS4 IN B4 cap_cmim w=14.09u l=14.09u
 * at fast_hot with the highest current of the trim map, and costs about
 * 0.3 dB of output power against the 7.5 ohm load.
 XRF OUT F GND rppd w=2u l=0.541u
-* The bottom plates sit on F, behind the resistor, so their substrate
-* capacitance stays off IN.
+* The bottom plates sit on F, behind the resistor. In the band the plates
+* tie F to IN, so their substrate capacitance still loads the input.
 XCF1 IN F cap_cmim w=51.6u l=51.6u        ; 4 pF plates
 XCF2 IN F cap_cmim w=51.6u l=51.6u
 XCF3 IN F cap_cmim w=51.6u l=51.6u

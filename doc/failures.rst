@@ -296,15 +296,19 @@ Output P1dB at slow_cold and tt
 Drawn blocks in the amplifier
 -----------------------------
 
-The figures in this section come from ``signoff sim`` of the sparam bench at tt on a scratch configuration of
-commit 4c90a16 of the drawing work, once with the schematics and once with each block's Magic extraction merged
-by ``layout/reduce.py``.
+The figures in this section come from ``signoff sim`` of the sparam bench at tt on scratch configurations of
+commit 4c90a16 of the drawing work, with the schematics, with each block's Magic extraction merged by
+``layout/reduce.py``, and with one kind of extracted capacitance taken out at a time.
 
 Three decibels lost on the extracted stages
    With the five drawn blocks extracted between the line models, S21 at the lower band edge falls by 2.4 to
    3.3 dB on every code (17.44 against 14.43 dB on code 3), so tt finds code 6 and slow parts would run out of
-   codes. The cause has not been isolated yet. The likely one is that the extracted wiring, and the RF devices
-   simulated finger by finger, load the stages beyond the estimates on which the matches were tuned. The whole amplifier's benches therefore still simulate the schematics,
+   codes. The core is not the cause: with the core extracted and the stages on their schematics, code 3 gives
+   17.41 dB, and with the stages extracted and the core on its schematic 14.38 dB. Taking the 40 fF from each
+   stage's feedback node f to ground out of the extracted stages brings 1.5 dB back (15.95 dB), and taking the
+   base nodes' capacitance to GND and E out brings 1.4 dB (15.76 dB). At 60 GHz the 6 to 12 pF feedback plates tie
+   f to IN, so the substrate capacitance of their bottom plates loads the input, against what the stage schematics
+   assumed when they put the bottom plate on f. The whole amplifier's benches therefore still simulate the schematics,
    and the drawn blocks are checked in their own configurations only. The matches must be tuned again on the
    extracted stages before the amplifier can take them.
 
