@@ -94,6 +94,29 @@ Both plots are drawn by `doc/plots.py` from the tt runs of the CI run above.
 
 ![Compression at tt](doc/p1db_tt.png)
 
+## Drawn blocks
+
+`make layout` draws stage1 to stage4 and bias_core with KLayout from their schematics and the kit's PCells into
+`build/layout`, and `make layout_views` renders the pictures below. Each block has its own configuration in
+`signoff/` (kind analog), where lvs reads the schematic without its wire-load estimates, and one row is simulated
+on Magic's extraction. In the CI run of d254b88 (`bash .ci/run`, clean clone, empty HOME) every block signed off:
+
+| Block | Area (um2) | Row | tt | slow | fast | Verdict |
+|---|---|---|---|---|---|---|
+| stage1 | 14,047 | stage current over IB current, 7.7 to 9.5 | 8.301 | 8.000 | 8.621 | SIGNOFF PASS |
+| stage2 | 14,618 | the same, 6.7 to 8.3 | 7.266 | 7.011 | 7.545 | SIGNOFF PASS |
+| stage3 | 15,537 | the same, 7.7 to 9.5 | 8.395 | 7.970 | 8.954 | SIGNOFF PASS |
+| stage4 | 22,623 | the same, 7.7 to 9.5 | 8.392 | 7.948 | 8.994 | SIGNOFF PASS, layout fault caught |
+| bias_core | 248,260 | IB4 at code 3 into 0.85 V, 2.78 to 3.27 mA | 3.000 | 3.111 | 2.923 | SIGNOFF PASS |
+
+The whole amplifier's benches still simulate the schematics. With the extracted stages between the line models
+S21 falls by about 3 dB on every code, mostly through the stages' base and feedback-plate capacitance, so the
+matches must be tuned on the extracted view first (see `doc/failures.rst`).
+
+![stage4](doc/stage4_layout.png)
+
+![bias_core](doc/bias_core_layout.png)
+
 ## Trim
 
 The code on TRIM2 to TRIM0 (binary, code 3 is the middle) switches thermometer segments of the bias core's output
@@ -152,7 +175,10 @@ mu, the fundamental of a record, the settle check) is the package `copperband`, 
 
 ```
 make          # the typical benches, printing their figures
-make test     # unit tests, then signoff run on every configuration in signoff/, then signoff/pending
+make test     # unit tests, signoff/pending, then signoff run on every configuration in signoff/
+make layout   # draw the blocks into build/layout and the lvs copies of their schematics into build/lvs
+make layout_views       # the block pictures in doc/
+make extract  # Magic's netlist of each block and its merged form (layout/reduce.py) in build/extracted
 make crossings          # the shortest benches at the crossing corners, outside CI
 make crossings_rfcmim   # sparam with cap_rfcmim in place of the match capacitors, at the same corners
 ```
