@@ -16,12 +16,13 @@ RFIN ─ M_IN ─ [S1] ─ M_12 ─ [S2] ─ M_23 ─ [S3] ─ M_34 ─ [S4] ─
 
 ## Results
 
-The table is `spec/table.md` of the CI run of 2026-12-22 (`bash .ci/run` in a clean clone of commit fb95154,
-empty HOME, 30 min 5 s of wall time on 8 cores shared with other jobs), as signoff printed it. Every figure comes
-from the schematics, with the wire loads estimated from the first drawings: the drawn blocks are not yet
-extracted into these benches. The verdict was SIGNOFF OPEN. The replica ratio rows are missed after three
-attempts and stand in `signoff/pending`, as do the model's rows, which wait for the model. The back-offs of the
-drivers are lower bounds, since none compresses within the sweep.
+The table is `spec/table.md` of the CI run of 2026-12-22 (`bash .ci/run` in a clean clone of commit d254b88,
+empty HOME, 25 min 42 s of wall time on 8 cores), as signoff printed it. Every figure of the amplifier comes from
+the schematics, with wire loads estimated from the drawings: the drawn blocks are signed off in their own
+configurations (see Drawn blocks) but not yet extracted into these benches. The verdict was SIGNOFF OPEN. The
+replica ratio rows are missed after three attempts, and the start-up row at 85 C is missed, not yet mended. Both
+stand in `signoff/pending` with the model's rows, which wait for the model. The back-offs of the drivers are lower
+bounds, since none compresses within the sweep.
 
 Every bench found code 3 at tt, 6 at slow and slow_cold and 1 at fast and fast_hot. The 30 mismatch samples of the
 sparam bench at tt took code 3 (20 samples) or 4 (10 samples).
@@ -34,8 +35,8 @@ sparam bench at tt took code 3 (20 samples) or 4 (10 samples).
 | Stability factor mu, lowest from 1 to 120 GHz | at least 1 | 1.0018 |  | tt | 1.0018 | 1.0018 | met on the schematic |
 | S21, lowest from 57 to 66 GHz, mismatch samples | at least 15 | 17.324 | dB | tt sample 30 | 17.324 | 18.472 | met on the schematic |
 | S21, highest from 57 to 66 GHz, mismatch samples | at most 22 | 19.516 | dB | tt sample 2 | 18.212 | 19.516 | met on the schematic |
-| Gain of a -30 dBm 60 GHz tone, transient, bias core live, typical | at least 15, at most 22 | 18.368 | dB | tt | 18.368 | 18.368 | met on the schematic |
-| Gain of a -30 dBm 60 GHz tone, transient, bias core live | at least 15, at most 22 | 20.058 | dB | fast | 17.599 | 20.058 | met on the schematic |
+| Gain of a -30 dBm 60 GHz tone, transient, bias core live, typical | at least 15, at most 22 | 18.397 | dB | tt | 18.397 | 18.397 | met on the schematic |
+| Gain of a -30 dBm 60 GHz tone, transient, bias core live | at least 15, at most 22 | 20.087 | dB | fast | 17.626 | 20.087 | met on the schematic |
 | Output P1dB at 60 GHz, transistors | at least 3 | 3.7483 | dBm | tt | 3.7483 | 4.6268 | met on the schematic |
 | Saturated output power at 60 GHz, transistors | at least 5 | 8.8827 | dBm | tt | 8.8827 | 8.8827 | met on the schematic (stretch) |
 | Peak power-added efficiency at 60 GHz, transistors | at least 4 | 6.4567 | % | tt | 6.4567 | 6.4567 | met on the schematic (stretch) |
@@ -59,6 +60,7 @@ sparam bench at tt took code 3 (20 samples) or 4 (10 samples).
 | Lowest source-drain voltage of the bias core's output mirrors | at least 0.12 | 0.15594 | V | slow_cold | 0.15594 | 0.50243 | met on the schematic |
 | Supply the bias core's branch needs: PMOS diode, two cascode levels at 4 kT/q each, and the wide device's drain | at most 0.95 | 0.9285 | V | slow_cold | 0.73549 | 0.9285 | met on the schematic |
 | Start-up device's gate-source voltage in the operating point, the higher of codes 0 and 7 | at most -0.1 | -0.16 | V | fast | -0.25598 | -0.16 | met on the schematic |
+| Start-up device's gate-source voltage in the operating point, the higher of codes 0 and 7, at 85 C | at most -0.1 | -0.080776 | V | fast_hot | -0.080776 | -0.080776 | missed on the schematic |
 | First stage's distance from its own 1 dB compression at the chain's P1dB | at least 3 | 7.0572 | dB | tt | 7.0572 | 7.7991 | met on the schematic |
 | Second stage's distance from its own 1 dB compression at the chain's P1dB | at least 3 | 6.7539 | dB | tt | 6.7539 | 7.2395 | met on the schematic |
 | Third stage's distance from its own 1 dB compression at the chain's P1dB | at least 3 | 6.6195 | dB | tt | 6.6195 | 6.9443 | met on the schematic |
@@ -88,7 +90,7 @@ sparam bench at tt took code 3 (20 samples) or 4 (10 samples).
 | Largest change of S21 from 57 to 66 GHz with 10 pH more in every rail segment | at most 0.5 | 0.0374 | dB | fast | 0.0083 | 0.0374 | met on the schematic |
 | Largest change of a bias core output from its 1.2 V value, 1.08 to 1.32 V | at most 3 | 1.864 | % | slow | 0.73552 | 1.864 | met on the schematic |
 
-Both plots are drawn by `doc/plots.py` from the tt runs of the CI run above.
+Both plots are drawn by `doc/plots.py` from the tt runs of the CI run of fb95154, whose p1db and sparam decks and circuits are those of d254b88.
 
 ![S-parameters at tt](doc/sparam_tt.png)
 
