@@ -33,10 +33,10 @@ XCD1 ND GND cap_cmim w=40.6u l=40.6u       ; 2.5 pF units
 XCD2 ND GND cap_cmim w=40.6u l=40.6u
 
 * FEED RESISTOR
-* 2.5 ohm drops 70 to 100 mV of the output stage's collector voltage, most at
-* fast_hot where the stage draws most. Its DC current rises by half with drive
-* there, so the lower Vce brings compression in and holds the peak Vce under
-* 1.6 V. It sits behind the RF short and carries no signal.
+* 2.5 ohm drops 60 to 100 mV of the output stage's collector voltage, most at
+* fast_hot where the stage draws most and its current grows most with drive.
+* The lower Vce brings compression in there and holds the peak Vce near 1.5 V.
+* It sits behind the RF short and carries no signal.
 XRFEED VF VCC GND rsil w=40u l=13u b=0         ; 1 mA/um at 40 mA
 
 * L SECTION

@@ -171,7 +171,7 @@ covers it. Where a check is pending, its row in ``signoff/pending`` says why.
      - The trim scales S1 and S2 over a thermometer-decoded ladder (middle code near half the first cut's current,
        top code four times that) and S3 and S4 over a gentler map. The stabilising networks lose gain below the
        band only (bypassed series base resistors, lighter feedback through large capacitors).
-     - Rows s21_min, s21_max and gain_60g at every corner; the one-factor runs in doc/failures.rst.
+     - Rows s21_min, s21_max and gain_60g at every corner; the one-factor runs in the failure notes (Trim).
    * - R21
      - A 60 GHz trim target left slow without margin.
      - high

@@ -113,7 +113,7 @@ on Magic's extraction. In the CI run of d254b88 (`bash .ci/run`, clean clone, em
 
 The whole amplifier's benches still simulate the schematics. With the extracted stages between the line models
 S21 falls by about 3 dB on every code, mostly through the stages' base and feedback-plate capacitance, so the
-matches must be tuned on the extracted view first (see `doc/failures.rst`).
+matches must be tuned on the extracted view first (failure notes, Drawn blocks in the amplifier).
 
 ![stage4](doc/stage4_layout.png)
 
