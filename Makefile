@@ -9,7 +9,7 @@ BENCHES := sparam tone stage_mu kick startup startup_slow dc p1db
 .PHONY: all test venv plots crossings crossings_rfcmim layout layout_views extract
 
 # TYPICAL BENCHES
-all: $(VENV)/.done
+all: $(VENV)/.done extract
 	@for bench in $(BENCHES); do \
 		signoff sim signoff/copper_band.toml $$bench --corner tt || exit 1; \
 	done
@@ -17,7 +17,7 @@ all: $(VENV)/.done
 # UNIT TESTS AND SIGN-OFF
 # The drawn blocks' configurations run beside the amplifier's, which sets the
 # wall time, and their logs follow it. The amplifier's verdict comes last.
-test: $(VENV)/.done layout
+test: $(VENV)/.done extract
 	$(PYTHON) -m pytest -q tests
 	@echo "== signoff/pending"; cat signoff/pending
 	@mkdir -p build/signoff; status=0; pids=""; \
@@ -40,8 +40,7 @@ plots: $(VENV)/.done
 	$(PYTHON) doc/plots.py
 
 # DRAWN BLOCKS
-# Each block is drawn from its schematic into build/layout. lvs reads a copy of
-# the schematic without the wire-load estimates (Cwire lines) in build/lvs.
+# Each block is drawn from its schematic into build/layout.
 PDK_ROOT ?= /opt/pdk
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 BLOCKS ?= stage1 stage2 stage3 stage4 bias_core
@@ -49,26 +48,25 @@ BLOCKS ?= stage1 stage2 stage3 stage4 bias_core
 layout:
 	@test -d "$(PDK_ROOT)/ihp-sg13g2" || { echo "PDK_ROOT must point at the IHP SG13G2 kit"; exit 1; }
 	BLOCKS="$(BLOCKS)" $(KLAYOUT) -r layout/draw.py
-	@mkdir -p build/lvs; for block in $(BLOCKS); do \
-		awk '/^Cwire/ {skip = 1; next} skip && /^\+/ {next} {skip = 0; print}' circuits/$$block.spice > build/lvs/$$block.spice; \
-	done
 
 layout_views: layout
 	BLOCKS="$(BLOCKS)" $(KLAYOUT) -r layout/snapshot.py
 
 # Magic's netlist of each block into build/extracted/magic, and the same with
-# parallel fingers and capacitors merged into build/extracted.
+# parallel fingers and capacitors merged into build/extracted, which the
+# amplifier's benches simulate. The extraction itself runs without the merged
+# netlist named (-D reduced=), since that is what it writes.
 extract: layout
 	@for block in $(BLOCKS); do \
-		signoff extract signoff/$$block.toml --to build/extracted/magic || exit 1; \
+		signoff extract signoff/$$block.toml -D reduced= --to build/extracted/magic || exit 1; \
 		python3 layout/reduce.py build/extracted/magic/$$block.spice build/extracted/$$block.spice || exit 1; \
 	done
 
 # CROSSINGS, KEPT OUT OF CI
-crossings: $(VENV)/.done
+crossings: $(VENV)/.done extract
 	signoff run crossings/crossings.toml -j 2
 
-crossings_rfcmim: $(VENV)/.done
+crossings_rfcmim: $(VENV)/.done extract
 	$(PYTHON) -m copperband.rfcmim build/crossings/rfcmim
 	signoff sim crossings/crossings.toml sparam -j 2 -D matches=build/crossings/rfcmim --out build/signoff/crossings_rfcmim
 

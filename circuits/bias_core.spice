@@ -372,32 +372,4 @@ XSN nk nk GND GND sg13_lv_nmos w=4u l=4u ng=1
 + as=1.36p ad=1.36p ps=8.68u pd=8.68u                         ; long, so the 1:1 mirror holds
 XSK su nk GND GND sg13_lv_nmos w=4u l=4u ng=1
 + as=1.36p ad=1.36p ps=8.68u pd=8.68u                         ; as XSN
-
-* WIRE LOADS
-* From the extraction of the first drawing of the core. The gate line and
-* the outputs run over the VCC straps of the common finger array.
-Cwire_vg vg VCC 8.3p
-Cwire_vr vr VCC 2.7p
-Cwire_vn vn GND 1.5p
-Cwire_vc vc GND 0.8p
-Cwire_vc2 vc2 GND 0.8p
-Cwire_vpc vpc GND 0.2p
-Cwire_t1 t1 GND 0.2p
-Cwire_tb1 tb1 GND 0.2p
-Cwire_t2 t2 GND 0.2p
-Cwire_tb2 tb2 GND 0.2p
-Cwire_t3 t3 GND 0.2p
-Cwire_tb3 tb3 GND 0.2p
-Cwire_t4 t4 GND 0.2p
-Cwire_tb4 tb4 GND 0.2p
-Cwire_t5 t5 GND 0.2p
-Cwire_tb5 tb5 GND 0.2p
-Cwire_t6 t6 GND 0.2p
-Cwire_tb6 tb6 GND 0.2p
-Cwire_t7 t7 GND 0.2p
-Cwire_tb7 tb7 GND 0.2p
-Cwire_ib1 IB1 VCC 4.3p
-Cwire_ib2 IB2 VCC 5.0p
-Cwire_ib3 IB3 VCC 4.3p
-Cwire_ib4 IB4 VCC 4.7p
 .ends bias_core

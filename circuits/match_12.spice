@@ -1,7 +1,7 @@
 .subckt match_12 IN OUT VCC GND
 
 * COLLECTOR FEED
-XFEED IN VCC line l=29.2p rdc=0.040
+XFEED IN VCC line l=21.79p rdc=0.038
 
 * RF SHORT
 * Five 0.5 pF plates resonate with their own leads near 62 GHz, so the
@@ -29,9 +29,22 @@ XRD VCC ND GND rppd w=8u l=0.5u
 XCD1 ND GND cap_cmim w=40.6u l=40.6u       ; 2.5 pF units
 XCD2 ND GND cap_cmim w=40.6u l=40.6u
 
+* RAIL DAMPING
+* 5 ohm through 1 pF from the feed tap to the ground mesh damps a mode of
+* the rail's line ladder between the taps, which left the chain's mu at
+* 0.67 near 29.5 GHz at fast. In the band the arm sits beside the RF
+* short's 0.3 ohm and costs 0.04 dB of S21 at tt.
+XRM VCC NM GND rppd w=40u l=0.5u           ; 5 ohm, 200 ohm um / w
+XLM NM NMC line l=16.4p rdc=0.58           ; lead and plate of XCM with the kit's 2 um feed
+XCM NMC GND cap_cmim w=25.8u l=25.8u       ; 1 pF
+
 * COUPLING
 * A small coupling capacitor cuts the chain's gain below 40 GHz, where the
-* stages share the rail.
-XC1 IN N1 cap_cmim w=14.66u l=14.66u       ; 325 fF
-XLS N1 OUT line l=11.9p rdc=0.592          ; 0.3 pH of series line plus 11.6 pH of XC1's lead
+* stages share the rail. The three interstage feeds and couplings were set
+* together on the extracted stages, so that the band's highest S21 stays
+* within 3.4 dB of the trimmed edge at both cap corners: a 10% smaller cap
+* corner moves the band up, a larger one moves it down, and the coupling
+* plates carry half of that shift.
+XC1 IN N1 cap_cmim w=16.70u l=16.70u       ; 421 fF
+XLS N1 OUT line l=9.24p rdc=0.176          ; 0.6 pH of series line plus 8.64 pH of XC1's lead, fed across its width
 .ends match_12

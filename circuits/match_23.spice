@@ -1,7 +1,7 @@
 .subckt match_23 IN OUT VCC GND
 
 * COLLECTOR FEED
-XFEED IN VCC line l=20.9p rdc=0.037
+XFEED IN VCC line l=18.88p rdc=0.033
 
 * RF SHORT
 * Five 0.5 pF plates resonate with their own leads near 62 GHz, so the
@@ -29,7 +29,16 @@ XRD VCC ND GND rppd w=8u l=0.5u
 XCD1 ND GND cap_cmim w=40.6u l=40.6u       ; 2.5 pF units
 XCD2 ND GND cap_cmim w=40.6u l=40.6u
 
+* RAIL DAMPING
+* 5 ohm through 1 pF from the feed tap to the ground mesh damps a mode of
+* the rail's line ladder between the taps, which left the chain's mu at
+* 0.67 near 29.5 GHz at fast. In the band the arm sits beside the RF
+* short's 0.3 ohm and costs 0.04 dB of S21 at tt.
+XRM VCC NM GND rppd w=40u l=0.5u           ; 5 ohm, 200 ohm um / w
+XLM NM NMC line l=16.4p rdc=0.58           ; lead and plate of XCM with the kit's 2 um feed
+XCM NMC GND cap_cmim w=25.8u l=25.8u       ; 1 pF
+
 * COUPLING
-XC1 IN N1 cap_cmim w=11.45u l=11.45u       ; 198 fF
-XLS N1 OUT line l=11.0p rdc=0.604          ; 0.8 pH of series line plus 10.2 pH of XC1's lead
+XC1 IN N1 cap_cmim w=16.69u l=16.69u       ; 421 fF
+XLS N1 OUT line l=8.74p rdc=0.176          ; 0.1 pH of series line plus 8.64 pH of XC1's lead, fed across its width
 .ends match_23

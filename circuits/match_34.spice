@@ -1,10 +1,11 @@
 .subckt match_34 IN OUT VCC GND
 
 * COLLECTOR FEED
-* The feed and coupling hold the third stage's load near 15 to 20 ohm at
-* its devices, so it keeps 3 dB of room at the chain's P1dB. The gain
-* optimum, near 6 ohm, left it less than 2.5 dB.
-XFEED IN VCC line l=21.8p rdc=0.038
+* The feed and coupling keep the third stage's load well above the gain
+* optimum (near 6 ohm at its devices, which left it less than 2.5 dB of
+* room at the chain's P1dB). On the extracted stages it backs off 6.4 dB
+* at tt.
+XFEED IN VCC line l=15.39p rdc=0.027
 
 * RF SHORT
 * Five 0.5 pF plates resonate with their own leads near 62 GHz, so the
@@ -32,7 +33,16 @@ XRD VCC ND GND rppd w=8u l=0.5u
 XCD1 ND GND cap_cmim w=40.6u l=40.6u       ; 2.5 pF units
 XCD2 ND GND cap_cmim w=40.6u l=40.6u
 
+* RAIL DAMPING
+* 5 ohm through 1 pF from the feed tap to the ground mesh damps a mode of
+* the rail's line ladder between the taps, which left the chain's mu at
+* 0.67 near 29.5 GHz at fast. In the band the arm sits beside the RF
+* short's 0.3 ohm and costs 0.04 dB of S21 at tt.
+XRM VCC NM GND rppd w=40u l=0.5u           ; 5 ohm, 200 ohm um / w
+XLM NM NMC line l=16.4p rdc=0.58           ; lead and plate of XCM with the kit's 2 um feed
+XCM NMC GND cap_cmim w=25.8u l=25.8u       ; 1 pF
+
 * COUPLING
-XC1 IN N1 cap_cmim w=13.08u l=13.08u       ; 259 fF
-XLS N1 OUT line l=11.1p rdc=0.587          ; 0.2 pH of series line plus 10.9 pH of XC1's lead
+XC1 IN N1 cap_cmim w=15.34u l=15.34u       ; 356 fF
+XLS N1 OUT line l=8.32p rdc=0.177          ; 0.1 pH of series line plus 8.22 pH of XC1's lead, fed across its width
 .ends match_34

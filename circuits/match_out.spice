@@ -1,10 +1,10 @@
 .subckt match_out IN OUT VCC GND
 
 * COLLECTOR FEED
-* 60 pH resonates the output capacitance of the 40 emitters, the feedback
+* 57 pH resonates the output capacitance of the 40 emitters, the feedback
 * network and the drawn collector bus near 61 GHz. The L section below sets
 * the load line, about 8 ohm at the devices from 57 to 66 GHz.
-XFEED IN VF line l=59.4p rdc=0.050
+XFEED IN VF line l=57.0p rdc=0.048
 
 * RF SHORT
 * Five 0.5 pF plates resonate with their own leads near 62 GHz, so the
@@ -39,8 +39,17 @@ XCD2 ND GND cap_cmim w=40.6u l=40.6u
 * It sits behind the RF short and carries no signal.
 XRFEED VF VCC GND rsil w=40u l=13u b=0         ; 1 mA/um at 40 mA
 
+* RAIL DAMPING
+* 5 ohm through 1 pF from the feed tap to the ground mesh damps a mode of
+* the rail's line ladder between the taps, which left the chain's mu at
+* 0.67 near 29.5 GHz at fast. In the band the arm sits beside the RF
+* short's 0.3 ohm and costs 0.04 dB of S21 at tt.
+XRM VCC NM GND rppd w=40u l=0.5u           ; 5 ohm, 200 ohm um / w
+XLM NM NMC line l=16.4p rdc=0.58           ; lead and plate of XCM with the kit's 2 um feed
+XCM NMC GND cap_cmim w=25.8u l=25.8u       ; 1 pF
+
 * L SECTION
-XLEAD IN N1 line l=9.2p rdc=0.56           ; lead and plate of XC1
+XLEAD IN N1 line l=9.2p rdc=0.21           ; 2.6 pH of series line plus 6.6 pH of XC1's lead, fed across its width
 XC1 N1 OUT cap_cmim w=9.11u l=9.11u        ; 126 fF series arm and DC block
 XLSH OUT GND line l=49.3p rdc=0.045        ; shunt arm at the pad
 .ends match_out

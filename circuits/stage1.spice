@@ -47,14 +47,4 @@ XCB1 IB GND cap_cmim w=18.2u l=18.2u        ; 0.5 pF units, below self-resonance
 XCB2 IB GND cap_cmim w=18.2u l=18.2u
 XCB3 IB GND cap_cmim w=18.2u l=18.2u
 XCB4 IB GND cap_cmim w=18.2u l=18.2u
-
-* WIRE LOADS
-* From the extraction of the drawn stage.
-Cwire_in IN GND 29f
-Cwire_in_e IN E 6f
-Cwire_out OUT GND 14f
-Cwire_out_e OUT E 13f
-Cwire_out_ib OUT IB 6f
-Cwire_ib IB GND 38f
-Cwire_ib_e IB E 10f
 .ends stage1

@@ -63,14 +63,4 @@ XCB1 IB GND cap_cmim w=18.2u l=18.2u
 XCB2 IB GND cap_cmim w=18.2u l=18.2u
 XCB3 IB GND cap_cmim w=18.2u l=18.2u
 XCB4 IB GND cap_cmim w=18.2u l=18.2u
-
-* WIRE LOADS
-* From the extraction of the drawn stage.
-Cwire_in IN GND 40f
-Cwire_in_e IN E 8f
-Cwire_out OUT GND 13f
-Cwire_out_e OUT E 16f
-Cwire_out_ib OUT IB 4f
-Cwire_ib IB GND 40f
-Cwire_ib_e IB E 9f
 .ends stage4

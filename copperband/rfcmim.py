@@ -40,9 +40,9 @@ def with_rfcmim(text):
             raise BadNetlist(f"'{line.strip()}' does not give both w and l in um")
         feed = ""
 
-        # The RF-short plates are fed across their width, as their lead lines assume. The other plates
-        # keep the kit's 2 um feed, as the coupling leads do.
-        if found["name"].upper().startswith("XCB"):
+        # The RF-short plates (XCB) and the series and coupling plates (XC1) are fed across their width, as
+        # their lead lines assume. The damping plates keep the kit's 2 um feed, as their leads do.
+        if found["name"].upper().startswith("XCB") or found["name"].upper() == "XC1":
             feed = f" wfeed={sizes['w'] - KIT_LARGEST_FEED:.2f}u"
 
         rest = re.sub(r"\s*;.*$", "", found["rest"]).strip()

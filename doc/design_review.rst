@@ -120,7 +120,7 @@ covers it. Where a check is pending, its row in ``signoff/pending`` says why.
      - Each stage returns its emitters and replicas through E, and an estimate from the drawn strap and via stack
        (2.1 to 2.5 pH) sits beside the drawn stage in every bench. The stages are drawn as two rows facing the
        ground point to keep it short.
-     - Every bench of the whole amplifier and stage_mu carry the estimates.
+     - Every bench of the whole amplifier and stage_mu carry the estimates, beside the extracted stages.
    * - R13
      - stage_mu biased the stages with ideal PTAT sources and hid a mu of 0.99 at fast_hot.
      - high
@@ -138,7 +138,9 @@ covers it. Where a check is pending, its row in ``signoff/pending`` says why.
    * - R15
      - The npn13G2 corner alone spans 9.7 dB of S21.
      - high
-     - Three-bit trim set at test, 27 C and 1.2 V.
+     - Three-bit trim set at test, 27 C and 1.2 V. The cap corner tilts the band, so the interstage feeds and
+       couplings are set so that the band's highest point stays within about 3.4 dB of the searched edge at
+       both cap corners (failure notes, The band tilted by the cap corner at fast).
      - Rows s21_min, s21_max, gain_60g at every corner with the code each bench finds.
    * - R16
      - S4's DC current rose 21 to 48% with drive, so compression at fast_hot came late and peaked at 1.706 V.
@@ -151,7 +153,8 @@ covers it. Where a check is pending, its row in ``signoff/pending`` says why.
    * - R17
      - The drivers gave half the compression at slow while their back-offs read 4 to 5 dB.
      - medium
-     - The third stage's load is held at 15 to 20 ohm at its devices, so the output stage sets the compression.
+     - The third stage's load is held well above its gain optimum, so the output stage sets the compression; on
+       the extracted stages S3 backs off 6.4 dB at tt.
      - The p1db bench prints each stage's gain drop; project row driver_drop (a third of a dB) at tt and slow.
    * - R18
      - Fixed P1dB levels could fall 4.5 dB apart around a corner's P1dB, and the settle rule took a crest as

@@ -312,6 +312,94 @@ Three decibels lost on the extracted stages
    and the drawn blocks are checked in their own configurations only. The matches must be tuned again on the
    extracted stages before the amplifier can take them.
 
+The notes below come from the work that put the extracted blocks into the amplifier's benches: ``signoff sim``
+runs of the sparam bench at tt and fast (named build/s_tt and build/s_fast while the work was done), and scratch
+decks made from that run's netlist with the sign-off command's corner headers, the extracted cells and the trim
+code strapped, which reproduce the bench's S21 within 0.01 dB.
+
+Coupling plates fed from one corner
+   The matches' series and coupling plates were modelled with the kit's 2 um feed, while the drawn plates are fed
+   across their width as the RF-short plates are. By the kit's cap_rfcmim expressions the wide feed has 3.0 to
+   3.6 pH and about 0.4 ohm less lead. With the leads corrected and the input shunt, the three interstage feeds
+   and couplings tuned again on the extracted stages, tt took code 3 with 17.48 to 18.82 dB (build/s_tt), against
+   14.43 dB at the lower edge before. ``copperband/rfcmim.py`` now gives these plates the wide feed as well.
+
+A mode of the rail ladder at 29.5 GHz
+   An earlier retune on the extracted stages, without damping at the feed taps, read mu of 0.671 at 29.5 GHz at
+   fast in a signoff run whose folder was not kept. In scratch decks of the final matches with the damping arms
+   taken out, fast on code 3 reads mu of -0.839 at 29.5 GHz, and tt on code 3 1.025 at 27.5 GHz. Earlier scratch
+   runs moved the mode away with 1 pH rail segments and to 24.5 GHz with 20 pH more in each, so it is a resonance
+   of the rail's line ladder with the feeds' RF shorts. 5 ohm in series with 1 pF and its lead, from each feed tap
+   to the ground mesh, brings the lowest mu where S21 is above -20 dB to 1.240 at fast on code 3 and 1.411 at tt,
+   for 0.01 dB of S21 at tt (same scratch decks).
+
+The band tilted by the cap corner at fast
+   With the leads corrected, fast still took code 3 and read 19.69 to 22.77 dB, with its highest point at 63.5
+   GHz (build/s_fast), and its mismatch samples reached 23.12 dB. One factor at a time from tt on code 3, in
+   scratch decks:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Condition
+        - 57 GHz
+        - 60 GHz
+        - 66 GHz
+        - Highest
+      * - tt
+        - 17.48
+        - 18.75
+        - 17.75
+        - 18.82 at 61.0 GHz
+      * - process ff
+        - 17.64
+        - 18.90
+        - 17.89
+        - 18.97 at 61.0 GHz
+      * - res bcs
+        - 17.99
+        - 19.11
+        - 18.13
+        - 19.17 at 61.0 GHz
+      * - cap bcs
+        - 13.78
+        - 16.35
+        - 16.79
+        - 17.10 at 63.5 GHz
+      * - hbt bcs
+        - 21.31
+        - 22.70
+        - 21.78
+        - 22.79 at 61.0 GHz
+      * - -20 C
+        - 18.33
+        - 19.62
+        - 18.62
+        - 19.69 at 61.0 GHz
+      * - 1.32 V
+        - 17.78
+        - 19.06
+        - 18.08
+        - 19.14 at 61.0 GHz
+      * - fast (all of them)
+        - 19.69
+        - 22.06
+        - 22.49
+        - 22.77 at 63.5 GHz
+
+   Only the cap corner tilts the band. Taking 10% off the area of one group of plates at a time, at tt: the five
+   coupling and series plates take 1.94 dB off S21 at 57 GHz, the stages' own plates 0.95 dB, the RF shorts 0.73
+   dB, and the damping and bypass plates nothing; all of them together 3.72 dB, as the cap corner does. The trim
+   sets the lower edge near 17.9 dB at 27 C and 1.2 V, and the run at -20 C and 1.32 V then lies 1.2 dB higher,
+   so the highest point at fast must stay within about 3.45 dB of the searched edge, half a code step below
+   the 4.1 dB to 22 dB. At slow_cold the larger cap corner tilts the band the other way. Scaling every feed by 6%
+   brought fast to 20.87 dB on code 1 but slow_cold to 21.61 dB, so the two corners pull against each other.
+   A coordinate search over the three interstage feeds, couplings and series lines and the output feed, on
+   the worst of the five corners' predicted extremes, set larger coupling plates in the first two matches
+   (421 fF) and a smaller one in the third (356 fF). In scratch decks with the search of the bench, fast took code
+   1 with 18.48 to 20.66 dB (code 2: 21.69 dB), slow_cold code 6 with 18.43 to 20.96 dB, and the band's highest
+   point lay 3.36 and 3.17 dB above the searched edge at fast and slow_cold.
+
 Measurement
 -----------
 
@@ -359,6 +447,17 @@ A CI run of 43 minutes
    trapezoidal rule at 0.5 ps: 18.397 dB at tt against 18.368 dB with gear at 0.25 ps and 18.390 dB from the p1db
    bench's small-signal level (CI run of fb95154 and a tt run of the change), for 112 s of CPU.
    The kicks now come 5.1 ns apart from 0.2 ns instead of 6 ns apart from 1 ns, with the same windows after each.
+
+Floating nets that held the time step down
+   Magic writes each piece of metal that no device touches as a net of its own, tied to ground through 1e15 ohm.
+   The five extracted blocks carry 74 such nets. In a make test of the extracted view before they were folded
+   (29 min 19 s of wall time), the p1db bench spent 2017, 1709, 1757 and 3613 s of CPU at tt, slow, slow_cold
+   and fast_hot. One nanosecond of the tt level at -15.87 dBm took 17.8 s of analysis, and 7.5 s once each
+   floating net was folded into its neighbours by the star-mesh transform, which is exact for a net of
+   capacitors alone; the window's projections and collector peak agreed to five digits. With the folding in
+   ``layout/reduce.py``, ``signoff sim`` of the p1db bench at tt spent 737 s of CPU and printed the same figures
+   (OP1dB 3.9143 dBm, every level's output to the thousandth of a dB), and the sparam bench at tt the same S21
+   (17.529 to 18.913 dB). Each block's configuration still passes pex with the folded netlist.
 
 Still open
 ----------

@@ -23,7 +23,7 @@ def test_each_capacitor_swapped():
     assert count == 2
     assert "cap_cmim" not in text
     assert lines[2] == "XCB1 NB1 NG GND cap_rfcmim w=18u l=18u wfeed=16.80u"
-    assert lines[4] == "XC1 IN OUT GND cap_rfcmim w=14.66u l=14.66u       ; 325 fF"
+    assert lines[4] == "XC1 IN OUT GND cap_rfcmim w=14.66u l=14.66u wfeed=13.46u       ; 325 fF"
     assert lines[1] == "XLB1 VCC NB1 line l=9.05p rdc=0.14"
 
 
@@ -55,3 +55,9 @@ def test_size_not_in_um():
 
 def test_missing_file_fails(tmp_path):
     assert main([str(tmp_path / "out"), "--circuits", str(tmp_path)]) == 1
+
+
+def test_damping_plate_keeps_kit_feed():
+    text, count = with_rfcmim(SMALL.replace(".ends", "XCM NMC GND cap_cmim w=25.8u l=25.8u       ; 1 pF\n.ends"))
+    assert count == 3
+    assert "XCM NMC GND GND cap_rfcmim w=25.8u l=25.8u       ; 1 pF" in text.splitlines()

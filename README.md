@@ -176,11 +176,11 @@ mu, the fundamental of a record, the settle check) is the package `copperband`, 
 ## Use
 
 ```
-make          # the typical benches, printing their figures
-make test     # unit tests, signoff/pending, then signoff run on every configuration in signoff/
-make layout   # draw the blocks into build/layout and the lvs copies of their schematics into build/lvs
+make          # the blocks drawn and extracted, then the typical benches, printing their figures
+make test     # the same extraction, unit tests, signoff/pending, then signoff run on every configuration in signoff/
+make layout   # draw the blocks into build/layout
 make layout_views       # the block pictures in doc/
-make extract  # Magic's netlist of each block and its merged form (layout/reduce.py) in build/extracted
+make extract  # Magic's netlist of each block and its reduced form (layout/reduce.py) in build/extracted, which the benches simulate
 make crossings          # the shortest benches at the crossing corners, outside CI
 make crossings_rfcmim   # sparam with cap_rfcmim in place of the match capacitors, at the same corners
 ```
