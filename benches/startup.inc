@@ -3,7 +3,7 @@
 * for its transient, and the end of the record in ramp_end.
 * Each code is judged against its own operating point.
 .control
-save vsup#branch vcc xdut.ib1 xdut.ib2 xdut.ib3 xdut.ib4 xdut.xbias.ns xdut.xbias.vn xdut.xbias.vpc xdut.xbias.vd2 xdut.xbias.su search_temp
+save vsup#branch vcc xdut.ib1 xdut.ib2 xdut.ib3 xdut.ib4 xdut.xbias.ns xdut.xbias.vn xdut.xbias.va xdut.xbias.vpc xdut.xbias.vd2 xdut.xbias.su search_temp
 set found = $trim_code
 set settle_worst = 0
 set startup_vgs = -9
@@ -27,7 +27,7 @@ foreach code $found 0 7
 
   * Start-up device off at the ends of the trim
   if $code = 0 | $code = 7
-    let vgs = v(xdut.xbias.su) - v(xdut.xbias.vn)
+    let vgs = v(xdut.xbias.su) - v(xdut.xbias.va)
     if vgs > $startup_vgs
       set startup_vgs = "$&vgs"
     end

@@ -359,12 +359,14 @@ XPO4S7 IB4 gs7 VCC VCC sg13_lv_pmos w=260u l=2u ng=26
 
 * START-UP
 * XSU lifts su while the gate line carries no current, and XSS pulls vpc into
-* vn, which starts the core mirror and XM1 together. XSP is two reference
-* fingers that the trim never switches, and XSN with XSK (1:1) clears su at
-* 8 to 22% of the settled current. XSS then sits below its source (vn).
+* va, which starts the core mirror and XM1 together: with no current in XRA,
+* va sits at vn. XSP is two reference fingers that the trim never switches,
+* and XSN with XSK (1:1) clears su at 8 to 22% of the settled current. XSS
+* then sits below its source by va, one core-resistor drop more than vn.
+* With the source on vn it sat only 81 mV below it at fast_hot.
 XSU su GND VCC VCC sg13_lv_pmos w=0.5u l=10u ng=1
 + as=0.17p ad=0.17p ps=1.68u pd=1.68u                         ; 1.0 to 2.6 uA over the corners
-XSS vpc su vn GND sg13_lv_nmos w=1u l=4u ng=1
+XSS vpc su va GND sg13_lv_nmos w=1u l=4u ng=1
 + as=0.34p ad=0.34p ps=2.68u pd=2.68u                         ; 18 to 60 uA of kick, little overshoot
 XSP nk vg VCC VCC sg13_lv_pmos w=20u l=2u ng=2
 + as=6.8p ad=3.8p ps=41.36u pd=20.76u                         ; two reference fingers, 10 uA

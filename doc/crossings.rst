@@ -256,14 +256,17 @@ Every trim search of the four benches ran at 27 C and 1.2 V at every corner, as 
 Misses
 ------
 
-Two rows are missed, both in the bias core. No circuit was changed for them.
+Two rows were missed, both in the bias core. The first is mended; the second is not yet.
 
 Start-up device at 85 C
-   The start-up device's gate sits only 80 mV below its source at fast_hot_low. The project's own fast_hot corner
-   (ff at 85 C, 1.32 V and bcs passives) gives -0.0808 V on the same commit, so the figure is set by the
-   transistors and the temperature, not by the supply or the passives. The likely cause is the fall of the
-   thresholds with temperature. The project's configuration judged this row only at fast and slow_cold, so no
-   corner at 85 C held it. It now also holds it at fast_hot (row startup_off_hot), where it stays open.
+   The start-up device's gate sat only 80 mV below its source at fast_hot_low. The project's own fast_hot corner
+   (ff at 85 C, 1.32 V and bcs passives) gave -0.0808 V on the same commit, so the figure was set by the
+   transistors and the temperature, not by the supply or the passives: its source was vn, XM1's gate, which sits
+   near 80 mV at 85 C. The project's configuration judged this row only at fast and slow_cold, so no corner at 85
+   C held it; it now also holds it at fast_hot (row startup_off_hot). The start-up device's source moved to va,
+   one core-resistor drop above vn, which equals vn while the core carries no current. With the extracted blocks,
+   ``signoff sim crossings/crossings.toml startup`` then read -0.152 V at fast_hot_low (-0.303 V at the lower of
+   the other two corners), with the start-up within 0.665 us and the core branch at 0.944 V at slow_cold_high.
 
 Output mirrors at the low end of the supply
    At slow_cold_high the bench sweeps the supply from 1.08 to 1.32 V on code 7, the highest current. The second

@@ -190,7 +190,8 @@ covers it. Where a check is pending, its row in ``signoff/pending`` says why.
      - high
      - The start-up senses two reference fingers that the trim never switches and releases at 8 to 21% of the
        settled current.
-     - Project row startup_off (gate-source voltage in the operating point at codes 0 and 7, fast and slow_cold),
+     - Project rows startup_off (gate-source voltage in the operating point at codes 0 and 7, fast and slow_cold)
+       and startup_off_hot (the same at fast_hot, with the start-up device's source on va),
        the startup benches at the found code and codes 0 and 7, and a planted fault (kill device's gate on ground)
        that this row catches.
    * - R24

@@ -81,6 +81,16 @@ An operating point lost at slow_cold
    alone converged, and so did either merge on its own. Four chains of eight units converge at every corner and
    code that the benches run.
 
+Start-up device sourced on vn
+   With XSS's source on vn, its gate-source voltage in the operating point read -0.0808 V at fast_hot against the
+   -0.1 V of row startup_off_hot (CI run of 069370d, extracted view, and the schematic CI runs before it), and
+   -0.080 V at the crossing fast_hot_low: vn, XM1's gate, sits near 80 mV at 85 C, and su sits at ground once
+   the start-up has released. XSS now pulls vpc into va, which carries vn plus XRA's drop and equals vn while the
+   core is off, so the kick is unchanged. ``signoff sim`` of the startup bench at the five corners on the
+   extracted view then read -0.154 V at fast_hot and -0.213 to -0.306 V at fast and slow_cold, with every code
+   settled within 0.715 us (slow_cold); the bias core's own configuration passed drc, lvs and pex on the redrawn
+   core.
+
 Signal chain, first cut
 -----------------------
 

@@ -16,81 +16,86 @@ RFIN ─ M_IN ─ [S1] ─ M_12 ─ [S2] ─ M_23 ─ [S3] ─ M_34 ─ [S4] ─
 
 ## Results
 
-The table is `spec/table.md` of the CI run of 2026-12-22 (`bash .ci/run` in a clean clone of commit d254b88,
-empty HOME, 25 min 42 s of wall time on 8 cores), as signoff printed it. Every figure of the amplifier comes from
-the schematics, with wire loads estimated from the drawings: the drawn blocks are signed off in their own
-configurations (see Drawn blocks) but not yet extracted into these benches. The verdict was SIGNOFF OPEN. The
-replica ratio rows are missed after three attempts, and the start-up row at 85 C is missed, not yet mended. Both
-stand in `signoff/pending` with the model's rows, which wait for the model. The back-offs of the drivers are lower
-bounds, since none compresses within the sweep.
+The table is `spec/table.md` of the CI run of 2026-12-22 (`bash .ci/run` in a clean clone of commit 069370d,
+empty HOME, 19 min 6 s of wall time on 8 cores), as signoff printed it. Every figure of the amplifier comes from
+the extracted view: the four stages and the bias core as drawn, extracted by Magic and reduced by
+`layout/reduce.py`, between the line models of the matches, the rail and the emitter returns. The verdict was
+SIGNOFF OPEN. The replica ratio rows are missed after three attempts, and the start-up row at 85 C is missed, not
+yet mended. Both stand in `signoff/pending` with the model's rows, which wait for the model. The back-offs of the
+drivers are lower bounds, since none compresses within the sweep.
 
-Every bench found code 3 at tt, 6 at slow and slow_cold and 1 at fast and fast_hot. The 30 mismatch samples of the
-sparam bench at tt took code 3 (20 samples) or 4 (10 samples).
+The benches found code 3 at tt and 6 at slow and slow_cold. At fast and fast_hot the sparam, tone, kick, startup,
+startup_slow, dc and p1db benches found code 1 and the stage_mu and supply benches code 2. Fast parts sit on the
+boundary: in the sparam bench's search code 1 gives 17.294 dB at the lower band edge and code 2 18.509 dB, 0.003
+dB further from 17.9 dB, and the stage_mu and supply decks read 0.035 dB lower on both codes, which tips them to
+code 2. In scratch decks fast on code 2 reads at most 21.69 dB from 57 to 66 GHz (failure notes, The band tilted
+by the cap corner at fast). The 30 mismatch samples of the sparam bench at tt took code 3 (26 samples) or
+4 (4 samples).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| S21, lowest from 57 to 66 GHz | at least 15 | 15.86 | dB | slow | 15.86 | 19.061 | met on the schematic |
-| S21, highest from 57 to 66 GHz | at most 22 | 20.344 | dB | fast | 17.903 | 20.344 | met on the schematic |
-| S11, highest from 57 to 66 GHz | at most -6 | -10.556 | dB | slow | -12.913 | -10.556 | met on the schematic |
-| Stability factor mu, lowest from 1 to 120 GHz | at least 1 | 1.0018 |  | tt | 1.0018 | 1.0018 | met on the schematic |
-| S21, lowest from 57 to 66 GHz, mismatch samples | at least 15 | 17.324 | dB | tt sample 30 | 17.324 | 18.472 | met on the schematic |
-| S21, highest from 57 to 66 GHz, mismatch samples | at most 22 | 19.516 | dB | tt sample 2 | 18.212 | 19.516 | met on the schematic |
-| Gain of a -30 dBm 60 GHz tone, transient, bias core live, typical | at least 15, at most 22 | 18.397 | dB | tt | 18.397 | 18.397 | met on the schematic |
-| Gain of a -30 dBm 60 GHz tone, transient, bias core live | at least 15, at most 22 | 20.087 | dB | fast | 17.626 | 20.087 | met on the schematic |
-| Output P1dB at 60 GHz, transistors | at least 3 | 3.7483 | dBm | tt | 3.7483 | 4.6268 | met on the schematic |
-| Saturated output power at 60 GHz, transistors | at least 5 | 8.8827 | dBm | tt | 8.8827 | 8.8827 | met on the schematic (stretch) |
-| Peak power-added efficiency at 60 GHz, transistors | at least 4 | 6.4567 | % | tt | 6.4567 | 6.4567 | met on the schematic (stretch) |
+| S21, lowest from 57 to 66 GHz | at least 15 | 16.248 | dB | slow | 16.248 | 18.48 | met on the extracted view |
+| S21, highest from 57 to 66 GHz | at most 22 | 20.962 | dB | slow_cold | 18.835 | 20.962 | met on the extracted view |
+| S11, highest from 57 to 66 GHz | at most -6 | -8.5844 | dB | fast | -12.53 | -8.5844 | met on the extracted view |
+| Stability factor mu, lowest from 1 to 120 GHz | at least 1 | 1.0018 |  | tt | 1.0018 | 1.0018 | met on the extracted view |
+| S21, lowest from 57 to 66 GHz, mismatch samples | at least 15 | 17.256 | dB | tt sample 29 | 17.256 | 18.557 | met on the extracted view |
+| S21, highest from 57 to 66 GHz, mismatch samples | at most 22 | 20.093 | dB | tt sample 6 | 18.475 | 20.093 | met on the extracted view |
+| Gain of a -30 dBm 60 GHz tone, transient, bias core live, typical | at least 15, at most 22 | 18.887 | dB | tt | 18.887 | 18.887 | met on the extracted view |
+| Gain of a -30 dBm 60 GHz tone, transient, bias core live | at least 15, at most 22 | 20.626 | dB | slow_cold | 18.507 | 20.626 | met on the extracted view |
+| Output P1dB at 60 GHz, transistors | at least 3 | 3.9143 | dBm | tt | 3.9143 | 4.6381 | met on the extracted view |
+| Saturated output power at 60 GHz, transistors | at least 5 | 8.9278 | dBm | tt | 8.9278 | 8.9278 | met on the extracted view (stretch) |
+| Peak power-added efficiency at 60 GHz, transistors | at least 4 | 6.5222 | % | tt | 6.5222 | 6.5222 | met on the extracted view (stretch) |
 | Output-stage peak Vce at P1dB drive, on the model | at most 1.6 |  | V |  |  |  | not measured |
 | Output P1dB at 60 GHz, on the model | at least 3 |  | dBm |  |  |  | not measured (stretch) |
 | Model OP1dB against the transistors, magnitude of the difference | at most 1 |  | dB |  |  |  | not measured |
 | Output-stage peak Vce at P1dB drive, on the model, mismatch samples at the breakdown corner | at most 1.6 |  | V |  |  |  | not measured |
 | Output P1dB at 60 GHz, on the model, mismatch samples at slow | at least 3 |  | dBm |  |  |  | not measured |
-| Bias core to 95% of its final current, from the start of a 100 ns supply ramp | at most 1 | 0.7483 | us | slow_cold | 0.55247 | 0.7483 | met on the schematic |
-| DC power from the rail at idle, transient | at most 125 | 78.75 | mW | tt | 78.75 | 78.75 | met on the schematic |
-| First stage alone between bias tees, lowest mu from 1 to 120 GHz | at least 1 | 1.1098 |  | fast | 1.1098 | 1.1501 | met on the schematic |
-| Second stage alone between bias tees, lowest mu from 1 to 120 GHz | at least 1 | 1.0819 |  | fast | 1.0819 | 1.1174 | met on the schematic |
-| Third stage alone between bias tees, lowest mu from 1 to 120 GHz | at least 1 | 1.0881 |  | slow_cold | 1.0881 | 1.1173 | met on the schematic |
-| Output stage alone between bias tees, lowest mu from 1 to 120 GHz | at least 1 | 1.077 |  | fast_hot | 1.077 | 1.0956 | met on the schematic |
-| First stage's collector current over its mirror current, change from the typical ratio | at least -3, at most 3 | -4.649 | % | slow | -4.649 | 3.078 | missed on the schematic |
-| Second stage's collector current over its mirror current, change from the typical ratio | at least -3, at most 3 | -4.496 | % | slow | -4.496 | 3.069 | missed on the schematic |
-| Third stage's collector current over its mirror current, change from the typical ratio | at least -3, at most 3 | 5.685 | % | fast | -5.16 | 5.685 | missed on the schematic |
-| Output stage's collector current over its mirror current, change from the typical ratio | at least -3, at most 3 | 5.935 | % | fast | -5.531 | 5.935 | missed on the schematic |
-| Swing 4 to 5 ns after a current kick into the rail or a collector, over the swing of the first nanosecond | at most 0.1 | 0.00015384 |  | fast | 5.9898e-05 | 0.00015384 | met on the schematic |
-| Rail current within 5% of its operating point, from the start of a 100 us supply ramp | at most 101 | 93.352 | us | slow | 81.965 | 93.352 | met on the schematic |
-| Lowest source-drain voltage of the bias core's output mirrors | at least 0.12 | 0.15594 | V | slow_cold | 0.15594 | 0.50243 | met on the schematic |
-| Supply the bias core's branch needs: PMOS diode, two cascode levels at 4 kT/q each, and the wide device's drain | at most 0.95 | 0.9285 | V | slow_cold | 0.73549 | 0.9285 | met on the schematic |
-| Start-up device's gate-source voltage in the operating point, the higher of codes 0 and 7 | at most -0.1 | -0.16 | V | fast | -0.25598 | -0.16 | met on the schematic |
-| Start-up device's gate-source voltage in the operating point, the higher of codes 0 and 7, at 85 C | at most -0.1 | -0.080776 | V | fast_hot | -0.080776 | -0.080776 | missed on the schematic |
-| First stage's distance from its own 1 dB compression at the chain's P1dB | at least 3 | 7.0572 | dB | tt | 7.0572 | 7.7991 | met on the schematic |
-| Second stage's distance from its own 1 dB compression at the chain's P1dB | at least 3 | 6.7539 | dB | tt | 6.7539 | 7.2395 | met on the schematic |
-| Third stage's distance from its own 1 dB compression at the chain's P1dB | at least 3 | 6.6195 | dB | tt | 6.6195 | 6.9443 | met on the schematic |
-| Output-stage peak Vce at P1dB drive, transistors | at most 1.6 | 1.5019 | V | fast_hot | 1.1542 | 1.5019 | met on the schematic |
-| Output P1dB at 60 GHz, transistors, slow process at -20 C and 1.08 V | at least 3 | 3.2791 | dBm | slow_cold | 3.2791 | 3.2791 | met on the schematic |
-| Output-stage peak Vce at P1dB drive, transistors, on trim code 0 | at most 1.6 | 1.5045 | V | fast_hot | 1.5045 | 1.5045 | met on the schematic |
-| Output-stage peak Vce at P1dB drive, transistors, on trim code 1 | at most 1.6 | 1.5019 | V | fast_hot | 1.5019 | 1.5019 | met on the schematic |
-| Sum of the three drivers' gain drops at the chain's P1dB drive | at most 0.333 | -0.0008 | dB | slow | -0.0709 | -0.0008 | met on the schematic |
-| Temperature of the sparam bench's trim search | at least 27, at most 27 | 27 | C | tt | 27 | 27 | met on the schematic |
-| Supply of the sparam bench's trim search | at least 1.2, at most 1.2 | 1.2 | V | tt | 1.2 | 1.2 | met on the schematic |
-| Temperature of the tone bench's trim search | at least 27, at most 27 | 27 | C | tt | 27 | 27 | met on the schematic |
-| Supply of the tone bench's trim search | at least 1.2, at most 1.2 | 1.2 | V | tt | 1.2 | 1.2 | met on the schematic |
-| Temperature of the kick bench's trim search | at least 27, at most 27 | 27 | C | tt | 27 | 27 | met on the schematic |
-| Supply of the kick bench's trim search | at least 1.2, at most 1.2 | 1.2 | V | tt | 1.2 | 1.2 | met on the schematic |
-| Temperature of the startup bench's trim search | at least 27, at most 27 | 27 | C | tt | 27 | 27 | met on the schematic |
-| Supply of the startup bench's trim search | at least 1.2, at most 1.2 | 1.2 | V | tt | 1.2 | 1.2 | met on the schematic |
-| Temperature of the startup_slow bench's trim search | at least 27, at most 27 | 27 | C | tt | 27 | 27 | met on the schematic |
-| Supply of the startup_slow bench's trim search | at least 1.2, at most 1.2 | 1.2 | V | tt | 1.2 | 1.2 | met on the schematic |
-| Temperature of the stage_mu bench's trim search | at least 27, at most 27 | 27 | C | tt | 27 | 27 | met on the schematic |
-| Supply of the stage_mu bench's trim search | at least 1.2, at most 1.2 | 1.2 | V | tt | 1.2 | 1.2 | met on the schematic |
-| Temperature of the dc bench's trim search | at least 27, at most 27 | 27 | C | tt | 27 | 27 | met on the schematic |
-| Supply of the dc bench's trim search | at least 1.2, at most 1.2 | 1.2 | V | tt | 1.2 | 1.2 | met on the schematic |
-| Temperature of the supply bench's trim search | at least 27, at most 27 | 27 | C | tt | 27 | 27 | met on the schematic |
-| Supply of the supply bench's trim search | at least 1.2, at most 1.2 | 1.2 | V | tt | 1.2 | 1.2 | met on the schematic |
-| Temperature of the p1db bench's trim search | at least 27, at most 27 | 27 | C | tt | 27 | 27 | met on the schematic |
-| Supply of the p1db bench's trim search | at least 1.2, at most 1.2 | 1.2 | V | tt | 1.2 | 1.2 | met on the schematic |
-| Largest change of S21 from 57 to 66 GHz with 10 pH more in every rail segment | at most 0.5 | 0.0374 | dB | fast | 0.0083 | 0.0374 | met on the schematic |
-| Largest change of a bias core output from its 1.2 V value, 1.08 to 1.32 V | at most 3 | 1.864 | % | slow | 0.73552 | 1.864 | met on the schematic |
+| Bias core to 95% of its final current, from the start of a 100 ns supply ramp | at most 1 | 0.78448 | us | slow_cold | 0.52971 | 0.78448 | met on the extracted view |
+| DC power from the rail at idle, transient | at most 125 | 78.786 | mW | tt | 78.786 | 78.786 | met on the extracted view |
+| First stage alone between bias tees, lowest mu from 1 to 120 GHz | at least 1 | 1.1187 |  | fast | 1.1187 | 1.1508 | met on the extracted view |
+| Second stage alone between bias tees, lowest mu from 1 to 120 GHz | at least 1 | 1.0936 |  | fast | 1.0936 | 1.1298 | met on the extracted view |
+| Third stage alone between bias tees, lowest mu from 1 to 120 GHz | at least 1 | 1.0869 |  | fast_hot | 1.0869 | 1.1227 | met on the extracted view |
+| Output stage alone between bias tees, lowest mu from 1 to 120 GHz | at least 1 | 1.0711 |  | fast_hot | 1.0711 | 1.1033 | met on the extracted view |
+| First stage's collector current over its mirror current, change from the typical ratio | at least -3, at most 3 | -4.646 | % | slow | -4.646 | 3.269 | missed on the extracted view |
+| Second stage's collector current over its mirror current, change from the typical ratio | at least -3, at most 3 | -4.492 | % | slow | -4.492 | 3.255 | missed on the extracted view |
+| Third stage's collector current over its mirror current, change from the typical ratio | at least -3, at most 3 | 5.948 | % | fast | -5.156 | 5.948 | missed on the extracted view |
+| Output stage's collector current over its mirror current, change from the typical ratio | at least -3, at most 3 | 6.358 | % | fast | -5.525 | 6.358 | missed on the extracted view |
+| Swing 4 to 5 ns after a current kick into the rail or a collector, over the swing of the first nanosecond | at most 0.1 | 0.00018374 |  | fast_hot | 6.1613e-05 | 0.00018374 | met on the extracted view |
+| Rail current within 5% of its operating point, from the start of a 100 us supply ramp | at most 101 | 93.374 | us | slow | 81.981 | 93.374 | met on the extracted view |
+| Lowest source-drain voltage of the bias core's output mirrors | at least 0.12 | 0.15592 | V | slow_cold | 0.15592 | 0.50238 | met on the extracted view |
+| Supply the bias core's branch needs: PMOS diode, two cascode levels at 4 kT/q each, and the wide device's drain | at most 0.95 | 0.9285 | V | slow_cold | 0.73549 | 0.9285 | met on the extracted view |
+| Start-up device's gate-source voltage in the operating point, the higher of codes 0 and 7 | at most -0.1 | -0.16001 | V | fast | -0.25598 | -0.16001 | met on the extracted view |
+| Start-up device's gate-source voltage in the operating point, the higher of codes 0 and 7, at 85 C | at most -0.1 | -0.080787 | V | fast_hot | -0.080787 | -0.080787 | missed on the extracted view |
+| First stage's distance from its own 1 dB compression at the chain's P1dB | at least 3 | 6.8658 | dB | tt | 6.8658 | 7.7469 | met on the extracted view |
+| Second stage's distance from its own 1 dB compression at the chain's P1dB | at least 3 | 7.0174 | dB | tt | 7.0174 | 7.5742 | met on the extracted view |
+| Third stage's distance from its own 1 dB compression at the chain's P1dB | at least 3 | 6.4404 | dB | tt | 6.4404 | 6.9064 | met on the extracted view |
+| Output-stage peak Vce at P1dB drive, transistors | at most 1.6 | 1.4904 | V | fast_hot | 1.1414 | 1.4904 | met on the extracted view |
+| Output P1dB at 60 GHz, transistors, slow process at -20 C and 1.08 V | at least 3 | 3.2901 | dBm | slow_cold | 3.2901 | 3.2901 | met on the extracted view |
+| Output-stage peak Vce at P1dB drive, transistors, on trim code 0 | at most 1.6 | 1.4929 | V | fast_hot | 1.4929 | 1.4929 | met on the extracted view |
+| Output-stage peak Vce at P1dB drive, transistors, on trim code 1 | at most 1.6 | 1.4904 | V | fast_hot | 1.4904 | 1.4904 | met on the extracted view |
+| Sum of the three drivers' gain drops at the chain's P1dB drive | at most 0.333 | 0.0693 | dB | slow | -0.002 | 0.0693 | met on the extracted view |
+| Temperature of the sparam bench's trim search | at least 27, at most 27 | 27 | C | tt | 27 | 27 | met on the extracted view |
+| Supply of the sparam bench's trim search | at least 1.2, at most 1.2 | 1.2 | V | tt | 1.2 | 1.2 | met on the extracted view |
+| Temperature of the tone bench's trim search | at least 27, at most 27 | 27 | C | tt | 27 | 27 | met on the extracted view |
+| Supply of the tone bench's trim search | at least 1.2, at most 1.2 | 1.2 | V | tt | 1.2 | 1.2 | met on the extracted view |
+| Temperature of the kick bench's trim search | at least 27, at most 27 | 27 | C | tt | 27 | 27 | met on the extracted view |
+| Supply of the kick bench's trim search | at least 1.2, at most 1.2 | 1.2 | V | tt | 1.2 | 1.2 | met on the extracted view |
+| Temperature of the startup bench's trim search | at least 27, at most 27 | 27 | C | tt | 27 | 27 | met on the extracted view |
+| Supply of the startup bench's trim search | at least 1.2, at most 1.2 | 1.2 | V | tt | 1.2 | 1.2 | met on the extracted view |
+| Temperature of the startup_slow bench's trim search | at least 27, at most 27 | 27 | C | tt | 27 | 27 | met on the extracted view |
+| Supply of the startup_slow bench's trim search | at least 1.2, at most 1.2 | 1.2 | V | tt | 1.2 | 1.2 | met on the extracted view |
+| Temperature of the stage_mu bench's trim search | at least 27, at most 27 | 27 | C | tt | 27 | 27 | met on the extracted view |
+| Supply of the stage_mu bench's trim search | at least 1.2, at most 1.2 | 1.2 | V | tt | 1.2 | 1.2 | met on the extracted view |
+| Temperature of the dc bench's trim search | at least 27, at most 27 | 27 | C | tt | 27 | 27 | met on the extracted view |
+| Supply of the dc bench's trim search | at least 1.2, at most 1.2 | 1.2 | V | tt | 1.2 | 1.2 | met on the extracted view |
+| Temperature of the supply bench's trim search | at least 27, at most 27 | 27 | C | tt | 27 | 27 | met on the extracted view |
+| Supply of the supply bench's trim search | at least 1.2, at most 1.2 | 1.2 | V | tt | 1.2 | 1.2 | met on the extracted view |
+| Temperature of the p1db bench's trim search | at least 27, at most 27 | 27 | C | tt | 27 | 27 | met on the extracted view |
+| Supply of the p1db bench's trim search | at least 1.2, at most 1.2 | 1.2 | V | tt | 1.2 | 1.2 | met on the extracted view |
+| Largest change of S21 from 57 to 66 GHz with 10 pH more in every rail segment | at most 0.5 | 0.0576 | dB | fast | 0.0115 | 0.0576 | met on the extracted view |
+| Largest change of a bias core output from its 1.2 V value, 1.08 to 1.32 V | at most 3 | 1.8661 | % | slow | 0.76767 | 1.8661 | met on the extracted view |
 
-Both plots are drawn by `doc/plots.py` from the tt runs of the CI run of fb95154, whose p1db and sparam decks and circuits are those of d254b88.
+Both plots are drawn by `doc/plots.py` from `signoff sim` runs of the sparam and p1db benches at tt on commit 069370d, the extracted view, which printed the same figures as its CI run at tt (S21 17.529 to 18.913 dB, OP1dB 3.9143 dBm).
 
 ![S-parameters at tt](doc/sparam_tt.png)
 
@@ -100,8 +105,9 @@ Both plots are drawn by `doc/plots.py` from the tt runs of the CI run of fb95154
 
 `make layout` draws stage1 to stage4 and bias_core with KLayout from their schematics and the kit's PCells into
 `build/layout`, and `make layout_views` renders the pictures below. Each block has its own configuration in
-`signoff/` (kind analog), where lvs reads the schematic without its wire-load estimates, and one row is simulated
-on Magic's extraction. In the CI run of d254b88 (`bash .ci/run`, clean clone, empty HOME) every block signed off:
+`signoff/` (kind analog), where lvs compares the drawing with the schematic, pex takes the reduced extraction
+that the amplifier's benches simulate, and one row is simulated on it. In the CI run of 069370d (`bash .ci/run`,
+clean clone, empty HOME) every block signed off:
 
 | Block | Area (um2) | Row | tt | slow | fast | Verdict |
 |---|---|---|---|---|---|---|
@@ -111,9 +117,12 @@ on Magic's extraction. In the CI run of d254b88 (`bash .ci/run`, clean clone, em
 | stage4 | 22,623 | the same, 7.7 to 9.5 | 8.392 | 7.948 | 8.994 | SIGNOFF PASS, layout fault caught |
 | bias_core | 248,260 | IB4 at code 3 into 0.85 V, 2.78 to 3.27 mA | 3.000 | 3.111 | 2.923 | SIGNOFF PASS |
 
-The whole amplifier's benches still simulate the schematics. With the extracted stages between the line models
-S21 falls by about 3 dB on every code, mostly through the stages' base and feedback-plate capacitance, so the
-matches must be tuned on the extracted view first (failure notes, Drawn blocks in the amplifier).
+Every bench of the whole amplifier simulates these extractions (`make extract`, which `make` and `make test` run
+first). `layout/reduce.py` merges parallel fingers and capacitors and folds the nets that only capacitors touch
+into their neighbours, which is exact for those nets and took the p1db bench's CPU at tt from 2017 to 737 s
+(failure notes, Floating nets that held the time step down). The extracted stages first cost about 3 dB of S21
+on every code, mostly through their base and feedback-plate capacitance; the matches were set again on them
+(failure notes, Drawn blocks in the amplifier).
 
 ![stage4](doc/stage4_layout.png)
 
@@ -145,7 +154,7 @@ way before it runs at its own corner.
 | stage3 | circuits/stage3.spice | IN OUT IB E GND | 4 x Nx=8, 4 replica units |
 | stage4 | circuits/stage4.spice | IN OUT IB E GND | 4 x Nx=10, 5 replica units, about 8 ohm load line |
 | emitter_return_s1 to _s4 | circuits/emitter_return.spice | E GND | each stage's return to the ground mesh |
-| match_in, match_12, match_23, match_34, match_out | circuits/match_*.spice | IN OUT VCC GND | lines, cap_cmim coupling, collector feed with its own RF short and local damping |
+| match_in, match_12, match_23, match_34, match_out | circuits/match_*.spice | IN OUT VCC GND | lines, cap_cmim coupling, collector feed with its own RF short and local damping, a 5 ohm arm through 1 pF at the rail tap |
 | line | circuits/line.spice | A B | lumped line, Q of 15 at 60 GHz, with the DC resistance of its trace |
 
 Each stage has bypassed rppd series base resistors and an rppd feedback resistor through a MIM capacitor, which
