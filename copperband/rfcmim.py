@@ -1,4 +1,5 @@
 import argparse
+import math
 import re
 import sys
 from pathlib import Path
@@ -8,6 +9,17 @@ _SUBCKT = re.compile(r"^\.subckt\s+(\S+)\s+(.*)$", re.I)
 _CAPACITOR = re.compile(r"^(?P<name>X\S+)\s+(?P<plus>\S+)\s+(?P<minus>\S+)\s+cap_cmim\s+(?P<rest>.*)$", re.I)
 _SIZE = re.compile(r"\b([wl])\s*=\s*([0-9.]+)u\b", re.I)
 KIT_LARGEST_FEED = 1.2  # um narrower than the plate, from the kit's stated range of wfeed
+KIT_FEED = 2.0  # um, the kit's default wfeed
+_LINE = re.compile(r"^(?P<name>X\S+)\s+(?P<a>\S+)\s+(?P<b>\S+)\s+line\s+l=(?P<l>[0-9.]+)p\s+rdc=(?P<rdc>[0-9.]+)(?P<rest>.*)$", re.I)
+ROUNDING_PH = 0.05  # a lead line may sit this far under the kit's lead, from the rounding of its value
+
+
+def kit_lead(w, l, wfeed):
+    """Series inductance (pH) and plate resistance (ohm) of the kit's cap_rfcmim, from its own expressions."""
+    lplate = 0.353158 * l + 0.485684 * l / w
+    lfeed = 6.03468 + 0.0814268 * w - 0.821243 * math.log(wfeed) / math.log(1.55)
+    rmim = 0.0463973 + 0.00219577 * l / w + 0.961292 / wfeed + 0.00307712 * l + 0.000217076 * l * l / w
+    return lplate + lfeed, rmim
 
 
 class BadNetlist(Exception):
@@ -26,32 +38,74 @@ def ground_port(text):
     raise BadNetlist("no .subckt line")
 
 
-def with_rfcmim(text):
-    """The netlist with every cap_cmim instance as a cap_rfcmim of the same w and l, and the count replaced."""
-    ground = ground_port(text)
-    lines, count = [], 0
-    for line in text.splitlines():
+def lead_lines(lines):
+    """For each capacitor, the index of its lead line: the line alone with it on an inner node that nothing else
+    touches. A port is never such a node."""
+    nodes, ports = {}, set()
+    for index, line in enumerate(lines):
+        words = re.sub(r";.*$", "", line).split()
+        found = _SUBCKT.match(line.strip())
+        if found:
+            ports = set(found[2].split())
+        elif words and words[0][0] in "Xx":
+            for node in words[1:3]:
+                nodes.setdefault(node, []).append(index)
+    leads = {}
+    for index, line in enumerate(lines):
         found = _CAPACITOR.match(line.strip())
         if not found:
-            lines.append(line)
+            continue
+        for node in (found["plus"], found["minus"]):
+            others = [other for other in nodes.get(node, []) if other != index]
+            if node in ports or len(others) != 1 or not _LINE.match(lines[others[0]].strip()):
+                continue
+            if index in leads:
+                raise BadNetlist(f"'{found['name']}' has a lead line on both plates")
+            leads[index] = others[0]
+    return leads
+
+
+def with_rfcmim(text):
+    """The netlist with every cap_cmim instance as a cap_rfcmim of the same w and l, and the count replaced.
+
+    The line that carries a plate's lead in the schematic gives that lead up, since cap_rfcmim brings its own."""
+    ground = ground_port(text)
+    lines = text.splitlines()
+    leads = lead_lines(lines)
+    out, count = list(lines), 0
+    for index, line in enumerate(lines):
+        found = _CAPACITOR.match(line.strip())
+        if not found:
             continue
         sizes = {key.lower(): float(value) for key, value in _SIZE.findall(found["rest"])}
         if set(sizes) != {"w", "l"}:
             raise BadNetlist(f"'{line.strip()}' does not give both w and l in um")
-        feed = ""
+        feed, wfeed = "", KIT_FEED
 
         # The RF-short plates (XCB) and the series and coupling plates (XC1) are fed across their width, as
         # their lead lines assume. The damping plates keep the kit's 2 um feed, as their leads do.
         if found["name"].upper().startswith("XCB") or found["name"].upper() == "XC1":
-            feed = f" wfeed={sizes['w'] - KIT_LARGEST_FEED:.2f}u"
+            wfeed = sizes["w"] - KIT_LARGEST_FEED
+            feed = f" wfeed={wfeed:.2f}u"
 
         rest = re.sub(r"\s*;.*$", "", found["rest"]).strip()
         comment = found["rest"][len(rest):]
-        lines.append(f"{found['name']} {found['plus']} {found['minus']} {ground} cap_rfcmim {rest}{feed}{comment}")
+        out[index] = f"{found['name']} {found['plus']} {found['minus']} {ground} cap_rfcmim {rest}{feed}{comment}"
         count += 1
+
+        if index in leads:
+            lead = _LINE.match(lines[leads[index]].strip())
+            henry, ohm = kit_lead(sizes["w"], sizes["l"], wfeed)
+            left_ph, left_ohm = float(lead["l"]) - henry, float(lead["rdc"]) - ohm
+            if left_ph < -ROUNDING_PH:
+                raise BadNetlist(f"'{lead['name']}' holds {lead['l']} pH, less than the {henry:.2f} pH lead of "
+                                 f"{found['name']}")
+            out[leads[index]] = (f"{lead['name']} {lead['a']} {lead['b']} line l={max(left_ph, 0.001):.3f}p "
+                                 f"rdc={max(left_ohm, 0.001):.3f}"
+                                 f"  ; {henry:.2f} pH and {ohm:.3f} ohm of lead now in {found['name']}")
     if count == 0:
         raise BadNetlist("no cap_cmim instance")
-    return "\n".join(lines) + "\n", count
+    return "\n".join(out) + "\n", count
 
 
 def main(argv=None):

@@ -48,59 +48,20 @@ cells as the project's configuration and runs the existing decks. Its rows resta
 and of the project for every figure that these benches print.
 
 Every bench picks its trim code as the test would, at 27 C and 1.2 V on the corner's models. The trim reaches its
-ends at both crossings. At slow_cold_high code 7 gives 17.27 dB at the lower band edge against the 17.9 dB target,
-and at fast_hot_low code 0 still gives 19.08 dB.
+ends at both crossings. At slow_cold_high code 7 gives 18.12 dB at the lower band edge against the 17.9 dB target,
+and at fast_hot_low code 0 still gives 18.51 dB.
 
 Runs
 ----
 
-Both runs were made on commit 2db7c3a, whose circuits and benches are those of f33050f. The CPU time is user plus
-system time of the whole command, with two ngspice runs at a time.
+The runs below were made on commit c889bce, whose benches simulate the extracted stages and bias core. ``make
+crossings`` (``signoff run crossings/crossings.toml -j 2``, after ``make extract``) took 6 min 4 s of wall time and
+9 min 56 s of user and system CPU time; ``make crossings_rfcmim`` is timed in its own section. The earlier runs on
+the schematics (commit 2db7c3a) took 484 and 50 s of wall time.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 50 25 25
-
-   * - Command
-     - CPU time
-     - Wall time
-   * - ``make crossings`` (``signoff run crossings/crossings.toml -j 2``)
-     - 919 s
-     - 484 s
-   * - ``make crossings_rfcmim``
-     - 79 s
-     - 50 s
-
-Each ngspice run is single-threaded, so its wall time in the run folder is close to its CPU time.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Bench
-     - tt
-     - slow_cold_high
-     - fast_hot_low
-   * - sparam
-     - 27 s
-     - 27 s
-     - 22 s
-   * - stage_mu
-     - 149 s
-     - 127 s
-     - 124 s
-   * - startup
-     - 82 s
-     - 91 s
-     - 77 s
-   * - supply
-     - 44 s
-     - 103 s
-     - 42 s
-
-The supply bench is the bias core's shortest: ``signoff sim crossings/crossings.toml supply --corner tt -j 1``
-took 45.6 s of CPU time against 80.4 s for the startup bench. At slow_cold_high one point of its sweep fell back to
-a transient operating point (see below), and it took longer than the startup bench there. Both benches are run,
-because only the startup bench prints the start-up and headroom rows.
+On those schematics the supply bench was the bias core's shortest: ``signoff sim crossings/crossings.toml supply
+--corner tt -j 1`` took 45.6 s of CPU time against 80.4 s for the startup bench. Both benches are run, because only
+the startup bench prints the start-up and headroom rows.
 
 Amplifier
 ---------
@@ -117,19 +78,19 @@ From ``make crossings``, sparam bench.
      - fast_hot_low
    * - S21, lowest from 57 to 66 GHz
      - at least 15 dB
-     - 17.441
-     - 18.443
-     - 17.763
+     - 17.529
+     - 19.259
+     - 17.210
    * - S21, highest from 57 to 66 GHz
      - at most 22 dB
-     - 18.420
-     - 19.220
-     - 19.422
+     - 18.913
+     - 20.560
+     - 19.411
    * - S11, highest from 57 to 66 GHz
      - at most -6 dB
-     - -12.828
-     - -11.068
-     - -13.132
+     - -11.898
+     - -12.367
+     - -12.420
    * - mu, lowest from 1 to 120 GHz
      - at least 1
      - 1.00182
@@ -137,14 +98,14 @@ From ``make crossings``, sparam bench.
      - 1.00182
    * - S21 change with 10 pH more in every rail segment
      - at most 0.5 dB
-     - 0.0112
-     - 0.0295
-     - 0.0105
+     - 0.0176
+     - 0.0460
+     - 0.0145
    * - mu where S21 is above -20 dB (printed, no row)
      -
-     - 1.0312 at 27.5 GHz
-     - 1.0296 at 28 GHz
-     - 1.0353 at 27 GHz
+     - 1.4107 at 39.5 GHz
+     - 1.2254 at 39 GHz
+     - 1.5730 at 50 GHz
    * - Trim code
      -
      - 3
@@ -152,9 +113,9 @@ From ``make crossings``, sparam bench.
      - 0
    * - Rail current at the corner
      -
-     - 65.6 mA
+     - 65.7 mA
      - 116.5 mA
-     - 54.6 mA
+     - 54.7 mA
 
 Stages
 ------
@@ -171,46 +132,46 @@ From ``make crossings``, stage_mu bench. The replica ratio is compared with the 
      - fast_hot_low
    * - Stage 1 mu
      - at least 1
-     - 1.1222
-     - 1.1120
-     - 1.0862
+     - 1.1256
+     - 1.1145
+     - 1.0958
    * - Stage 2 mu
      - at least 1
-     - 1.0917
-     - 1.0807
-     - 1.0405
+     - 1.1040
+     - 1.0830
+     - 1.0545
    * - Stage 3 mu
      - at least 1
-     - 1.1054
-     - 1.1124
-     - 1.0699
+     - 1.1087
+     - 1.1142
+     - 1.0833
    * - Stage 4 mu
      - at least 1
-     - 1.0870
-     - 1.0839
-     - 1.0672
+     - 1.0897
+     - 1.0846
+     - 1.0788
    * - Stage 1 replica ratio error
      - within 3%
-     - 0.000%
-     - 0.306%
-     - -0.269%
+     - 0.002%
+     - 0.307%
+     - -0.266%
    * - Stage 2 replica ratio error
      - within 3%
-     - 0.000%
-     - 0.352%
-     - -0.296%
+     - 0.002%
+     - 0.354%
+     - -0.294%
    * - Stage 3 replica ratio error
      - within 3%
-     - 0.000%
-     - 0.396%
-     - -0.266%
+     - 0.003%
+     - 0.398%
+     - -0.262%
    * - Stage 4 replica ratio error
      - within 3%
-     - 0.000%
-     - 0.431%
-     - -0.298%
+     - 0.004%
+     - 0.434%
+     - -0.293%
 
-The typical ratios were taken from this bench at tt, so the error there is exactly 0.
+The typical ratios were taken from this bench at tt on the schematics, so the error there is at most 0.004%.
 
 Bias core
 ---------
@@ -227,9 +188,9 @@ From ``make crossings``, startup and supply benches.
      - fast_hot_low
    * - Start-up to 95%, 100 ns ramp, worst code
      - at most 1 us
-     - 0.680
-     - 0.675
-     - 0.526
+     - 0.665
+     - 0.661
+     - 0.581
    * - Output mirror source-drain voltage, lowest
      - at least 0.12 V
      - 0.324
@@ -242,25 +203,26 @@ From ``make crossings``, startup and supply benches.
      - 0.715
    * - Start-up device Vgs, higher of codes 0 and 7
      - at most -0.1 V
-     - -0.171
-     - -0.253
-     - **-0.0797**
+     - -0.231
+     - -0.303
+     - -0.152
    * - Output change from 1.2 V, 1.08 to 1.32 V
      - at most 3%
      - 0.775
-     - **5.184**
-     - 0.783
+     - **5.188**
+     - 0.780
 
 Every trim search of the four benches ran at 27 C and 1.2 V at every corner, as its rows require.
 
 Misses
 ------
 
-Two rows were missed, both in the bias core. The first is mended; the second is not yet.
+Two rows were missed on the schematics, both in the bias core. The first is mended; the second is not yet, and
+reads the same on the extracted view.
 
 Start-up device at 85 C
    The start-up device's gate sat only 80 mV below its source at fast_hot_low. The project's own fast_hot corner
-   (ff at 85 C, 1.32 V and bcs passives) gave -0.0808 V on the same commit, so the figure was set by the
+   (ff at 85 C, 1.32 V and bcs passives) gave -0.0808 V on commit 2db7c3a, so the figure was set by the
    transistors and the temperature, not by the supply or the passives: its source was vn, XM1's gate, which sits
    near 80 mV at 85 C. The project's configuration judged this row only at fast and slow_cold, so no corner at 85
    C held it; it now also holds it at fast_hot (row startup_off_hot). The start-up device's source moved to va,
@@ -270,7 +232,8 @@ Start-up device at 85 C
 
 Output mirrors at the low end of the supply
    At slow_cold_high the bench sweeps the supply from 1.08 to 1.32 V on code 7, the highest current. The second
-   output falls 5.18% and the first 4.06% at 1.08 V. At that point VCC is 1.036 V and the output mirrors have 0.104
+   output falls 5.19% and the first 4.06% at 1.08 V on the extracted view (5.18% and 4.06% on the schematics of
+   2db7c3a, where the rest of this note was measured). At that point VCC is 1.036 V and the output mirrors have 0.104
    to 0.125 V across them, below the 0.12 V of the headroom row. That row reads 0.360 V here because the startup
    bench measures it at the corner's own supply, 1.32 V. The cold replicas on wcs HBTs, the bcs resistors and the
    top trim code likely raise the mirrors' load voltage and current at once, which no corner of the project
@@ -289,11 +252,16 @@ cap_rfcmim in the matches
 -------------------------
 
 ``make crossings_rfcmim`` writes copies of the five match files into ``build/crossings/rfcmim`` with every cap_cmim
-replaced by a cap_rfcmim of the same w and l, its substrate terminal on the match's GND. The RF-short plates are
-given a feed as wide as the kit allows (w less 1.2 um), since their lead lines are drawn for a plate fed across its
-width. The other plates keep the kit's 2 um feed. It then runs the sparam bench with ``-D
+replaced by a cap_rfcmim of the same w and l, its substrate terminal on the match's GND. The RF-short plates and
+the series and coupling plates are given a feed as wide as the kit allows (w less 1.2 um), since their lead lines
+are drawn for a plate fed across its width; the damping plates keep the kit's 2 um feed. The line that carries a
+plate's lead in the schematic, the one line alone with the plate on an inner node, gives up the kit's lead
+inductance and plate resistance, which cap_rfcmim now brings itself. It then runs the sparam bench with ``-D
 matches=build/crossings/rfcmim``, and the copies replace the decks' own matches because ngspice keeps the first
 definition of a subcircuit.
+
+The run below was made on commit c889bce with ``copperband/rfcmim.py`` as it now stands (2 min 22 s of wall time
+and 2 min 43 s of CPU time, with the extraction).
 
 .. list-table::
    :header-rows: 1
@@ -305,19 +273,19 @@ definition of a subcircuit.
      - fast_hot_low
    * - S21, lowest from 57 to 66 GHz
      - at least 15 dB
-     - 17.710
-     - 17.837
-     - 16.597
+     - 17.728
+     - 19.488
+     - 17.353
    * - S21, highest from 57 to 66 GHz
      - at most 22 dB
-     - 21.736
-     - 20.834
-     - 21.198
+     - 19.122
+     - 20.824
+     - 19.588
    * - S11, highest from 57 to 66 GHz
      - at most -6 dB
-     - -7.005
-     - -6.805
-     - -7.744
+     - -12.754
+     - -13.080
+     - -13.463
    * - mu, lowest from 1 to 120 GHz
      - at least 1
      - 1.00182
@@ -325,60 +293,41 @@ definition of a subcircuit.
      - 1.00182
    * - S21 change with 10 pH more in every rail segment
      - at most 0.5 dB
-     - 0.0226
-     - 0.0201
-     - 0.0257
+     - 0.0166
+     - 0.0451
+     - 0.0141
    * - S21 at 57, 60 and 66 GHz (printed, no row)
      -
-     - 21.74, 20.73, 17.71
-     - 20.83, 20.27, 17.84
-     - 21.20, 19.92, 16.60
+     - 18.53, 19.12, 17.73
+     - 19.49, 20.62, 20.33
+     - 19.37, 19.49, 17.35
    * - mu where S21 is above -20 dB (printed, no row)
      -
-     - 1.0284 at 26 GHz
-     - 1.0269 at 26.5 GHz
-     - 1.2343 at 33.5 GHz
+     - 1.4444 at 39.5 GHz
+     - 1.2195 at 38.5 GHz
+     - 1.5871 at 49.5 GHz
    * - Trim code
      -
-     - 5
+     - 3
      - 7
-     - 2
+     - 0
 
-Every row is met, but S21 now falls by 3.0 to 4.6 dB from 57 to 66 GHz, where with cap_cmim the whole band spans
-0.8 to 1.7 dB. S11 comes within 0.8 dB of its limit. The trim search aims the lower band edge at 17.9 dB, so it
-moves two codes up at tt and fast_hot_low to make up for the falling top of the band.
+Every row is met, on the same codes as with cap_cmim and its lead lines, and the band lies within 0.2 to 0.3 dB of
+those runs (for example 17.728 to 19.122 dB at tt against 17.529 to 18.913 dB).
 
-The likely cause is that the variant counts each lead twice. The line beside every match capacitor already holds
-its lead inductance and plate resistance, and cap_rfcmim brings its own. A single plate was simulated both ways
-from 57 to 66 GHz at the typical cap corner (cap_rfcmim alone against cap_cmim behind its lead line):
-
-.. list-table::
-   :header-rows: 1
-
-   * - Plate
-     - Lead line in the schematic
-     - cap_rfcmim's extra inductance
-   * - 18 um RF-short plate, feed 16.8 um
-     - 9.05 pH, 0.14 ohm
-     - 0.01 to 0.05 pH
-   * - 14.66 um coupling plate of match_12, feed 2 um
-     - 11.6 pH, 0.59 ohm
-     - 3.97 to 4.00 pH
-   * - 9.11 um series plate of match_out, feed 2 um
-     - 9.2 pH, 0.56 ohm
-     - 3.84 to 3.87 pH
-
-So the RF-short leads agree with the kit's model, and in the variant each RF short carries about 9 pH more than
-drawn. The coupling plates' leads are about 4 pH short of the kit's model with a 2 um feed. The kit's subcircuit
-puts the feed inductance on the bottom plate as well, and the lines hold it once. With the wide feed of the
-RF-short plates that second term is small. In the variant the coupling plates carry their whole lead twice. A run
-with the leads taken out of the lines would tell the two effects apart, and has not been made.
+Before the leads were given up, the variant counted every lead twice: the line beside each plate already held it,
+and cap_rfcmim brought its own. On the same commit that run read 22.611, 22.149 and 22.833 dB as the band's highest
+point at tt, slow_cold_high and fast_hot_low, missing s21_max, with S21 falling 4.6 to 5.8 dB from 57 to 66 GHz
+and the trim moved to codes 5, 7 and 3. An earlier check on the schematics of 2db7c3a, a single plate simulated
+both ways from 57 to 66 GHz at the typical cap corner, had found that an 18 um RF-short plate fed across its width
+brings 0.01 to 0.05 pH more than its 9.05 pH lead line, so the RF-short leads agree with the kit's model.
 
 Against the project's corners
 -----------------------------
 
-``signoff sim signoff/copper_band.toml startup stage_mu --corner slow,fast,fast_hot -j 2`` on the same commit
-(613 s of CPU time) was run to compare.
+``signoff sim signoff/copper_band.toml startup stage_mu --corner slow,fast,fast_hot -j 2`` on commit 2db7c3a, on
+the schematics (613 s of CPU time), was run to compare. On the extracted view of c889bce the start-up device's
+Vgs reads -0.242, -0.213 and -0.154 V there (CI run of c889bce).
 
 .. list-table::
    :header-rows: 1

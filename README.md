@@ -16,12 +16,12 @@ RFIN ─ M_IN ─ [S1] ─ M_12 ─ [S2] ─ M_23 ─ [S3] ─ M_34 ─ [S4] ─
 
 ## Results
 
-The table is `spec/table.md` of the CI run of 2026-12-22 (`bash .ci/run` in a clean clone of commit 069370d,
-empty HOME, 19 min 6 s of wall time on 8 cores), as signoff printed it. Every figure of the amplifier comes from
+The table is `spec/table.md` of the CI run of 2026-12-22 (`bash .ci/run` in a clean clone of commit c889bce,
+empty HOME, 21 min 3 s of wall time on 8 cores), as signoff printed it. Every figure of the amplifier comes from
 the extracted view: the four stages and the bias core as drawn, extracted by Magic and reduced by
 `layout/reduce.py`, between the line models of the matches, the rail and the emitter returns. The verdict was
-SIGNOFF OPEN. The replica ratio rows are missed after three attempts, and the start-up row at 85 C is missed, not
-yet mended. Both stand in `signoff/pending` with the model's rows, which wait for the model. The back-offs of the
+SIGNOFF OPEN. The replica ratio rows are missed after three attempts and stand in `signoff/pending` with the
+model's rows, which wait for the model. Every other row is met at every corner where it runs. The back-offs of the
 drivers are lower bounds, since none compresses within the sweep.
 
 The benches found code 3 at tt and 6 at slow and slow_cold. At fast and fast_hot the sparam, tone, kick, startup,
@@ -42,15 +42,15 @@ by the cap corner at fast). The 30 mismatch samples of the sparam bench at tt to
 | S21, highest from 57 to 66 GHz, mismatch samples | at most 22 | 20.093 | dB | tt sample 6 | 18.475 | 20.093 | met on the extracted view |
 | Gain of a -30 dBm 60 GHz tone, transient, bias core live, typical | at least 15, at most 22 | 18.887 | dB | tt | 18.887 | 18.887 | met on the extracted view |
 | Gain of a -30 dBm 60 GHz tone, transient, bias core live | at least 15, at most 22 | 20.626 | dB | slow_cold | 18.507 | 20.626 | met on the extracted view |
-| Output P1dB at 60 GHz, transistors | at least 3 | 3.9143 | dBm | tt | 3.9143 | 4.6381 | met on the extracted view |
+| Output P1dB at 60 GHz, transistors | at least 3 | 3.9144 | dBm | tt | 3.9144 | 4.638 | met on the extracted view |
 | Saturated output power at 60 GHz, transistors | at least 5 | 8.9278 | dBm | tt | 8.9278 | 8.9278 | met on the extracted view (stretch) |
-| Peak power-added efficiency at 60 GHz, transistors | at least 4 | 6.5222 | % | tt | 6.5222 | 6.5222 | met on the extracted view (stretch) |
+| Peak power-added efficiency at 60 GHz, transistors | at least 4 | 6.5221 | % | tt | 6.5221 | 6.5221 | met on the extracted view (stretch) |
 | Output-stage peak Vce at P1dB drive, on the model | at most 1.6 |  | V |  |  |  | not measured |
 | Output P1dB at 60 GHz, on the model | at least 3 |  | dBm |  |  |  | not measured (stretch) |
 | Model OP1dB against the transistors, magnitude of the difference | at most 1 |  | dB |  |  |  | not measured |
 | Output-stage peak Vce at P1dB drive, on the model, mismatch samples at the breakdown corner | at most 1.6 |  | V |  |  |  | not measured |
 | Output P1dB at 60 GHz, on the model, mismatch samples at slow | at least 3 |  | dBm |  |  |  | not measured |
-| Bias core to 95% of its final current, from the start of a 100 ns supply ramp | at most 1 | 0.78448 | us | slow_cold | 0.52971 | 0.78448 | met on the extracted view |
+| Bias core to 95% of its final current, from the start of a 100 ns supply ramp | at most 1 | 0.71501 | us | slow_cold | 0.49072 | 0.71501 | met on the extracted view |
 | DC power from the rail at idle, transient | at most 125 | 78.786 | mW | tt | 78.786 | 78.786 | met on the extracted view |
 | First stage alone between bias tees, lowest mu from 1 to 120 GHz | at least 1 | 1.1187 |  | fast | 1.1187 | 1.1508 | met on the extracted view |
 | Second stage alone between bias tees, lowest mu from 1 to 120 GHz | at least 1 | 1.0936 |  | fast | 1.0936 | 1.1298 | met on the extracted view |
@@ -60,18 +60,18 @@ by the cap corner at fast). The 30 mismatch samples of the sparam bench at tt to
 | Second stage's collector current over its mirror current, change from the typical ratio | at least -3, at most 3 | -4.492 | % | slow | -4.492 | 3.255 | missed on the extracted view |
 | Third stage's collector current over its mirror current, change from the typical ratio | at least -3, at most 3 | 5.948 | % | fast | -5.156 | 5.948 | missed on the extracted view |
 | Output stage's collector current over its mirror current, change from the typical ratio | at least -3, at most 3 | 6.358 | % | fast | -5.525 | 6.358 | missed on the extracted view |
-| Swing 4 to 5 ns after a current kick into the rail or a collector, over the swing of the first nanosecond | at most 0.1 | 0.00018374 |  | fast_hot | 6.1613e-05 | 0.00018374 | met on the extracted view |
-| Rail current within 5% of its operating point, from the start of a 100 us supply ramp | at most 101 | 93.374 | us | slow | 81.981 | 93.374 | met on the extracted view |
+| Swing 4 to 5 ns after a current kick into the rail or a collector, over the swing of the first nanosecond | at most 0.1 | 0.00018373 |  | fast_hot | 6.1613e-05 | 0.00018373 | met on the extracted view |
+| Rail current within 5% of its operating point, from the start of a 100 us supply ramp | at most 101 | 93.374 | us | slow | 81.98 | 93.374 | met on the extracted view |
 | Lowest source-drain voltage of the bias core's output mirrors | at least 0.12 | 0.15592 | V | slow_cold | 0.15592 | 0.50238 | met on the extracted view |
-| Supply the bias core's branch needs: PMOS diode, two cascode levels at 4 kT/q each, and the wide device's drain | at most 0.95 | 0.9285 | V | slow_cold | 0.73549 | 0.9285 | met on the extracted view |
-| Start-up device's gate-source voltage in the operating point, the higher of codes 0 and 7 | at most -0.1 | -0.16001 | V | fast | -0.25598 | -0.16001 | met on the extracted view |
-| Start-up device's gate-source voltage in the operating point, the higher of codes 0 and 7, at 85 C | at most -0.1 | -0.080787 | V | fast_hot | -0.080787 | -0.080787 | missed on the extracted view |
-| First stage's distance from its own 1 dB compression at the chain's P1dB | at least 3 | 6.8658 | dB | tt | 6.8658 | 7.7469 | met on the extracted view |
-| Second stage's distance from its own 1 dB compression at the chain's P1dB | at least 3 | 7.0174 | dB | tt | 7.0174 | 7.5742 | met on the extracted view |
-| Third stage's distance from its own 1 dB compression at the chain's P1dB | at least 3 | 6.4404 | dB | tt | 6.4404 | 6.9064 | met on the extracted view |
+| Supply the bias core's branch needs: PMOS diode, two cascode levels at 4 kT/q each, and the wide device's drain | at most 0.95 | 0.9285 | V | slow_cold | 0.73548 | 0.9285 | met on the extracted view |
+| Start-up device's gate-source voltage in the operating point, the higher of codes 0 and 7 | at most -0.1 | -0.21252 | V | fast | -0.30568 | -0.21252 | met on the extracted view |
+| Start-up device's gate-source voltage in the operating point, the higher of codes 0 and 7, at 85 C | at most -0.1 | -0.15387 | V | fast_hot | -0.15387 | -0.15387 | met on the extracted view |
+| First stage's distance from its own 1 dB compression at the chain's P1dB | at least 3 | 6.8657 | dB | tt | 6.8657 | 7.7473 | met on the extracted view |
+| Second stage's distance from its own 1 dB compression at the chain's P1dB | at least 3 | 7.0173 | dB | tt | 7.0173 | 7.5746 | met on the extracted view |
+| Third stage's distance from its own 1 dB compression at the chain's P1dB | at least 3 | 6.4404 | dB | tt | 6.4404 | 6.9066 | met on the extracted view |
 | Output-stage peak Vce at P1dB drive, transistors | at most 1.6 | 1.4904 | V | fast_hot | 1.1414 | 1.4904 | met on the extracted view |
 | Output P1dB at 60 GHz, transistors, slow process at -20 C and 1.08 V | at least 3 | 3.2901 | dBm | slow_cold | 3.2901 | 3.2901 | met on the extracted view |
-| Output-stage peak Vce at P1dB drive, transistors, on trim code 0 | at most 1.6 | 1.4929 | V | fast_hot | 1.4929 | 1.4929 | met on the extracted view |
+| Output-stage peak Vce at P1dB drive, transistors, on trim code 0 | at most 1.6 | 1.493 | V | fast_hot | 1.493 | 1.493 | met on the extracted view |
 | Output-stage peak Vce at P1dB drive, transistors, on trim code 1 | at most 1.6 | 1.4904 | V | fast_hot | 1.4904 | 1.4904 | met on the extracted view |
 | Sum of the three drivers' gain drops at the chain's P1dB drive | at most 0.333 | 0.0693 | dB | slow | -0.002 | 0.0693 | met on the extracted view |
 | Temperature of the sparam bench's trim search | at least 27, at most 27 | 27 | C | tt | 27 | 27 | met on the extracted view |
@@ -106,7 +106,7 @@ Both plots are drawn by `doc/plots.py` from `signoff sim` runs of the sparam and
 `make layout` draws stage1 to stage4 and bias_core with KLayout from their schematics and the kit's PCells into
 `build/layout`, and `make layout_views` renders the pictures below. Each block has its own configuration in
 `signoff/` (kind analog), where lvs compares the drawing with the schematic, pex takes the reduced extraction
-that the amplifier's benches simulate, and one row is simulated on it. In the CI run of 069370d (`bash .ci/run`,
+that the amplifier's benches simulate, and one row is simulated on it. In the CI run of c889bce (`bash .ci/run`,
 clean clone, empty HOME) every block signed off:
 
 | Block | Area (um2) | Row | tt | slow | fast | Verdict |
