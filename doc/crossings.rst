@@ -54,9 +54,10 @@ and at fast_hot_low code 0 still gives 18.51 dB.
 Runs
 ----
 
-The runs below were made on commit c889bce, whose benches simulate the extracted stages and bias core. ``make
-crossings`` (``signoff run crossings/crossings.toml -j 2``, after ``make extract``) took 6 min 4 s of wall time and
-9 min 56 s of user and system CPU time; ``make crossings_rfcmim`` is timed in its own section. The earlier runs on
+The runs below were made on commit e3d3d63, whose benches simulate the extracted stages and bias core. ``make
+crossings`` (``signoff run crossings/crossings.toml -j 2``, after ``make extract``) took 6 min 11 s of wall time and
+10 min 7 s of user and system CPU time, and signed off every row (SIGNOFF PASS); ``make crossings_rfcmim`` is timed
+in its own section. The earlier runs on
 the schematics (commit 2db7c3a) took 484 and 50 s of wall time.
 
 On those schematics the supply bench was the bias core's shortest: ``signoff sim crossings/crossings.toml supply
@@ -132,46 +133,47 @@ From ``make crossings``, stage_mu bench. The replica ratio is compared with the 
      - fast_hot_low
    * - Stage 1 mu
      - at least 1
-     - 1.1256
-     - 1.1145
+     - 1.1257
+     - 1.1156
      - 1.0958
    * - Stage 2 mu
      - at least 1
-     - 1.1040
-     - 1.0830
-     - 1.0545
+     - 1.1041
+     - 1.0839
+     - 1.0546
    * - Stage 3 mu
      - at least 1
      - 1.1087
-     - 1.1142
-     - 1.0833
+     - 1.1149
+     - 1.0835
    * - Stage 4 mu
      - at least 1
-     - 1.0897
-     - 1.0846
-     - 1.0788
+     - 1.0898
+     - 1.0849
+     - 1.0790
    * - Stage 1 replica ratio error
      - within 3%
-     - 0.002%
-     - 0.307%
-     - -0.266%
+     - 0.138%
+     - 0.631%
+     - -0.177%
    * - Stage 2 replica ratio error
      - within 3%
-     - 0.002%
-     - 0.354%
-     - -0.294%
+     - 0.139%
+     - 0.657%
+     - -0.204%
    * - Stage 3 replica ratio error
      - within 3%
-     - 0.003%
-     - 0.398%
-     - -0.262%
+     - 0.178%
+     - 0.712%
+     - -0.123%
    * - Stage 4 replica ratio error
      - within 3%
-     - 0.004%
-     - 0.434%
-     - -0.293%
+     - 0.175%
+     - 0.733%
+     - -0.159%
 
-The typical ratios were taken from this bench at tt on the schematics, so the error there is at most 0.004%.
+The typical ratios were taken from this bench at tt on the schematics, with the fixture on the amplifier's bond
+wire, so the error at tt is 0.14 to 0.18% here.
 
 Bias core
 ---------
@@ -208,17 +210,16 @@ From ``make crossings``, startup and supply benches.
      - -0.152
    * - Output change from 1.2 V, 1.08 to 1.32 V
      - at most 3%
-     - 0.775
-     - **5.188**
-     - 0.780
+     - 0.680
+     - 2.973
+     - 0.778
 
 Every trim search of the four benches ran at 27 C and 1.2 V at every corner, as its rows require.
 
 Misses
 ------
 
-Two rows were missed on the schematics, both in the bias core. The first is mended; the second is not yet, and
-reads the same on the extracted view.
+Two rows were missed on the schematics, both in the bias core. Both are met now, the second only just.
 
 Start-up device at 85 C
    The start-up device's gate sat only 80 mV below its source at fast_hot_low. The project's own fast_hot corner
@@ -231,22 +232,21 @@ Start-up device at 85 C
    the other two corners), with the start-up within 0.665 us and the core branch at 0.944 V at slow_cold_high.
 
 Output mirrors at the low end of the supply
-   At slow_cold_high the bench sweeps the supply from 1.08 to 1.32 V on code 7, the highest current. The second
-   output falls 5.19% and the first 4.06% at 1.08 V on the extracted view (5.18% and 4.06% on the schematics of
-   2db7c3a, where the rest of this note was measured). At that point VCC is 1.036 V and the output mirrors have 0.104
-   to 0.125 V across them, below the 0.12 V of the headroom row. That row reads 0.360 V here because the startup
-   bench measures it at the corner's own supply, 1.32 V. The cold replicas on wcs HBTs, the bcs resistors and the
-   top trim code likely raise the mirrors' load voltage and current at once, which no corner of the project
-   combines.
+   At slow_cold_high the bench sweeps the supply from 1.08 to 1.32 V on code 7, the highest current. On the
+   schematics of 2db7c3a the second output fell 5.18% and the first 4.06% at 1.08 V. At that point VCC was 1.036 V
+   and the output mirrors had 0.104 to 0.125 V across them, below the 0.12 V of the headroom row. That row reads
+   0.360 V here because the startup bench measures it at the corner's own supply, 1.32 V. The cold replicas on wcs
+   HBTs, the bcs resistors and the top trim code raise the mirrors' load voltage and current at once, which no
+   corner of the project combines. On the extracted view of c889bce the bench read 5.188%.
 
-   The supply bench feeds the amplifier and the stage fixture from one bond wire, so its VCC drops 44 mV at 1.08 V,
-   about twice what the amplifier alone would draw through it (116 mA at 1.32 V). The amplifier alone would sit
-   about halfway between the bench's 1.08 V and 1.12 V points, where the errors are 5.18% and 1.63%, so part of
-   this miss belongs to the bench.
+   The supply bench fed the amplifier and the stage fixture from one bond wire, so its VCC dropped 44 mV at 1.08 V,
+   twice what one part draws through it. The bench now gives each its own bond wire from the same source, as a
+   product's core sees only its own part's current, and reads 2.973% at slow_cold_high (2.333% for the first
+   output), 0.027% inside the row, on e3d3d63. The stage_mu bench had the same fault and has the same fix.
 
-   The third point of the sweep (1.16 V) converged only by ngspice's transient fallback. A fresh operating point at
-   each of the seven supplies, from the same deck, gave the same four currents to four digits and a conducting core
-   (0.050 V on the core resistor), so the sweep is trusted.
+   The third point of the sweep (1.16 V) converged only by ngspice's transient fallback on the schematics of
+   2db7c3a. A fresh operating point at each of the seven supplies, from the same deck, gave the same four currents
+   to four digits and a conducting core (0.050 V on the core resistor), so the sweep is trusted.
 
 cap_rfcmim in the matches
 -------------------------
@@ -260,7 +260,7 @@ inductance and plate resistance, which cap_rfcmim now brings itself. It then run
 matches=build/crossings/rfcmim``, and the copies replace the decks' own matches because ngspice keeps the first
 definition of a subcircuit.
 
-The run below was made on commit c889bce with ``copperband/rfcmim.py`` as it now stands (2 min 22 s of wall time
+The run below was made on commit c889bce with ``copperband/rfcmim.py`` as ff3a301 commits it (2 min 22 s of wall time
 and 2 min 43 s of CPU time, with the extraction).
 
 .. list-table::

@@ -134,7 +134,8 @@ covers it. Where a check is pending, its row in ``signoff/pending`` says why.
      - high
      - XM1 at IC 0.05 to 0.08, the pair at equal drain-source voltage through a copy of the core resistor, two
        NMOS cascode levels, a cascoded core mirror and a reference that sees the outputs' drain voltage.
-     - Project rows supply_sensitivity (supply bench, 3%) and core_branch (startup bench, 0.95 V).
+     - Project rows supply_sensitivity (supply bench, 3%, with the measured core on its own bond wire) and
+       core_branch (startup bench, 0.95 V); the crossing slow_cold_high reads 2.973% (crossings note).
    * - R15
      - The npn13G2 corner alone spans 9.7 dB of S21.
      - high

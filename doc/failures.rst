@@ -460,14 +460,29 @@ A CI run of 43 minutes
 
 Floating nets that held the time step down
    Magic writes each piece of metal that no device touches as a net of its own, tied to ground through 1e15 ohm.
-   The five extracted blocks carry 74 such nets. In a make test of the extracted view before they were folded
-   (29 min 19 s of wall time), the p1db bench spent 2017, 1709, 1757 and 3613 s of CPU at tt, slow, slow_cold
-   and fast_hot. One nanosecond of the tt level at -15.87 dBm took 17.8 s of analysis, and 7.5 s once each
-   floating net was folded into its neighbours by the star-mesh transform, which is exact for a net of
-   capacitors alone; the window's projections and collector peak agreed to five digits. With the folding in
-   ``layout/reduce.py``, ``signoff sim`` of the p1db bench at tt spent 737 s of CPU and printed the same figures
-   (OP1dB 3.9143 dBm, every level's output to the thousandth of a dB), and the sparam bench at tt the same S21
-   (17.529 to 18.913 dB). Each block's configuration still passes pex with the folded netlist.
+   The five extracted blocks carry 74 such nets. A make test of the extracted view before they were folded took 29
+   min 19 s of wall time against the 30 minutes that CI may take. The first nanosecond of the tt level at -15.87 dBm
+   took 18.25 s of user CPU time, and 7.90 s once each floating net was folded into its neighbours by the star-mesh
+   transform, which is exact for a net of capacitors alone; the window's projections and collector peak agreed to
+   five digits (two scratch runs side by side on an otherwise idle machine). With the folding in
+   ``layout/reduce.py``, ``signoff sim`` of the p1db bench at tt printed the same figures as before (OP1dB 3.9143
+   dBm, every level's output to the thousandth of a dB), and the sparam bench at tt the same S21 (17.529 to 18.913
+   dB). The CI run of 069370d, with the folding, took 19 min 6 s. The p1db bench's per-corner "cpu" is ngspice's
+   analysis time, which grows with the machine's load: 2017, 1709, 1757 and 3613 s at tt, slow, slow_cold and
+   fast_hot in the make test before the folding, and 1517, 1380, 1153 and 2126 s in that CI run. Each block's
+   configuration still passes pex with the folded netlist.
+
+The stage fixture on the amplifier's bond wire
+   The stage_mu and supply benches fed the whole amplifier, which serves their trim search, and the measured stage
+   fixture (a second core and the four stages alone) from one bond wire, so VCC there fell by twice one part's
+   current: 44 mV at 1.08 V and 116 mA at the crossing slow_cold_high. The supply bench read 5.188% there on code 7
+   (``make crossings`` on c889bce, extracted view), against the 3% of row supply_sensitivity, and the two benches'
+   trim searches read the amplifier 0.035 dB lower than the sparam bench, which sent them to code 2 at fast where
+   the others took code 1 (CI run of c889bce). With each on its own 0.2 ohm and 1 nH bond from the same source, as a
+   product's core and stages are, ``signoff sim crossings/crossings.toml supply --corner slow_cold_high`` read
+   2.973% on the same circuits (a scratch clone), 0.027% inside the row. The output mirrors keep little room
+   there: with the shared bond wire they had 0.104 to 0.125 V across them at 1.08 V (crossings note, on the
+   schematics of 2db7c3a), and one part's drop gives them back only about 22 mV.
 
 Still open
 ----------

@@ -16,21 +16,19 @@ RFIN ─ M_IN ─ [S1] ─ M_12 ─ [S2] ─ M_23 ─ [S3] ─ M_34 ─ [S4] ─
 
 ## Results
 
-The table is `spec/table.md` of the CI run of 2026-12-22 (`bash .ci/run` in a clean clone of commit c889bce,
-empty HOME, 21 min 3 s of wall time on 8 cores), as signoff printed it. Every figure of the amplifier comes from
-the extracted view: the four stages and the bias core as drawn, extracted by Magic and reduced by
-`layout/reduce.py`, between the line models of the matches, the rail and the emitter returns. The verdict was
-SIGNOFF OPEN. The replica ratio rows are missed after three attempts and stand in `signoff/pending` with the
-model's rows, which wait for the model. Every other row is met at every corner where it runs. The back-offs of the
-drivers are lower bounds, since none compresses within the sweep.
+The table is `spec/table.md` of the CI run of 2026-12-22 (`bash .ci/run` in a clean clone of commit e3d3d63, empty
+HOME, 18 min 56 s of wall time on 8 cores), as signoff printed it. Every figure of the amplifier comes from the
+extracted view: the four stages and the bias core as drawn, extracted by Magic and reduced by `layout/reduce.py`,
+between the line models of the matches, the rail and the emitter returns. The verdict was SIGNOFF OPEN. The replica
+ratio rows are missed after three attempts and stand in `signoff/pending` with the model's rows, which wait for the
+model. Every other row with a bench is met at every corner where it runs. The back-offs of the drivers are lower
+bounds, since none compresses within the sweep.
 
-The benches found code 3 at tt and 6 at slow and slow_cold. At fast and fast_hot the sparam, tone, kick, startup,
-startup_slow, dc and p1db benches found code 1 and the stage_mu and supply benches code 2. Fast parts sit on the
-boundary: in the sparam bench's search code 1 gives 17.294 dB at the lower band edge and code 2 18.509 dB, 0.003
-dB further from 17.9 dB, and the stage_mu and supply decks read 0.035 dB lower on both codes, which tips them to
-code 2. In scratch decks fast on code 2 reads at most 21.69 dB from 57 to 66 GHz (failure notes, The band tilted
-by the cap corner at fast). The 30 mismatch samples of the sparam bench at tt took code 3 (26 samples) or
-4 (4 samples).
+Every bench found code 3 at tt, 6 at slow and slow_cold and 1 at fast and fast_hot. Fast parts sit near the
+boundary between codes 1 and 2: in the search code 1 gives 17.294 dB at the lower band edge and code 2 18.509 dB,
+0.003 dB further from 17.9 dB. In scratch decks fast on code 2 reads at most 21.69 dB from 57 to 66 GHz (failure
+notes, The band tilted by the cap corner at fast). The 30 mismatch samples of the sparam bench at tt took code 3
+(26 samples) or 4 (4 samples).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -52,14 +50,14 @@ by the cap corner at fast). The 30 mismatch samples of the sparam bench at tt to
 | Output P1dB at 60 GHz, on the model, mismatch samples at slow | at least 3 |  | dBm |  |  |  | not measured |
 | Bias core to 95% of its final current, from the start of a 100 ns supply ramp | at most 1 | 0.71501 | us | slow_cold | 0.49072 | 0.71501 | met on the extracted view |
 | DC power from the rail at idle, transient | at most 125 | 78.786 | mW | tt | 78.786 | 78.786 | met on the extracted view |
-| First stage alone between bias tees, lowest mu from 1 to 120 GHz | at least 1 | 1.1187 |  | fast | 1.1187 | 1.1508 | met on the extracted view |
-| Second stage alone between bias tees, lowest mu from 1 to 120 GHz | at least 1 | 1.0936 |  | fast | 1.0936 | 1.1298 | met on the extracted view |
-| Third stage alone between bias tees, lowest mu from 1 to 120 GHz | at least 1 | 1.0869 |  | fast_hot | 1.0869 | 1.1227 | met on the extracted view |
-| Output stage alone between bias tees, lowest mu from 1 to 120 GHz | at least 1 | 1.0711 |  | fast_hot | 1.0711 | 1.1033 | met on the extracted view |
-| First stage's collector current over its mirror current, change from the typical ratio | at least -3, at most 3 | -4.646 | % | slow | -4.646 | 3.269 | missed on the extracted view |
-| Second stage's collector current over its mirror current, change from the typical ratio | at least -3, at most 3 | -4.492 | % | slow | -4.492 | 3.255 | missed on the extracted view |
-| Third stage's collector current over its mirror current, change from the typical ratio | at least -3, at most 3 | 5.948 | % | fast | -5.156 | 5.948 | missed on the extracted view |
-| Output stage's collector current over its mirror current, change from the typical ratio | at least -3, at most 3 | 6.358 | % | fast | -5.525 | 6.358 | missed on the extracted view |
+| First stage alone between bias tees, lowest mu from 1 to 120 GHz | at least 1 | 1.1165 |  | fast | 1.1165 | 1.1507 | met on the extracted view |
+| Second stage alone between bias tees, lowest mu from 1 to 120 GHz | at least 1 | 1.0919 |  | fast | 1.0919 | 1.1298 | met on the extracted view |
+| Third stage alone between bias tees, lowest mu from 1 to 120 GHz | at least 1 | 1.0927 |  | fast_hot | 1.0927 | 1.1228 | met on the extracted view |
+| Output stage alone between bias tees, lowest mu from 1 to 120 GHz | at least 1 | 1.0775 |  | fast_hot | 1.0775 | 1.1033 | met on the extracted view |
+| First stage's collector current over its mirror current, change from the typical ratio | at least -3, at most 3 | -4.512 | % | slow | -4.512 | 3.261 | missed on the extracted view |
+| Second stage's collector current over its mirror current, change from the typical ratio | at least -3, at most 3 | -4.368 | % | slow | -4.368 | 3.29 | missed on the extracted view |
+| Third stage's collector current over its mirror current, change from the typical ratio | at least -3, at most 3 | 5.948 | % | fast | -5.051 | 5.948 | missed on the extracted view |
+| Output stage's collector current over its mirror current, change from the typical ratio | at least -3, at most 3 | 6.206 | % | fast | -5.461 | 6.206 | missed on the extracted view |
 | Swing 4 to 5 ns after a current kick into the rail or a collector, over the swing of the first nanosecond | at most 0.1 | 0.00018373 |  | fast_hot | 6.1613e-05 | 0.00018373 | met on the extracted view |
 | Rail current within 5% of its operating point, from the start of a 100 us supply ramp | at most 101 | 93.374 | us | slow | 81.98 | 93.374 | met on the extracted view |
 | Lowest source-drain voltage of the bias core's output mirrors | at least 0.12 | 0.15592 | V | slow_cold | 0.15592 | 0.50238 | met on the extracted view |
@@ -93,7 +91,7 @@ by the cap corner at fast). The 30 mismatch samples of the sparam bench at tt to
 | Temperature of the p1db bench's trim search | at least 27, at most 27 | 27 | C | tt | 27 | 27 | met on the extracted view |
 | Supply of the p1db bench's trim search | at least 1.2, at most 1.2 | 1.2 | V | tt | 1.2 | 1.2 | met on the extracted view |
 | Largest change of S21 from 57 to 66 GHz with 10 pH more in every rail segment | at most 0.5 | 0.0576 | dB | fast | 0.0115 | 0.0576 | met on the extracted view |
-| Largest change of a bias core output from its 1.2 V value, 1.08 to 1.32 V | at most 3 | 1.8661 | % | slow | 0.76767 | 1.8661 | met on the extracted view |
+| Largest change of a bias core output from its 1.2 V value, 1.08 to 1.32 V | at most 3 | 1.2781 | % | slow | 0.67707 | 1.2781 | met on the extracted view |
 
 Both plots are drawn by `doc/plots.py` from `signoff sim` runs of the sparam and p1db benches at tt on commit 069370d, the extracted view, which printed the same figures as its CI run at tt (S21 17.529 to 18.913 dB, OP1dB 3.9143 dBm).
 
@@ -106,7 +104,7 @@ Both plots are drawn by `doc/plots.py` from `signoff sim` runs of the sparam and
 `make layout` draws stage1 to stage4 and bias_core with KLayout from their schematics and the kit's PCells into
 `build/layout`, and `make layout_views` renders the pictures below. Each block has its own configuration in
 `signoff/` (kind analog), where lvs compares the drawing with the schematic, pex takes the reduced extraction
-that the amplifier's benches simulate, and one row is simulated on it. In the CI run of c889bce (`bash .ci/run`,
+that the amplifier's benches simulate, and one row is simulated on it. In the CI run of e3d3d63 (`bash .ci/run`,
 clean clone, empty HOME) every block signed off:
 
 | Block | Area (um2) | Row | tt | slow | fast | Verdict |
@@ -119,8 +117,8 @@ clean clone, empty HOME) every block signed off:
 
 Every bench of the whole amplifier simulates these extractions (`make extract`, which `make` and `make test` run
 first). `layout/reduce.py` merges parallel fingers and capacitors and folds the nets that only capacitors touch
-into their neighbours, which is exact for those nets and took the p1db bench's CPU at tt from 2017 to 737 s
-(failure notes, Floating nets that held the time step down). The extracted stages first cost about 3 dB of S21
+into their neighbours, which is exact for those nets and cut the CPU time of a p1db level by 57% (failure notes,
+Floating nets that held the time step down). The extracted stages first cost about 3 dB of S21
 on every code, mostly through their base and feedback-plate capacitance; the matches were set again on them
 (failure notes, Drawn blocks in the amplifier).
 
