@@ -8,21 +8,15 @@ copper-band bias core outputs against the supply, 1.08 to 1.32 V
 .include circuits/emitter_return.spice
 
 * SUPPLY
-* The amplifier and the stage fixture each have their own bond wire from
-* the pad's source, so the fixture's core and stages see the drop of one
-* part's current, as a product would, and the trim search sees the
-* amplifier as the sparam bench does.
 VSUP vsup 0 {vdd}
 RBOND vsup vbond 0.2
 LBOND vbond vcc 1n
-RBONDA vsup vbonda 0.2
-LBONDA vbonda vcca 1n
 
 * WHOLE AMPLIFIER, FOR THE TRIM SEARCH
 VSRC src 0 dc 0 ac 1
 RSRC src rfin 50
 RLOAD rfout 0 50
-XDUT rfin rfout vcca 0 trim0 trim1 trim2 copper_band
+XDUT rfin rfout vcc 0 trim0 trim1 trim2 copper_band
 .include benches/trim_search.inc
 .include benches/stage_fixture.inc
 

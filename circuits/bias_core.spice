@@ -361,9 +361,9 @@ XPO4S7 IB4 gs7 VCC VCC sg13_lv_pmos w=260u l=2u ng=26
 * XSU lifts su while the gate line carries no current, and XSS pulls vpc into
 * va, which starts the core mirror and XM1 together: with no current in XRA,
 * va sits at vn. XSP is two reference fingers that the trim never switches,
-* and XSN with XSK (1:1) clears su at 8 to 22% of the settled current. XSS
-* then sits below its source by va, one core-resistor drop more than vn.
-* With the source on vn it sat only 81 mV below it at fast_hot.
+* and XSN with XSK (1:1) clears su at 8 to 22% of the settled current. XSS's
+* gate then sits va below its source, one core-resistor drop more than vn.
+* With the source on vn the gate sat only 81 mV below it at fast_hot.
 XSU su GND VCC VCC sg13_lv_pmos w=0.5u l=10u ng=1
 + as=0.17p ad=0.17p ps=1.68u pd=1.68u                         ; 1.0 to 2.6 uA over the corners
 XSS vpc su va GND sg13_lv_nmos w=1u l=4u ng=1

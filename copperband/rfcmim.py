@@ -11,6 +11,7 @@ _SIZE = re.compile(r"\b([wl])\s*=\s*([0-9.]+)u\b", re.I)
 KIT_LARGEST_FEED = 1.2  # um narrower than the plate, from the kit's stated range of wfeed
 KIT_FEED = 2.0  # um, the kit's default wfeed
 _LINE = re.compile(r"^(?P<name>X\S+)\s+(?P<a>\S+)\s+(?P<b>\S+)\s+line\s+l=(?P<l>[0-9.]+)p\s+rdc=(?P<rdc>[0-9.]+)(?P<rest>.*)$", re.I)
+_ANY_LINE = re.compile(r"^X\S+\s+\S+\s+\S+\s+line\b", re.I)
 ROUNDING_PH = 0.05  # a lead line may sit this far under the kit's lead, from the rounding of its value
 
 
@@ -57,8 +58,11 @@ def lead_lines(lines):
             continue
         for node in (found["plus"], found["minus"]):
             others = [other for other in nodes.get(node, []) if other != index]
-            if node in ports or len(others) != 1 or not _LINE.match(lines[others[0]].strip()):
+            if node in ports or len(others) != 1 or not _ANY_LINE.match(lines[others[0]].strip()):
                 continue
+            if not _LINE.match(lines[others[0]].strip()):
+                raise BadNetlist(f"'{lines[others[0]].strip()}' is the lead of {found['name']} but gives no "
+                                 "l=...p rdc=... to take the kit's lead from")
             if index in leads:
                 raise BadNetlist(f"'{found['name']}' has a lead line on both plates")
             leads[index] = others[0]

@@ -83,7 +83,7 @@ class Device:
 # through an Rfloat of 1e15 ohm. Such a net is a star of capacitors, which the
 # star-mesh transform removes exactly: each pair of its neighbours gains
 # Ca Cb / (sum of its capacitors). In a p1db level the folded netlist read the
-# same output to five digits in 42% of the CPU, since the 1e-15 S ties had held
+# same output to five digits in 43% of the CPU, since the 1e-15 S ties had held
 # ngspice's time step down.
 TIE = re.compile(r"rfloat", re.I)
 

@@ -105,3 +105,8 @@ def test_lead_lines_on_both_plates_refused():
     one_plate = SMALL.replace("XLB2 VCC NB2 line l=9.05p rdc=0.14\nXCB2 NB2 NG cap_cmim w=18u l=18u\n", "")
     with pytest.raises(BadNetlist):
         with_rfcmim(one_plate)
+
+
+def test_lead_line_without_its_values_refused():
+    with pytest.raises(BadNetlist):
+        with_rfcmim(LEADS.replace("XLS N1 B line l=9.24p rdc=0.176", "XLS N1 B line l=9.24p"))
