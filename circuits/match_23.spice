@@ -31,9 +31,9 @@ XCD2 ND GND cap_cmim w=40.6u l=40.6u
 
 * RAIL DAMPING
 * 5 ohm through 1 pF from the feed tap to the ground mesh damps a mode of
-* the rail's line ladder between the taps, which left the chain's mu at
-* 0.67 near 29.5 GHz at fast. In the band the arm sits beside the RF
-* short's 0.3 ohm and costs 0.04 dB of S21 at tt.
+* the rail's line ladder between the taps: without the arms the chain's
+* mu reads -0.84 at 29.5 GHz at fast on code 3. In the band the arm sits
+* beside the RF short's 0.3 ohm and costs 0.01 dB of S21 at tt.
 XRM VCC NM GND rppd w=40u l=0.5u           ; 5 ohm, 200 ohm um / w
 XLM NM NMC line l=16.4p rdc=0.58           ; lead and plate of XCM with the kit's 2 um feed
 XCM NMC GND cap_cmim w=25.8u l=25.8u       ; 1 pF
