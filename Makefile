@@ -6,10 +6,10 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 BLOCK_CONFIGS := $(filter-out signoff/copper_band%,$(wildcard signoff/*.toml))
 BENCHES := sparam tone stage_mu kick startup startup_slow dc p1db
 
-.PHONY: all test venv plots crossings crossings_rfcmim layout layout_views extract
+.PHONY: all test venv plots crossings crossings_rfcmim layout layout_views extract model records touchstone datasheet_table
 
 # TYPICAL BENCHES
-all: $(VENV)/.done extract
+all: $(VENV)/.done extract model
 	@for bench in $(BENCHES); do \
 		signoff sim signoff/copper_band.toml $$bench --corner tt || exit 1; \
 	done
@@ -17,7 +17,7 @@ all: $(VENV)/.done extract
 # UNIT TESTS AND SIGN-OFF
 # The drawn blocks' configurations run beside the amplifier's, which sets the
 # wall time, and their logs follow it. The amplifier's verdict comes last.
-test: $(VENV)/.done extract
+test: $(VENV)/.done extract model
 	$(PYTHON) -m pytest -q tests
 	@echo "== signoff/pending"; cat signoff/pending
 	@mkdir -p build/signoff; status=0; pids=""; \
@@ -36,8 +36,31 @@ test: $(VENV)/.done extract
 	[ $$main -eq 0 ] && exit $$status || exit $$main
 
 # FIGURES FOR THE DOCUMENTS
-plots: $(VENV)/.done
-	$(PYTHON) doc/plots.py
+# The typical figures read the runs of `make`; the corner figures read the
+# Touchstone views and a p1db run at tt and slow.
+plots: $(VENV)/.done extract
+	signoff sim signoff/copper_band.toml p1db --corner tt,slow -j 2 --samples 0 --out build/plots/p1db
+	$(PYTHON) doc/plots.py --p1db-run build/plots/p1db
+
+# TOUCHSTONE VIEWS
+# The whole amplifier on each corner's trim code, 1 to 120 GHz, into doc/touchstone.
+touchstone: $(VENV)/.done extract
+	signoff sim signoff/copper_band.toml sparam --corner tt,slow,fast,slow_cold,fast_hot -j 2 --samples 0 --out build/touchstone
+	$(PYTHON) -m copperband.touchstone build/touchstone doc/touchstone
+
+# DATASHEET TABLE
+# Reads the values that the last `make test` left.
+datasheet_table: $(VENV)/.done
+	@test -f build/signoff/copper_band/spec/values.csv || { echo "datasheet_table reads the values of make test; run it first"; exit 1; }
+	$(PYTHON) -m copperband.datasheet build/signoff/copper_band/spec/values.csv signoff/copper_band.limits.toml signoff/copper_band.toml doc/datasheet_rows.rst
+
+# MODEL RECORDS, KEPT OUT OF CI
+# Long input-power sweeps at every corner and two-tone records at tt and slow,
+# on fresh model cards. The tables and plots land in doc/.
+records: $(VENV)/.done extract model
+	signoff sim signoff/copper_band.toml model --corner tt,slow,fast,slow_cold,fast_hot -j 2 --samples 0 --out build/records/model
+	$(PYTHON) -m copperband.records build/records/model doc/records
+	$(PYTHON) doc/records_plots.py doc/records
 
 # DRAWN BLOCKS
 # Each block is drawn from its schematic into build/layout.
@@ -69,6 +92,13 @@ crossings: $(VENV)/.done extract
 crossings_rfcmim: $(VENV)/.done extract
 	$(PYTHON) -m copperband.rfcmim build/crossings/rfcmim
 	signoff sim crossings/crossings.toml sparam -j 2 -D matches=build/crossings/rfcmim --out build/signoff/crossings_rfcmim
+
+# BEHAVIOURAL MODEL
+model: build/model/copper_band.osdi
+
+build/model/copper_band.osdi: model/copper_band.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
 
 venv: $(VENV)/.done
 

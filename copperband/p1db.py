@@ -255,16 +255,22 @@ def deck(level_dbm, header, netlist, root, code, windows=None):
 # RUNS
 
 def simulate(folder, name, record=True):
-    """Run one deck in its folder. Returns the log's text, and raises on any ngspice failure."""
+    """Run one deck in its folder. Returns the text of its standard output, and raises on any ngspice failure.
+
+    Standard error goes to a file of its own: ngspice buffers its standard output, so a note on standard error
+    could land inside a printed figure in one shared file.
+    """
     log = folder / "ngspice.log"
-    with open(log, "w") as stream:
-        done = subprocess.run(["ngspice", "-b", name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT,
+    notes = folder / "ngspice.err"
+    with open(log, "w") as stream, open(notes, "w") as errors:
+        done = subprocess.run(["ngspice", "-b", name], cwd=folder, stdout=stream, stderr=errors,
                               env=os.environ | {"OMP_NUM_THREADS": "1"})
     text = log.read_text(errors="replace")
     if done.returncode != 0:
-        raise MeasurementError(f"ngspice exited with {done.returncode}; see {log}")
-    if found := NGSPICE_ERROR.search(text):
-        raise MeasurementError(f"ngspice reported '{found[0].strip()}'; see {log}")
+        raise MeasurementError(f"ngspice exited with {done.returncode}; see {log} and {notes}")
+    for path, content in ((log, text), (notes, notes.read_text(errors="replace"))):
+        if found := NGSPICE_ERROR.search(content):
+            raise MeasurementError(f"ngspice reported '{found[0].strip()}'; see {path}")
     if record and not (folder / "record.txt").is_file():
         raise MeasurementError(f"ngspice wrote no record; see {log}")
     return text

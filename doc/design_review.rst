@@ -22,8 +22,8 @@ covers it. Where a check is pending, its row in ``signoff/pending`` says why.
      - high
      - S4 has 40 emitters at 23 mA into a 7.5 ohm load line. The output match was held to that load when the
        other matches were tuned on the simulator.
-     - Rows op1db and the project's vce_peak_transistors (p1db bench at tt, slow and fast_hot). Model rows
-       vce_peak and vce_peak_mismatch are pending with the model.
+     - Rows op1db and the project's vce_peak_transistors (p1db bench at tt, slow and fast_hot), and the model
+       rows vce_peak (every corner) and vce_peak_mismatch (30 samples at fast_hot).
    * - R2
      - Drivers sized on 2.5 dB steps sit only 1.3 to 2 dB below compression, so the chain compresses early.
      - high
@@ -42,8 +42,8 @@ covers it. Where a check is pending, its row in ``signoff/pending`` says why.
      - high
      - Each replica is built of one Nx=1 unit for every eight emitters (five for S4), each its own instance
        with its own ballast, to be interleaved with the stage's cells.
-     - Rows s21_min_mismatch and s21_max_mismatch now. vce_peak_mismatch and model_op1db_mismatch are
-       pending with the model.
+     - Rows s21_min_mismatch and s21_max_mismatch at tt, and the model rows vce_peak_mismatch (fast_hot) and
+       model_op1db_mismatch (slow), each on 30 samples whose block runs carry the sample's mismatch.
    * - R5
      - With K = 24 the stage's base current moves the ratio with beta by 4.7%.
      - medium
@@ -74,22 +74,23 @@ covers it. Where a check is pending, its row in ``signoff/pending`` says why.
    * - R9
      - OP1dB falls with the PTAT current when cold, where no binding row looks.
      - medium
-     - None in the limits. The stretch row model_op1db prints it at every corner once the model exists.
-     - model_op1db, pending with the model.
+     - None in the limits. The stretch row model_op1db prints it at every corner.
+     - model_op1db at every corner, and the project's op1db_cold on transistors at slow_cold.
    * - R10
      - Overdrive past P1dB takes the S4 peak Vce above 1.6 V at fast_hot.
      - medium
-     - None in the limits. The long input-power sweep on the model records it.
-     - Pending with the model.
+     - None in the limits. The long input-power sweep on the model records it: at fast_hot and fast the
+       model passes 1.6 V 4.6 dB (fast_hot) and 4.75 dB (fast) past its input P1dB, and at the other corners it stays below.
+     - ``make records``, outside CI (model records note).
    * - S1
      - The S4 window between OP1dB and breakdown was budgeted at slow. At tt a class-A estimate gives 3.1 dBm
        and mismatch closes the window.
      - high
      - The class-A estimate does not hold for this bias. The replica holds the base voltage, so the stage's
        average current rises with drive, and the p1db bench gives 4.1 dBm at 1.38 V peak Vce at tt. The case
-       holds at the corners, though: 1.7 dBm at slow and 1.71 V at fast_hot, both pending. The mismatch part
-       stands until the model runs its samples at fast_hot.
-     - vce_peak_transistors at tt, slow and fast_hot now. vce_peak_mismatch pending with the model.
+       held at the corners of the first cut (1.7 dBm at slow and 1.71 V at fast_hot), which the trim's output
+       stage map and the feed resistor closed.
+     - vce_peak_transistors at tt, slow, fast_hot and slow_cold, and vce_peak_mismatch on the model.
    * - S2
      - A bias core that stays off after the ramp passes the start-up and DC power rows, because the final
        current is leakage.
@@ -102,9 +103,10 @@ covers it. Where a check is pending, its row in ``signoff/pending`` says why.
      - The model's peak Vce is never compared with transistors, so a model reading 1 dB low passes while the
        device exceeds 1.6 V.
      - high
-     - The transistor p1db bench also runs at fast_hot and is held to 1.6 V. The model must take its peak Vce
-       from the S4 block simulation's collector waveform.
-     - vce_peak_transistors now. The model rule stands with the model's pending row.
+     - The transistor p1db bench also runs at fast_hot and is held to 1.6 V. The model takes its peak Vce from
+       the output stage's collector record in its own block run (DC and three harmonics), and the agreement
+       bench prints the model's peak Vce beside the transistors' at tt and slow.
+     - vce_peak_transistors, and the agreement bench's vce_peak_error_v (printed, not a row).
    * - R11
      - Every collector feed leaned on one ideal rail node. 5 pH of rail between the feeds took S21 from 18.6 to
        10.1 dB.

@@ -484,6 +484,56 @@ The stage fixture on the amplifier's bond wire
    there: with the shared bond wire they had 0.104 to 0.125 V across them at 1.08 V (crossings note, on the
    schematics of 2db7c3a), and one part's drop gives them back only about 22 mV.
 
+Behavioural model
+-----------------
+
+The figures in this section come from ``signoff sim signoff/copper_band.toml model`` (and ``agreement``) runs at
+the corners named, without mismatch samples, named build/t_model to build/t_model4 and build/t_agree while the
+model bench was written, and from scratch decks made from their output-stage deck. Transistor OP1dB is the p1db
+bench's (tt 3.914, slow 4.638, fast_hot 5.074 and slow_cold 3.290 dBm).
+
+The output stage alone from 50 ohm
+   The first block run drove the output stage through the third stage's match from a 50 ohm source. Its Rapp
+   curve put the model's OP1dB 0.34 dB above the transistors' at tt and 0.86 dB above at slow, close to the 1 dB
+   of the agreement row. With the third stage in the block, driven through the second stage's match, the
+   same steps read 0.06 dB above at tt and 0.50 dB above at slow (5.13 against 4.64 dBm), so the block now keeps
+   the third stage as the output stage's driver. The first two stages stay as bias loads on the core. A level
+   held 6 ns at slow read within 0.02 dB of the stepped run, so the remaining 0.5 dB at slow is the first two
+   stages and the input match, not the steps.
+
+Steps too short for the bias at fast_hot
+   Five levels 2.5 dB apart held 0.8 ns each (4 ns of transient, about 30 s of CPU) read OP1dB 0.84 dB below the
+   transistors at fast_hot and the peak Vce 28 mV low. At fast_hot the output stage's current takes about 2 ns to
+   follow a step of drive (the rail current rose from 75.7 to 81.8 mA over the first 2 ns of a held level, then
+   drifted 0.02 dB a nanosecond), so short steps read the stage compressed before its current has risen. Four
+   levels 3 dB apart held 1.5 ns each, read over their last 0.3 ns, now read tt +0.30, slow +0.49, fast_hot -0.29
+   and slow_cold +0.31 dB against the transistors, and the peak Vce within 12 mV at the four corners, for about
+   45 s of CPU a run. With its 65 runs the sign-off of the amplifier then took 25 min 43 s of wall time alone,
+   too close to the 30 minutes of CI, so the block run now holds three levels (-5.5, -2.5 and +0.5 dBm at the
+   third stage's source). They read tt +0.22, slow +0.48, fast_hot -0.26 and slow_cold +0.27 dB, and the peak
+   Vce within 12 mV again (build/t_model5).
+
+A Rapp curve fitted by least squares alone
+   Fitted on all levels at once, the Rapp curve missed the measured drop by 0.1 dB next to the 1 dB point, and
+   that moved the model's OP1dB by 0.37 dB on the soft compression of the output stage (about 0.2 dB of drop a
+   decibel of drive). The fit now puts the curve's 1 dB point on the record's, interpolated between the two
+   levels that bracket it on the knee offset of the trial smoothness, and chooses the smoothness by least squares
+   on the other levels.
+
+Collector peak from the fundamental alone
+   At tt the collector's second harmonic flattens the crest and the third lifts it back: on a level of the output
+   stage alone with 0.59 V of output amplitude the record peaked at 1.337 V, the fundamental alone gave 1.367 V and the
+   fundamental with the second harmonic 1.316 V. The model therefore carries the first three harmonics, each as a
+   ratio to that power of the output phasor read at the stage's 1 dB point.
+
+A fault the trim took out
+   The first planted model fault gave the output stage's replica ballasts the stage ballast's 300 ohm. The output
+   stage then ran above its share, the gain rose and the trim search chose a higher code (4 at tt, 2 at fast_hot),
+   so the peak Vce at fast_hot moved from 1.478 to 1.477 V and no model row failed. A feed resistor of a tenth of
+   its size read 1.597 V, and an extra segment on the output stage's first trim line 1.501 V. The planted fault
+   is now the output match's shunt arm with two digits swapped (94.3 against 49.3 pH), which reads 1.697 V at
+   fast_hot and fails row vce_peak.
+
 Still open
 ----------
 

@@ -154,6 +154,7 @@ way before it runs at its own corner.
 | emitter_return_s1 to _s4 | circuits/emitter_return.spice | E GND | each stage's return to the ground mesh |
 | match_in, match_12, match_23, match_34, match_out | circuits/match_*.spice | IN OUT VCC GND | lines, cap_cmim coupling, collector feed with its own RF short and local damping, a 5 ohm arm through 1 pF at the rail tap |
 | line | circuits/line.spice | A B | lumped line, Q of 15 at 60 GHz, with the DC resistance of its trace |
+| copper_band_model | model/copper_band.va | rfin rfout vcc vce | Verilog-A behavioural view around 60 GHz: S21, Rapp AM-AM, rail current and the output stage's collector waveform |
 
 Each stage has bypassed rppd series base resistors and an rppd feedback resistor through a MIM capacitor, which
 keep it stable on its own at every code, and rsil ballasts from its replica node. Every replica unit has its own
@@ -175,6 +176,8 @@ capacitor's lead inductance and plate resistance from the kit's cap_rfcmim expre
 | startup_slow | the same on a 100 us ramp | settle_us |
 | stage_mu | each stage alone between bias tees, fed by a second bias core on the same code | mu_min_s1 to mu_min_s4, ratio_error_s1_pct to ratio_error_s4_pct |
 | kick | transient deck, current kicks into the rail and each collector | decay_max |
+| model | command: the trim search with S21 at 60 GHz, a stepped run of the output stage driven by the third stage, the Rapp fit, then the compiled Verilog-A model at eight levels | op1db_dbm, vce_peak_v, the fitted Psat and smoothness, the output stage's own OP1dB and peak Vce |
+| agreement | command: one trim search, then the model and the transistor p1db sweep on that code | op1db_error_db, both OP1dB figures, both peak Vce figures |
 
 Every bench prints its trim code, search_temp_c and search_vdd_v. Every deck feeds VCC from the corner's supply
 through a 1 nH, 0.2 ohm bond wire, drives RFIN from 50 ohm and loads RFOUT with 50 ohm. The measurement code (OP1dB,
@@ -190,9 +193,15 @@ make layout_views       # the block pictures in doc/
 make extract  # Magic's netlist of each block and its reduced form (layout/reduce.py) in build/extracted, which the benches simulate
 make crossings          # the shortest benches at the crossing corners, outside CI
 make crossings_rfcmim   # sparam with cap_rfcmim in place of the match capacitors, at the same corners
+make model    # the Verilog-A model compiled by OpenVAF into build/model
+make records  # the model's long input-power sweeps and two-tone records into doc/records, outside CI
+make touchstone         # the whole amplifier's S-parameters at each corner into doc/touchstone
+make datasheet_table    # the datasheet's table of rows from the last make test
+make plots    # the figures of the documents
 ```
 
-The note *Crossings* in `doc/` records the crossing runs and their figures.
+The note *Crossings* in `doc/` records the crossing runs and their figures, the note *Model records* the long
+sweeps and two-tone records, and the *Datasheet* the IP for its users.
 
 `.ci/run` installs what these use (Debian's make and python3-venv where missing, and a virtual environment from
 the pinned `requirements.txt`) and calls `make test`.
@@ -200,6 +209,8 @@ the pinned `requirements.txt`) and calls `make test`.
 ## Tools
 
 - ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT` (models compiled for ngspice, OSDI devices).
+- OpenVAF, which compiles the Verilog-A model to an OSDI library for ngspice.
 - `signoff`, the sign-off command of this workplace. Only a last line of `SIGNOFF PASS` is signed off.
   `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
-- Python 3.11 with numpy and scikit-rf (pinned in `requirements.txt`), pytest for the unit tests.
+- Python 3.11 with numpy, scipy and scikit-rf (pinned in `requirements.txt`), matplotlib for the figures, pytest
+  for the unit tests.
