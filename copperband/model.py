@@ -24,6 +24,9 @@ OSDI = Path("build/model/copper_band.osdi")
 # steps read it compressed early (failure notes, Behavioural model). The levels bracket the pair's 1 dB point,
 # which the sign-off runs found from -4.1 dBm (fast) to -0.2 dBm (a slow sample).
 STAGE_DBM = (-5.5, -2.5, 0.5)
+# A stage whose 1 dB point lies outside the levels gets another stepped run of as many levels, continuing from the
+# top level upwards or from the bottom level downwards, at most twice.
+STAGE_EXTRA_RUNS = 2
 STAGE_HOLD = 1.5e-9
 STAGE_READ = 0.3e-9
 STAGE_RISE = 20e-12
@@ -171,11 +174,11 @@ def staircase(levels_dbm=STAGE_DBM, hold=STAGE_HOLD, rise=STAGE_RISE):
     return " ".join(f"{time:.6g} {value:.6g}" for time, value in points)
 
 
-def stage_deck(header, netlist, root, code):
+def stage_deck(header, netlist, root, code, levels_dbm=STAGE_DBM):
     bits = p1db.trim_bits(code)
-    stop = len(STAGE_DBM) * STAGE_HOLD
-    lines = [f"* copper-band output stage driven by the third stage, drive stepped from {STAGE_DBM[0]:+g} to {STAGE_DBM[-1]:+g} dBm, "
-             f"trim code {code}"]
+    stop = len(levels_dbm) * STAGE_HOLD
+    lines = [f"* copper-band output stage driven by the third stage, drive stepped from {levels_dbm[0]:+g} to "
+             f"{levels_dbm[-1]:+g} dBm, trim code {code}"]
     lines += [f'.include "{path}"' for path in (header, netlist, *(root / "circuits" / f"{name}.spice" for name in
                                                                   ("match_23", "match_34", "match_out", "emitter_return")))]
     lines += [
@@ -186,7 +189,7 @@ def stage_deck(header, netlist, root, code):
         "",
         "* DRIVE",
         "* The envelope steps between levels in 20 ps. VAC serves the ac run only.",
-        f"Venv envelope 0 pwl({staircase()})",
+        f"Venv envelope 0 pwl({staircase(levels_dbm)})",
         f"Bdrive carrier 0 V = v(envelope)*sin(2*pi*{FREQUENCY:.6g}*time)",
         "VAC drive carrier dc 0 ac 1",
         f'.include "{root / "benches" / "output_stage.inc"}"',
@@ -246,12 +249,48 @@ def measure_stage(record, text, levels_dbm=STAGE_DBM, hold=STAGE_HOLD, read=STAG
     return Stage(found["stage_gain_db"], found["stage_vc_op_v"], found["stage_irail_op_a"], tuple(levels))
 
 
-def run_stage(folder, header, netlist, root, code):
+def run_stage(folder, header, netlist, root, code, levels_dbm=STAGE_DBM):
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "stage.sp").write_text(stage_deck(header, netlist, root, code))
+    (folder / "stage.sp").write_text(stage_deck(header, netlist, root, code, levels_dbm))
     (folder / "record.txt").unlink(missing_ok=True)
     text = p1db.simulate(folder, "stage.sp")
-    return measure_stage(read_wrdata(folder / "record.txt"), text)
+    return measure_stage(read_wrdata(folder / "record.txt"), text, levels_dbm)
+
+
+def extension(stage, levels_dbm=STAGE_DBM):
+    """Levels of the next stepped run when the stage's 1 dB point lies outside its levels, or None when they
+    bracket it. Upwards the run starts at the top level, downwards it ends at the bottom one."""
+    ordered = sorted(stage.levels, key=lambda level: level.drive_dbm)
+    drops = [stage.gain_db - (pout_dbm(level) - level.drive_dbm) for level in ordered]
+    spacing = levels_dbm[1] - levels_dbm[0]
+    count = len(levels_dbm)
+    if max(drops) < 1.0:
+        top = ordered[-1].drive_dbm
+        return tuple(top + spacing * index for index in range(count))
+    if drops[0] >= 1.0:
+        bottom = ordered[0].drive_dbm
+        return tuple(bottom - spacing * (count - 1 - index) for index in range(count))
+    return None
+
+
+def run_stages(folder, header, netlist, root, code):
+    """The stepped runs of the output stage, merged, until their levels bracket its 1 dB point. A level run twice
+    keeps the earlier run's reading, which the staircase reached from a neighbouring level rather than from the
+    operating point."""
+    stage = run_stage(folder / "stage", header, netlist, root, code)
+    for extra in range(1, STAGE_EXTRA_RUNS + 1):
+        levels = extension(stage)
+        if levels is None:
+            break
+        drives = [level.drive_dbm for level in stage.levels]
+        print(f"the output stage's 1 dB point lies outside {min(drives):+g} to {max(drives):+g} dBm; stepping "
+              f"again from {levels[0]:+g} to {levels[-1]:+g} dBm", file=sys.stderr)
+        more = run_stage(folder / f"stage_{extra}", header, netlist, root, code, levels)
+        kept = {level.drive_dbm: level for level in more.levels}
+        kept.update({level.drive_dbm: level for level in stage.levels})
+        stage = Stage(stage.gain_db, stage.collector_op_v, stage.rail_op_a,
+                      tuple(kept[drive] for drive in sorted(kept)))
+    return stage
 
 
 def pout_dbm(level):
@@ -397,7 +436,7 @@ def build(pool, folder, header, netlist, root, osdi, vdd, chain=None):
     Returns the chain, stage, parameters, curve and the model's figures."""
     if chain is None:
         chain = search(folder, header, netlist, root)
-    stage = run_stage(folder / "stage", header, netlist, root, chain.code)
+    stage = run_stages(folder, header, netlist, root, chain.code)
     for level in stage.levels:
         print(f"output stage {level.drive_dbm:+5.1f} dBm: pout {pout_dbm(level):7.3f} dBm, collector dc "
               f"{level.collector_dc_v:.4f} V, peak {level.collector_peak_v:.4f} V, rail {level.rail_a * 1e3:.2f} mA",

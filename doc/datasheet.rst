@@ -230,7 +230,9 @@ maximum is the peak Vce.
 The block run puts the extracted output stage between its matches, driven by the extracted third stage through
 the second stage's match from 50 ohm, with the bias core on the same trim pins, the first two stages as its
 other loads, and the rail, its damping and the bond wire as in the amplifier. One transient steps the drive
-through three levels 3 dB apart, each held 1.5 ns and read over its last 0.3 ns. The Rapp curve's 1 dB point is
+through three levels 3 dB apart, each held 1.5 ns and read over its last 0.3 ns. Where they do not bracket the
+stage's 1 dB point, a further run of three levels continues above the top level or below the bottom one, at
+most twice. The Rapp curve's 1 dB point is
 placed on the record's, and its smoothness is fitted by least squares on the other levels. The model bench then
 runs the model at a small-signal level and seven levels around its own input P1dB, and reads OP1dB and the peak
 Vce at the 1 dB drive as the transistor bench does. The model's parameters therefore track the corner, the code

@@ -534,6 +534,13 @@ A fault the trim took out
    is now the output match's shunt arm with two digits swapped (94.3 against 49.3 pH), which reads 1.697 V at
    fast_hot and fails row vce_peak.
 
+A fault that left the model without a figure
+   In the CI run of 2f7c344 the shunt-arm fault moved the output stage's 1 dB point above the three stepped levels
+   at slow and fast. The model bench stopped there with no figure, so the row counted as an error and not as a
+   failure, and the fault was not caught. The bench now steps the stage again from the top level upwards (or from
+   the bottom level downwards) when its levels do not bracket the 1 dB point. With the fault it then reads 1.696 V
+   at fast_hot and 1.655 V at fast, and the row fails at both.
+
 Still open
 ----------
 

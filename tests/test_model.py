@@ -328,3 +328,34 @@ def test_read_chain_missing_or_garbled(old, new):
     assert old in CHAIN_LOG
     with pytest.raises(BadRecord):
         model.read_chain(CHAIN_LOG.replace(old, new))
+
+
+# LEVELS OF A FURTHER STEPPED RUN
+
+def stage_with_drops(drops, drives=model.STAGE_DBM, gain_db=8.0):
+    levels = []
+    for drive, drop in zip(drives, drops):
+        amplitude = rapp.amplitude_v(drive + gain_db - drop)
+        levels.append(model.StageLevel(drive, complex(amplitude), (0j, 0j, 0j), 1.1, 1.2, 0.05))
+    return model.Stage(gain_db, 1.1, 0.05, tuple(levels))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_extension(order):
+    spacing = model.STAGE_DBM[1] - model.STAGE_DBM[0]
+    count = len(model.STAGE_DBM)
+
+    def arranged(drops):
+        stage = stage_with_drops(drops)
+        return model.Stage(stage.gain_db, stage.collector_op_v, stage.rail_op_a, stage.levels[::order])
+
+    # Bracketed: no further run
+    assert model.extension(arranged([0.3, 0.9, 1.6][:count] + [2.5] * (count - 3))) is None
+
+    # Too little drop: upwards from the top level
+    upwards = model.extension(arranged([0.1, 0.3, 0.8][:count] + [0.9] * (count - 3)))
+    assert upwards == pytest.approx([model.STAGE_DBM[-1] + spacing * index for index in range(count)])
+
+    # Past 1 dB at the bottom level: downwards, ending at it
+    downwards = model.extension(arranged([1.2, 2.0, 3.1][:count] + [4.0] * (count - 3)))
+    assert downwards == pytest.approx([model.STAGE_DBM[0] - spacing * (count - 1 - index) for index in range(count)])
