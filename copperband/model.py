@@ -1,6 +1,5 @@
 import math
 import os
-import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict, dataclass
@@ -129,7 +128,7 @@ def chain_deck(header, netlist, root):
 
 def read_chain(text):
     search = p1db.read_search(text)
-    found = _once(text, CHAIN_FIGURES, "the chain's small-signal run")
+    found = p1db.printed_once(text, CHAIN_FIGURES, "the chain's small-signal run")
     return Chain(search.code, search.temp_c, search.vdd_v, search.s21_low_db, found["chain_gain_db"],
                  found["chain_phase_deg"])
 
@@ -138,23 +137,6 @@ def run_chain(folder, header, netlist, root):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "chain.sp").write_text(chain_deck(header, netlist, root))
     return read_chain(p1db.simulate(folder, "chain.sp", record=False))
-
-
-def _once(text, names, what):
-    """Figures that a log must print exactly once each, as finite numbers."""
-    found = {}
-    for name in names:
-        words = re.findall(rf"(?im)^\s*{name}\s*=\s*(.*?)\s*$", text)
-        if len(words) != 1:
-            raise BadRecord(f"{what} printed {name} {len(words)} times, not once")
-        try:
-            value = float(words[0])
-        except ValueError:
-            value = float("nan")
-        if not math.isfinite(value):
-            raise BadRecord(f"{what} printed {name} as '{words[0]}'")
-        found[name] = value
-    return found
 
 
 # OUTPUT STAGE ALONE
@@ -227,7 +209,7 @@ def measure_stage(record, text, levels_dbm=STAGE_DBM, hold=STAGE_HOLD, read=STAG
     missing = [name for name in ("time", *STAGE_PROBES) if name not in record]
     if missing:
         raise BadRecord(f"the output stage's record lacks {', '.join(missing)}")
-    found = _once(text, STAGE_FIGURES, "the output stage's run")
+    found = p1db.printed_once(text, STAGE_FIGURES, "the output stage's run")
     time = record["time"]
     levels = []
     for index, drive in enumerate(levels_dbm):

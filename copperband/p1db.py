@@ -284,20 +284,26 @@ def cpu_seconds(text, counter="analysis"):
         return float("nan")
 
 
-def read_search(text):
-    """The trim search's figures from its log. Each must be printed exactly once, as a finite number."""
+def printed_once(text, names, what):
+    """Figures that a log must print exactly once each, as finite numbers."""
     found = {}
-    for name in SEARCH_FIGURES:
+    for name in names:
         words = re.findall(rf"(?im)^\s*{name}\s*=\s*(.*?)\s*$", text)
         if len(words) != 1:
-            raise BadRecord(f"the trim search printed {name} {len(words)} times, not once")
+            raise BadRecord(f"{what} printed {name} {len(words)} times, not once")
         try:
             value = float(words[0])
         except ValueError:
             value = float("nan")
         if not math.isfinite(value):
-            raise BadRecord(f"the trim search printed {name} as '{words[0]}'")
+            raise BadRecord(f"{what} printed {name} as '{words[0]}'")
         found[name] = value
+    return found
+
+
+def read_search(text):
+    """The trim search's figures from its log. Each must be printed exactly once, as a finite number."""
+    found = printed_once(text, SEARCH_FIGURES, "the trim search")
     code = found["trim_code"]
     if code != round(code) or round(code) not in range(8):
         raise BadRecord(f"the trim search chose code {code:g}, not one of 0 to 7")

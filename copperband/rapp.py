@@ -47,7 +47,8 @@ def _anchor(pin, drop, smooth):
 
     The knee offset of a Rapp curve rises with the drive at a slope of exactly one, so the interpolation is done on
     the offsets of the trial smoothness, and is exact on a Rapp curve of that smoothness. A lower level that has not
-    dropped at all has no offset, and then the drop itself is interpolated.
+    dropped, or by too little for its offset to be a finite number, has none, and then the drop itself is
+    interpolated.
     """
     above = np.flatnonzero(drop >= 1.0)
     if above.size == 0:

@@ -16,19 +16,26 @@ RFIN ─ M_IN ─ [S1] ─ M_12 ─ [S2] ─ M_23 ─ [S3] ─ M_34 ─ [S4] ─
 
 ## Results
 
-The table is `spec/table.md` of the CI run of 2026-12-22 (`bash .ci/run` in a clean clone of commit e3d3d63, empty
-HOME, 18 min 56 s of wall time on 8 cores), as signoff printed it. Every figure of the amplifier comes from the
-extracted view: the four stages and the bias core as drawn, extracted by Magic and reduced by `layout/reduce.py`,
-between the line models of the matches, the rail and the emitter returns. The verdict was SIGNOFF OPEN. The replica
-ratio rows are missed after three attempts and stand in `signoff/pending` with the model's rows, which wait for the
-model. Every other row with a bench is met at every corner where it runs. The back-offs of the drivers are lower
-bounds, since none compresses within the sweep.
+The table is `spec/table.md` of the CI run of 2026-12-22 (`bash .ci/run` in a clean clone of commit af6cee1, empty
+HOME, 28 min 18 s of wall time on 8 cores), as signoff printed it. Every transistor figure comes from the extracted
+view: the four stages and the bias core as drawn, extracted by Magic and reduced by `layout/reduce.py`, between the
+line models of the matches, the rail and the emitter returns. The model's figures come from the Verilog-A model,
+whose parameters each run takes from block runs on that extracted view at the same corner, code and mismatch
+sample (*Datasheet*, Behavioural model). The verdict was SIGNOFF OPEN: the replica ratio rows are missed after three
+attempts and stand in `signoff/pending`, and every other row is met at every corner and sample where it runs. The
+model's OP1dB at fast (2.82 dBm) misses 3 dBm on a stretch row, which the specification does not bind there. The
+back-offs of the drivers are lower bounds, since none compresses within the sweep. Both planted circuit faults were
+caught (the start-up row, and the model's peak Vce at fast_hot and fast), and the layout fault by lvs in stage4's
+configuration.
 
 Every bench found code 3 at tt, 6 at slow and slow_cold and 1 at fast and fast_hot. Fast parts sit near the
 boundary between codes 1 and 2: in the search code 1 gives 17.294 dB at the lower band edge and code 2 18.509 dB,
 0.003 dB further from 17.9 dB. In scratch decks fast on code 2 reads at most 21.69 dB from 57 to 66 GHz (failure
 notes, The band tilted by the cap corner at fast). The 30 mismatch samples of the sparam bench at tt took code 3
 (26 samples) or 4 (4 samples).
+
+The model agrees with the six-level transistor P1dB within 0.22 dB at tt (4.14 against 3.91 dBm) and 0.48 dB at
+slow (5.12 against 4.64 dBm), and its peak Vce at P1dB drive reads 4 mV above the transistors' at both.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -43,11 +50,11 @@ notes, The band tilted by the cap corner at fast). The 30 mismatch samples of th
 | Output P1dB at 60 GHz, transistors | at least 3 | 3.9144 | dBm | tt | 3.9144 | 4.638 | met on the extracted view |
 | Saturated output power at 60 GHz, transistors | at least 5 | 8.9278 | dBm | tt | 8.9278 | 8.9278 | met on the extracted view (stretch) |
 | Peak power-added efficiency at 60 GHz, transistors | at least 4 | 6.5221 | % | tt | 6.5221 | 6.5221 | met on the extracted view (stretch) |
-| Output-stage peak Vce at P1dB drive, on the model | at most 1.6 |  | V |  |  |  | not measured |
-| Output P1dB at 60 GHz, on the model | at least 3 |  | dBm |  |  |  | not measured (stretch) |
-| Model OP1dB against the transistors, magnitude of the difference | at most 1 |  | dB |  |  |  | not measured |
-| Output-stage peak Vce at P1dB drive, on the model, mismatch samples at the breakdown corner | at most 1.6 |  | V |  |  |  | not measured |
-| Output P1dB at 60 GHz, on the model, mismatch samples at slow | at least 3 |  | dBm |  |  |  | not measured |
+| Output-stage peak Vce at P1dB drive, on the model | at most 1.6 | 1.4787 | V | fast_hot | 1.1457 | 1.4787 | met on the model |
+| Output P1dB at 60 GHz, on the model | at least 3 | 2.8152 | dBm | fast | 2.8152 | 5.1205 | missed on the model (stretch) |
+| Model OP1dB against the transistors, magnitude of the difference | at most 1 | 0.4824 | dB | slow | 0.2223 | 0.4824 | met on the model |
+| Output-stage peak Vce at P1dB drive, on the model, mismatch samples at the breakdown corner | at most 1.6 | 1.501 | V | fast_hot sample 6 | 1.4618 | 1.501 | met on the model |
+| Output P1dB at 60 GHz, on the model, mismatch samples at slow | at least 3 | 4.2022 | dBm | slow sample 20 | 4.2022 | 5.6484 | met on the model |
 | Bias core to 95% of its final current, from the start of a 100 ns supply ramp | at most 1 | 0.71501 | us | slow_cold | 0.49072 | 0.71501 | met on the extracted view |
 | DC power from the rail at idle, transient | at most 125 | 78.786 | mW | tt | 78.786 | 78.786 | met on the extracted view |
 | First stage alone between bias tees, lowest mu from 1 to 120 GHz | at least 1 | 1.1165 |  | fast | 1.1165 | 1.1507 | met on the extracted view |
@@ -57,7 +64,7 @@ notes, The band tilted by the cap corner at fast). The 30 mismatch samples of th
 | First stage's collector current over its mirror current, change from the typical ratio | at least -3, at most 3 | -4.512 | % | slow | -4.512 | 3.261 | missed on the extracted view |
 | Second stage's collector current over its mirror current, change from the typical ratio | at least -3, at most 3 | -4.368 | % | slow | -4.368 | 3.29 | missed on the extracted view |
 | Third stage's collector current over its mirror current, change from the typical ratio | at least -3, at most 3 | 5.948 | % | fast | -5.051 | 5.948 | missed on the extracted view |
-| Output stage's collector current over its mirror current, change from the typical ratio | at least -3, at most 3 | 6.206 | % | fast | -5.461 | 6.206 | missed on the extracted view |
+| Output stage's collector current over its mirror current, change from the typical ratio | at least -3, at most 3 | 6.206 | % | fast | -5.46 | 6.206 | missed on the extracted view |
 | Swing 4 to 5 ns after a current kick into the rail or a collector, over the swing of the first nanosecond | at most 0.1 | 0.00018373 |  | fast_hot | 6.1613e-05 | 0.00018373 | met on the extracted view |
 | Rail current within 5% of its operating point, from the start of a 100 us supply ramp | at most 101 | 93.374 | us | slow | 81.98 | 93.374 | met on the extracted view |
 | Lowest source-drain voltage of the bias core's output mirrors | at least 0.12 | 0.15592 | V | slow_cold | 0.15592 | 0.50238 | met on the extracted view |
@@ -104,8 +111,8 @@ Both plots are drawn by `doc/plots.py` from `signoff sim` runs of the sparam and
 `make layout` draws stage1 to stage4 and bias_core with KLayout from their schematics and the kit's PCells into
 `build/layout`, and `make layout_views` renders the pictures below. Each block has its own configuration in
 `signoff/` (kind analog), where lvs compares the drawing with the schematic, pex takes the reduced extraction
-that the amplifier's benches simulate, and one row is simulated on it. In the CI run of e3d3d63 (`bash .ci/run`,
-clean clone, empty HOME) every block signed off:
+that the amplifier's benches simulate, and one row is simulated on it. In the CI run of af6cee1 (`bash .ci/run`,
+clean clone, empty HOME) every block signed off, with these figures:
 
 | Block | Area (um2) | Row | tt | slow | fast | Verdict |
 |---|---|---|---|---|---|---|
