@@ -216,18 +216,15 @@ def measure_stage(record, text, levels_dbm=STAGE_DBM, hold=STAGE_HOLD, read=STAG
         stop = (index + 1) * hold
         start = stop - read
         output, _ = phasor(time, record["v(rfout)"], FREQUENCY, start, stop)
-        collector = []
-        for harmonic in HARMONICS:
-            value, mean = phasor(time, record["v(c4)"], harmonic * FREQUENCY, start, stop)
-            collector.append(value)
-            if harmonic == 1:
-                collector_dc = mean
+        collector = tuple(complex(phasor(time, record["v(c4)"], harmonic * FREQUENCY, start, stop)[0])
+                          for harmonic in HARMONICS)
+        _, collector_dc = phasor(time, record["v(c4)"], FREQUENCY, start, stop)
         _, rail = phasor(time, record["i(vsup)"], FREQUENCY, start, stop)
         inside = (time >= start) & (time <= stop)
         if not abs(output) > 0:
             raise MeasurementError(f"the output stage gives no output at {drive:+g} dBm")
-        levels.append(StageLevel(drive, complex(output), tuple(complex(value) for value in collector),
-                                 float(collector_dc), float(np.max(record["v(c4)"][inside])), float(-rail)))
+        levels.append(StageLevel(drive, complex(output), collector, float(collector_dc),
+                                 float(np.max(record["v(c4)"][inside])), float(-rail)))
     return Stage(found["stage_gain_db"], found["stage_vc_op_v"], found["stage_irail_op_a"], tuple(levels))
 
 
