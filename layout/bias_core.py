@@ -4,7 +4,7 @@ from collections import Counter, defaultdict
 
 import pya
 
-from draw import ROOT, Drawing, DrawError, number, pcell_params, read_block, snap, substrate_ring
+from drawing import ROOT, Drawing, DrawError, number, pcell_params, read_block, snap, substrate_ring
 
 # ROWS
 # Heights in a row run from the bottom of its fingers, which all start on the
