@@ -4,7 +4,8 @@ from collections import Counter, defaultdict
 
 import pya
 
-from drawing import ROOT, Drawing, DrawError, number, pcell_params, read_block, snap, substrate_ring
+from drawing import (METAL_MA_PER_UM, ROOT, CurrentTable, Drawing, DrawError, number, pcell_params, read_block, snap,
+                     substrate_ring)
 
 # ROWS
 # Heights in a row run from the bottom of its fingers, which all start on the
@@ -41,18 +42,24 @@ CHANNEL_LEAST = 1.5
 SHORTEST = 0.6                 # shortest track, for Metal3's minimum area
 TRUNK = 0.3
 POWER_TRUNK = 1.0
-OUTPUT_TRUNK = 2.0
 TRUNK_SPACE = 0.4
 TRUNK_STEP = 0.05
 STACK = 1.0                    # width of a via stack onto a strap
 STACK_PITCH = 12.0
 STRAP_GAP = 1.0                # between Metal5 straps of neighbouring rows
 STRAP_MOST = 28.0              # a wider strap would need slits
-BAR = 10.0                     # Metal5 bar that joins the straps of one supply
 BAR_GAP = 2.0
 MARGIN = 1.5                   # from the drawing to the substrate ring
 RING = 0.78
 ROW_PITCH_GUESS = 21.0         # array row with its channel, to choose the array's shape
+
+# DESIGN CURRENTS
+# Worst case at code 7 on the schematic, at ff with rppd bcs, 1.32 V and
+# 85 C, every output into 0.85 V. All fingers of an output carry one
+# current there, so a row's share follows its finger count.
+OUTPUT_MA = {"IB1": 4.0, "IB2": 5.6, "IB3": 3.8, "IB4": 5.4}
+CORE_MA = 1.0                  # all the rest, 0.95 mA there
+HEADROOM = 1.1                 # metal sized over the design currents
 
 
 class Piece:
@@ -123,12 +130,12 @@ class Piece:
 
     def draw(self, drawing, x, y):
         if self.role == "tap":
-            drawing.vias("Via1", x - 0.05, y + TAP_METAL[0], x + STUB + 0.05, y + TAP_METAL[1])
+            drawing.vias("Via1", x - 0.05, y + TAP_METAL[0], x + STUB + 0.05, y + TAP_METAL[1], net=self.nets["bulk"])
             return
         if self.role == "resistor":
             drawing.top.insert(pya.DCellInstArray(self.cell.cell_index(), pya.DTrans(x, y) * self.trans))
-            for _, left, right, bottom in self.stubs(drawing, x):
-                drawing.vias("Via1", left - 0.05, y + bottom, right + 0.05, y + bottom + 0.3)
+            for net, left, right, bottom in self.stubs(drawing, x):
+                drawing.vias("Via1", left - 0.05, y + bottom, right + 0.05, y + bottom + 0.3, net=net)
             return
         drawing.place(self.cell, x, y)
         width, even, odd = self.width, self.strips[0::2], self.strips[1::2]
@@ -148,20 +155,21 @@ class Piece:
         if self.role == "dummy":
             drawing.box("Metal1", x + centres[0] - TIE, y + RAIL_REACH, x + centres[0] + TIE, y + width + GATE_METAL[1])
             return
+        source, drain = self.nets["source"], self.nets["drain"]
         if not self.rail:
-            drawing.box("Metal1", x + SOURCE_STUB[0], y + COMB[0], x + even[-1].right, y + COMB[1])
-            drawing.vias("Via1", x + SOURCE_STUB[0], y + COMB[0], x + SOURCE_STUB[1], y + COMB[1])
+            drawing.box("Metal1", x + SOURCE_STUB[0], y + COMB[0], x + even[-1].right, y + COMB[1], net=source)
+            drawing.vias("Via1", x + SOURCE_STUB[0], y + COMB[0], x + SOURCE_STUB[1], y + COMB[1], net=source)
         # Centres are snapped before the via is sized, since a finger width
         # such as 7.25 um puts the middle half a grid step off and the two
         # edges would then round apart to a 0.185 um cut.
         middle = snap(y + width / 2)
         for strip in odd:
             centre = snap(x + (strip.left + strip.right) / 2)
-            drawing.box("Metal1", centre - 0.105, middle - PAD, centre + 0.105, middle + PAD)
-            drawing.box("Via1", centre - 0.095, middle - 0.095, centre + 0.095, middle + 0.095)
+            drawing.box("Metal1", centre - 0.105, middle - PAD, centre + 0.105, middle + PAD, net=drain)
+            drawing.box("Via1", centre - 0.095, middle - 0.095, centre + 0.095, middle + 0.095, net=drain)
         first = x + (odd[0].left + odd[0].right) / 2 - 0.105
-        drawing.box("Metal2", first, middle - PAD, x + self.drain_x + STUB, middle + PAD)
-        drawing.box("Via1", x + 0.055, y + width + 0.345, x + 0.245, y + width + 0.535)
+        drawing.box("Metal2", first, middle - PAD, x + self.drain_x + STUB, middle + PAD, net=drain)
+        drawing.box("Via1", x + 0.055, y + width + 0.345, x + 0.245, y + width + 0.535, net=self.nets["gate"])
 
 
 class Segment:
@@ -176,6 +184,9 @@ class Segment:
             self.pieces.insert(0, Piece("tap", "tap", {"bulk": self.bulk}))
         for piece in self.pieces:
             piece.prepare(drawing, self.bulk)
+        self.measure()
+
+    def measure(self):
         self.width = sum(p.extent[1] - p.extent[0] for p in self.pieces) + GAP * (len(self.pieces) - 1) + 2 * SEGMENT_MARGIN
         self.top = max(p.top for p in self.pieces)
 
@@ -209,8 +220,21 @@ def mos_piece(unit, fingers=None):
     return Piece("mos", unit["name"], unit["nets"], unit["kind"], fingers or unit["fingers"], unit["width"], unit["length"])
 
 
-def dummy(unit):
-    return Piece("dummy", "dummy", {}, unit["kind"], 1, unit["width"], unit["length"])
+def dummy(unit, fingers=1):
+    return Piece("dummy", "dummy", {}, unit["kind"], fingers, unit["width"], unit["length"])
+
+
+def sized(ma, layer, least, step):
+    """Narrowest width of a metal on a grid of step, and no less than least, that carries ma with headroom."""
+    return max(least, snap(math.ceil(ma * HEADROOM / METAL_MA_PER_UM[layer] / step - 1e-9) * step))
+
+
+def align(pieces):
+    """Gives prepared pieces one margin on each side of their active area, so that equal ones line up in columns."""
+    left = min(p.extent[0] for p in pieces)
+    extra = max(p.extent[1] - p.active for p in pieces)
+    for piece in pieces:
+        piece.extent = (left, piece.active + extra)
 
 
 def resistor(device):
@@ -407,18 +431,29 @@ def floorplan(drawing, plan):
     width = max(sum(s.width for s in main) + SEGMENT_GAP * (len(main) - 1) for main, _, _ in rows)
 
     # PTAT PAIR, CORE NMOS AND COPIES
-    # The pair's rows start with its 3 x 3 array, XM1 in the centre. The core
-    # NMOS and its resistors follow the pair in the middle row, and the copies
-    # fill the rest beside them.
+    # The pair's 3 x 3 array, XM1 in the centre, starts five rows: its own
+    # three between a row of dummy units below and one above, and a dummy
+    # finger at each end of all five. Every piece of the array keeps the same
+    # margins round its active area, so the columns line up and XM2's units
+    # have their centroid on XM1. The core NMOS and its resistors follow the
+    # pair in the middle row, and the copies fill the rest beside them.
+    unit = plan.centre[0]
     square = plan.pair[:4] + plan.centre + plan.pair[4:]
-    starts = [[mos_piece(u) for u in square[3 * n:3 * n + 3]] for n in range(3)]
+    blank = [None] * 3
+    starts = [blank] + [square[3 * n:3 * n + 3] for n in range(3)] + [blank]
+    starts = [[dummy(unit)] + [mos_piece(u) if u else dummy(unit, unit["fingers"]) for u in units] + [dummy(unit)]
+              for units in starts]
     resistors = sorted((resistor(r) for r in plan.core_resistors), key=lambda p: (number(p.device["params"]["l"]), p.name))
-    starts[1] += matched(plan.core_nmos) + resistors
+    starts[2] += matched(plan.core_nmos) + resistors
     lower = len(rows)
-    for pieces in starts:
-        segment = Segment("nmos", gnd, pieces)
+    segments = [Segment("nmos", gnd, pieces) for pieces in starts]
+    for segment in segments:
         segment.prepare(drawing, gnd)
+    align([p for segment in segments for p in segment.pieces[:5]])
+    for segment in segments:
+        segment.measure()
         rows.append([[segment], [], gnd])
+    pair_rows = range(lower, lower + len(segments))
     for copy in plan.copies:
         trial = Segment("nmos", gnd, copy)
         trial.prepare(drawing, gnd)
@@ -441,7 +476,7 @@ def floorplan(drawing, plan):
                 segment = Segment(kind, supply, pieces)
                 segment.prepare(drawing, gnd)
                 row[1].append(segment)
-    return rows, grid
+    return rows, grid, pair_rows
 
 
 # DRAWING
@@ -450,8 +485,17 @@ def draw_bias_core(name="bias_core"):
     ports, devices, ideal = read_block(os.path.join(ROOT, "circuits", f"{name}.spice"), name)
     drawing = Drawing(name)
     plan = Plan(ports, devices)
-    rows, grid = floorplan(drawing, plan)
-    supplies = (plan.vcc, plan.gnd)
+    rows, grid, pair_rows = floorplan(drawing, plan)
+    supplies, outputs = (plan.vcc, plan.gnd), ports[2:6]
+    if sorted(outputs) != sorted(OUTPUT_MA):
+        raise DrawError(f"{name}'s outputs {' '.join(outputs)} have no design currents")
+
+    # OUTPUT SHARES
+    # Each output's current in each row of the array at code 7.
+    fingers = Counter(u["nets"]["drain"] for line in grid for u in line if u)
+    share = [{net: OUTPUT_MA[net] * sum(1 for u in line if u and u["nets"]["drain"] == net) / fingers[net] for net in outputs}
+             for line in grid]
+    supply_ma = sum(OUTPUT_MA.values()) + CORE_MA
 
     # PLACEMENT ALONG THE ROWS
     side_x = max(sum(s.width for s in main) + SEGMENT_GAP * (len(main) - 1) for main, _, _ in rows) + COLUMN_GAP
@@ -491,7 +535,12 @@ def draw_bias_core(name="bias_core"):
         if plane is not None:
             low, high = (min(low, 2 * plane + 1), high) if plane < min(where) else (low, max(high, 2 * plane))
         xs = sorted((left + right) / 2 for r, found in enumerate(stubs) for n, left, right, _ in found if n == net and r in where)
-        width = POWER_TRUNK if net in supplies else OUTPUT_TRUNK if net in ports[2:6] else TRUNK
+        width = TRUNK
+        if net in supplies:
+            width = POWER_TRUNK
+        elif net in outputs:
+            # Sized for the whole output, which it carries at its pin on the bottom edge
+            width, low = sized(OUTPUT_MA[net], "Metal4", TRUNK, 0.1), 0
         trunks[net] = {"where": where, "levels": (low, high), "prefer": xs[len(xs) // 2], "width": width, "plane": plane}
     # Each rail that meets its own strap keeps a via stack every STACK_PITCH,
     # and at least one, which the trunks go round.
@@ -561,17 +610,23 @@ def draw_bias_core(name="bias_core"):
                 lines.append(line)
             line["right"] = right
             line["nets"].append(net)
-            line["width"] = max(line["width"], WIDE_TRACK if net in supplies else TRACK)
+            width = WIDE_TRACK if net in supplies else TRACK
+            if net in outputs and r < len(grid):
+                width = sized(share[r][net], "Metal3", TRACK, 0.05)
+            line["width"] = max(line["width"], width)
         channel_tracks.append((spans, lines, stacks))
 
     # ROW HEIGHTS
-    # The array's rows keep one pitch, so that its twins stay symmetric.
+    # The array's rows keep one pitch, so that its twins stay symmetric, and
+    # so do the pair's rows, so that XM2's centroid stays on XM1.
     heights = []
     for r, (main, side, _) in enumerate(rows):
         top = max(s.top for s in main + side)
         tracks = sum(line["width"] + TRACK_SPACE for line in channel_tracks[r][1]) - TRACK_SPACE
         heights.append(top + max(tracks + 2 * CHANNEL_MARGIN, CHANNEL_LEAST) - ROW_BOTTOM)
-    pitch = max(heights[:len(grid)])
+    pitches = {}
+    for group in (range(len(grid)), pair_rows):
+        pitches.update((r, max(heights[n] for n in group)) for r in group)
     line_y, y = [], -ROW_BOTTOM
     for r, (main, side, _) in enumerate(rows):
         top = max(s.top for s in main + side)
@@ -581,7 +636,7 @@ def draw_bias_core(name="bias_core"):
             for net in line["nets"]:
                 placed[net] = (level, level + line["width"])
             level += line["width"] + TRACK_SPACE
-        y += pitch if r < len(grid) else heights[r]
+        y += pitches.get(r, heights[r])
         line_y.append((placed, y + ROW_BOTTOM))
 
     # DEVICES, TAPS AND WELLS
@@ -604,75 +659,87 @@ def draw_bias_core(name="bias_core"):
         placed, _ = line_y[r]
         spans, _, stacks = channel_tracks[r]
         for net, (left, right) in spans.items():
-            drawing.box("Metal3", left, placed[net][0], right, placed[net][1])
+            drawing.box("Metal3", left, placed[net][0], right, placed[net][1], net=net)
         for net, left, right, bottom in found:
             low, high = placed[net]
-            drawing.box("Metal2", left, y0 + bottom, right, high)
-            drawing.vias("Via2", left, low, right, high)
+            drawing.box("Metal2", left, y0 + bottom, right, high, net=net)
+            drawing.vias("Via2", left, low, right, high, net=net)
         for net, places in stacks.items():
             low, high = placed[net]
             for p in places:
-                drawing.box("Metal4", p, low, p + STACK, high)
+                drawing.box("Metal4", p, low, p + STACK, high, net=net)
                 for cut in ("Via3", "Via4"):
-                    drawing.vias(cut, p, low, p + STACK, high)
+                    drawing.vias(cut, p, low, p + STACK, high, net=net)
     for net, trunk in trunks.items():
         x, half = trunk["x"], trunk["width"] / 2
         ends = [line_y[r][0][net] for r in trunk["where"]]
         bottom, top = min(e[0] for e in ends), max(e[1] for e in ends)
         for low, high in ends:
-            drawing.vias("Via3", x - half, low, x + half, high)
+            drawing.vias("Via3", x - half, low, x + half, high, net=net)
         if trunk["plane"] is not None:
             p = trunk["plane"]
             if p < min(trunk["where"]):
                 reach = (line_y[p][1] - 4.0, line_y[p][1] - 0.5)
             else:
                 reach = (rows[p][3] + ROW_BOTTOM + 0.5, rows[p][3] + 3.0)
-            drawing.vias("Via4", x - half, reach[0], x + half, reach[1])
+            drawing.vias("Via4", x - half, reach[0], x + half, reach[1], net=net)
             bottom, top = min(bottom, reach[0]), max(top, reach[1])
-        drawing.box("Metal4", x - half, bottom, x + half, top)
+            trunk["reach"] = reach
+        drawing.box("Metal4", x - half, bottom, x + half, top, net=net)
         trunk["span"] = (bottom, top)
 
     # RAILS ONTO THE STRAPS
     for r, p in rails:
-        y0 = rows[r][3]
+        y0, supply = rows[r][3], rows[r][2]
         for layer in ("Metal2", "Metal3", "Metal4"):
-            drawing.box(layer, p, y0 + TAP_METAL[0], p + STACK, y0 + TAP_METAL[1])
+            drawing.box(layer, p, y0 + TAP_METAL[0], p + STACK, y0 + TAP_METAL[1], net=supply)
         for cut in ("Via1", "Via2", "Via3", "Via4"):
-            drawing.vias(cut, p, y0 + TAP_METAL[0], p + STACK, y0 + TAP_METAL[1])
+            drawing.vias(cut, p, y0 + TAP_METAL[0], p + STACK, y0 + TAP_METAL[1], net=supply)
 
     # STRAPS AND BARS
     # Metal5 over every row and its channel in the row's supply, joined by a
     # bar at each end of the rows of that supply, so the array is fed from
-    # both sides alike.
-    bars = [(-BAR_GAP - BAR, -BAR_GAP), (right_end + BAR_GAP, right_end + BAR_GAP + BAR)]
+    # both sides alike. Each bar is sized for its supply's whole current.
+    bar = sized(supply_ma, "Metal5", 1.0, 0.5)
+    bars = [(-BAR_GAP - bar, -BAR_GAP), (right_end + BAR_GAP, right_end + BAR_GAP + bar)]
     reach = {net: [math.inf, -math.inf] for net in supplies}
+    straps = []
     for r, (main, side, supply, y0) in enumerate(rows):
         bottom, top = y0 + ROW_BOTTOM + STRAP_GAP / 2, line_y[r][1] - STRAP_GAP / 2
         parts = math.ceil((top - bottom) / STRAP_MOST)
         size = (top - bottom - (parts - 1) * STRAP_GAP) / parts
         for n in range(parts):
-            drawing.box("Metal5", bars[0][0], bottom + n * (size + STRAP_GAP), bars[1][1], bottom + n * (size + STRAP_GAP) + size)
+            drawing.box("Metal5", bars[0][0], bottom + n * (size + STRAP_GAP), bars[1][1], bottom + n * (size + STRAP_GAP) + size,
+                        net=supply)
+        straps.append((bottom, top))
         reach[supply] = [min(reach[supply][0], bottom), max(reach[supply][1], top)]
     for net in supplies:
         for left, right in bars:
-            drawing.box("Metal5", left, reach[net][0], right, reach[net][1])
+            drawing.box("Metal5", left, reach[net][0], right, reach[net][1], net=net)
 
     # SUBSTRATE RING
-    # GND comes down onto it along both sides.
-    x0, y0, x1, y1 = substrate_ring(drawing, MARGIN, RING)
+    # GND comes down onto it along both sides, through one via stack as long
+    # as the GND rows on each side.
+    x0, y0, x1, y1 = substrate_ring(drawing, MARGIN, RING, net=plan.gnd)
     low, high = reach[plan.gnd]
-    for left, right, ring in ((x0 + 0.14, bars[0][0], x0), (bars[1][1], x1 - 0.14, x1 - RING)):
-        drawing.box("Metal5", left, low, right, high)
-        p = low + 1.0
-        while p + 2.0 <= high - 1.0:
-            drawing.stack("Metal1", "Metal5", ring + 0.14, p, ring + RING - 0.14, p + 2.0)
-            p += STACK_PITCH
+    sides = [("left", x0 + 0.14, bars[0][0], x0), ("right", bars[1][1], x1 - 0.14, x1 - RING)]
+    for _, left, right, ring in sides:
+        drawing.box("Metal5", left, low, right, high, net=plan.gnd)
+        drawing.stack("Metal1", "Metal5", ring + 0.14, low + 0.5, ring + RING - 0.14, high - 0.5, net=plan.gnd)
+
+    # OUTPUT PINS
+    # Each output's trunk runs on over the ring to the bottom edge.
+    for net in outputs:
+        x, half = trunks[net]["x"], trunks[net]["width"] / 2
+        drawing.box("Metal4", x - half, y0, x + half, trunks[net]["span"][0], net=net)
 
     # PORTS
     for net in supplies:
         drawing.label("Metal5", net, sum(bars[0]) / 2, sum(reach[net]) / 2)
     for net in ports[2:]:
-        if net in trunks:
+        if net in outputs:
+            drawing.label("Metal4", net, trunks[net]["x"], y0 + RING / 2)
+        elif net in trunks:
             drawing.label("Metal4", net, trunks[net]["x"], sum(trunks[net]["span"]) / 2)
         else:
             r = min(channels[net])
@@ -680,9 +747,18 @@ def draw_bias_core(name="bias_core"):
             low, high = line_y[r][0][net]
             drawing.label("Metal3", net, (left + right) / 2, (low + high) / 2)
 
-    folder = os.path.join(ROOT, "build", "layout")
-    os.makedirs(folder, exist_ok=True)
-    drawing.layout.write(os.path.join(folder, f"{name}.gds"))
+    # CURRENT TABLE
+    table = CurrentTable(name)
+    for net in outputs:
+        output_sections(table, drawing, net, rows, len(grid), stubs, line_y, trunks[net], share, y0)
+    for net in supplies:
+        supply_sections(table, drawing, net, plan, rows, len(grid), straps, bars, reach[net], trunks, share, supply_ma)
+    low, high = reach[plan.gnd]
+    for where, left, right, ring in sides:
+        link = drawing.across(plan.gnd, ["Metal5"], (left + right) / 2, low, (left + right) / 2, high)
+        cuts = min(drawing.through(plan.gnd, cut, ring, low, ring + RING, high) for cut in ("Via1", "Via2", "Via3", "Via4"))
+        table.add(plan.gnd, f"ring, {where} side, Metal5 onto it", supply_ma, link)
+        table.add(plan.gnd, f"ring, {where} side, stack cuts", supply_ma, cuts)
 
     # SUMMARY
     array_rows, array_columns = len(grid), len(grid[0])
@@ -697,13 +773,108 @@ def draw_bias_core(name="bias_core"):
     offsets = {name: math.hypot(*(sum(s[n] for s in found) / len(found) - centre[n] for n in (0, 1)))
                for name, found in spots.items() if name != "dummy"}
     worst = max(offsets, key=offsets.get)
+    pair = defaultdict(list)
+    for r in pair_rows:
+        segment, y = rows[r][0][0], rows[r][3]
+        for piece, origin in zip(segment.pieces, segment.origins):
+            if piece.role == "mos" and piece.name in (plan.centre[0]["name"], plan.pair[0]["name"]):
+                pair[piece.name].append((origin + piece.active / 2, y + piece.width / 2))
+    inner, outer = (pair[unit["name"]] for unit in (plan.centre[0], plan.pair[0]))
+    shift = [sum(s[n] for s in outer) / len(outer) - inner[0][n] for n in (0, 1)]
+    pair_dummies = sum(1 for r in pair_rows for p in rows[r][0][0].pieces if p.role == "dummy")
     summary = [
         f"{name}: {(x1 - x0):.1f} x {(y1 - y0):.1f} um, {len(rows)} rows, ideal elements left out: {' '.join(ideal) or 'none'}",
         f"{name}: output array {array_rows} x {array_columns} fingers of {plan.unit['width']:g} x {plan.unit['length']:g} um, "
         f"{used} in use, {array_rows * array_columns - used + 2 * array_rows} dummies, "
         f"centroids within {offsets[worst]:.2f} um of its centre ({worst})",
+        f"{name}: PTAT pair 3 x 3 with {pair_dummies} dummies round it, {plan.pair[0]['name']}'s centroid "
+        f"{shift[0]:+.2f} um in x and {shift[1]:+.2f} um in y from {plan.centre[0]['name']}",
         f"{name}: {len(trunks)} trunks, {sum(len(lines) for _, lines, _ in channel_tracks)} track lines in {len(rows)} channels",
-    ]
+        f"{name}: guarded by the ptap ring on {plan.gnd} round the block and the tap strip under every row of devices",
+    ] + table.lines()
+    folder = os.path.join(ROOT, "build", "layout")
+    os.makedirs(folder, exist_ok=True)
     with open(os.path.join(folder, f"{name}.txt"), "w") as out:
         out.write("\n".join(summary) + "\n")
     print("\n".join(summary))
+
+    # A drawing short of current leaves no GDS behind, old or new.
+    gds = os.path.join(folder, f"{name}.gds")
+    if os.path.exists(gds):
+        os.remove(gds)
+    table.check()
+    drawing.layout.write(gds)
+
+
+# CURRENT SECTIONS
+
+def output_sections(table, drawing, net, rows, array_rows, stubs, line_y, trunk, share, edge):
+    """An output from its fingers' drains through its tracks and trunk to its pin on the bottom edge."""
+    x, half = trunk["x"], trunk["width"] / 2
+    each = OUTPUT_MA[net] / sum(1 for r in range(array_rows) for piece in rows[r][0][0].pieces
+                                if piece.role == "mos" and piece.nets["drain"] == net)
+
+    # FINGERS
+    fewest = math.inf
+    for r in range(array_rows):
+        segment, y0 = rows[r][0][0], rows[r][3]
+        low, high = line_y[r][0][net]
+        middle = y0 + segment.top + CHANNEL_MARGIN / 2
+        for piece, origin in zip(segment.pieces, segment.origins):
+            if piece.role != "mos" or piece.nets["drain"] != net:
+                continue
+            _, left, right, _ = piece.stubs(drawing, origin)[0]
+            fewest = min(fewest, drawing.through(net, "Via1", origin, y0, origin + piece.active, y0 + piece.width),
+                         drawing.across(net, ["Metal2"], left - 0.1, middle, right + 0.1, middle),
+                         drawing.through(net, "Via2", left, low, right, high))
+    table.add(net, "finger drain, Via1, stub, Via2", each, fewest)
+
+    # TRACKS AND JUNCTIONS
+    for r in range(array_rows):
+        low, high = line_y[r][0][net]
+        ends = sorted({(left + right) / 2 for n, left, right, _ in stubs[r] if n == net} | {x - half - 0.1, x + half + 0.1})
+        narrowest = min(drawing.across(net, ["Metal3"], (a + b) / 2, low - 0.05, (a + b) / 2, high + 0.05)
+                        for a, b in zip(ends, ends[1:]) if b - a > 0.01)
+        table.add(net, f"track, row {r}", share[r][net], narrowest)
+        table.add(net, f"track onto trunk, row {r}, Via3", share[r][net], drawing.through(net, "Via3", x - half, low, x + half, high))
+
+    # TRUNK
+    # Between the channels it carries every row above, and all of it at the pin.
+    sections = []
+    for r in range(min(array_rows, max(trunk["where"]) + 1)):
+        y = rows[r][3] + 1.0
+        sections.append((drawing.across(net, ["Metal4"], x - half - 0.2, y, x + half + 0.2, y),
+                         sum(share[n][net] for n in range(r, array_rows)), r))
+    have, need, r = min(sections, key=lambda section: (section[0], -section[1]))
+    table.add(net, f"trunk at its narrowest, row {r}", need, have)
+    pin = edge + 0.05
+    table.add(net, "trunk at the pin", OUTPUT_MA[net], drawing.across(net, ["Metal4"], x - half - 0.2, pin, x + half + 0.2, pin))
+
+
+def supply_sections(table, drawing, net, plan, rows, array_rows, straps, bars, reach, trunks, share, supply_ma):
+    """A supply from its pin through its bars, straps and rail stacks, and its trunks into other rows."""
+    # A VCC row of the output array carries its share of the outputs and at
+    # most the core besides, and the core's own row the core alone. GND
+    # carries the core alone, but is held to VCC's whole current everywhere.
+    for r, (bottom, top) in enumerate(straps):
+        if rows[r][2] != net:
+            continue
+        need = supply_ma
+        if net == plan.vcc:
+            need = sum(share[r].values()) + CORE_MA if r < array_rows else CORE_MA
+        ends = [drawing.across(net, ["Metal5"], x, bottom, x, top) for x in (bars[0][1] + 0.5, bars[1][0] - 0.5)]
+        table.add(net, f"strap, row {r}, at its ends", need, min(ends))
+        y0 = rows[r][3]
+        cuts = min(drawing.through(net, cut, bars[0][1], y0 + TAP_METAL[0] - 0.1, bars[1][0], y0 + TAP_METAL[1] + 0.1)
+                   for cut in ("Via1", "Via2", "Via3", "Via4"))
+        table.add(net, f"rail stacks, row {r}", need, cuts)
+    for side, (left, right) in zip(("left", "right"), bars):
+        ends = [drawing.across(net, ["Metal5"], left, y, right, y) for y in (reach[0] + 0.5, reach[1] - 0.5)]
+        table.add(net, f"{side} bar, at its ends", supply_ma, min(ends))
+    if net in trunks:
+        trunk = trunks[net]
+        x, half = trunk["x"], trunk["width"] / 2
+        bottom, top = trunk["span"]
+        have = min(drawing.across(net, ["Metal4"], x - half - 0.2, y, x + half + 0.2, y) for y in (bottom + 0.1, top - 0.1))
+        have = min(have, drawing.through(net, "Via4", x - half, trunk["reach"][0], x + half, trunk["reach"][1]))
+        table.add(net, f"trunk into row {trunk['plane']}'s strap", CORE_MA, have)

@@ -42,7 +42,7 @@ def snap(value):
     return round(value / GRID) * GRID
 
 
-def substrate_ring(drawing, margin, width):
+def substrate_ring(drawing, margin, width, net=None):
     """ptap1 strips with their Metal1 around everything drawn so far; returns the ring's outer corners."""
     inner = drawing.top.dbbox()
     x0, y0 = inner.left - margin - width, inner.bottom - margin - width
@@ -53,7 +53,7 @@ def substrate_ring(drawing, margin, width):
         drawing.place(drawing.pcell("ptap1", {"w": f"{snap(w):.3f}u", "l": f"{snap(h):.3f}u"}), left, bottom)
     for left, bottom, right, top in [(x0, y0, x1, y0 + width), (x0, y1 - width, x1, y1), (x0, y0, x0 + width, y1),
                                      (x1 - width, y0, x1, y1)]:
-        drawing.box("Metal1", left + 0.14, bottom + 0.14, right - 0.14, top - 0.14)
+        drawing.box("Metal1", left + 0.14, bottom + 0.14, right - 0.14, top - 0.14, net=net)
     return x0, y0, x1, y1
 
 
@@ -116,6 +116,7 @@ class Drawing:
         self.top = self.layout.create_cell(name)
         self.cells = {}
         self.nets = defaultdict(lambda: defaultdict(pya.Region))
+        self.merged = {}
 
     def layer(self, name):
         return self.layout.layer(*LAYERS[name])
@@ -126,6 +127,7 @@ class Drawing:
         (cell or self.top).shapes(self.layer(layer)).insert(shape)
         if net:
             self.nets[net][layer].insert(shape.to_itype(self.layout.dbu))
+            self.merged.pop((net, layer), None)
         return shape
 
     def half(self, layer, side, left, near, right, far, net=None):
@@ -197,6 +199,12 @@ class Drawing:
     # CURRENT CAPACITY
     # Only shapes drawn with a net count towards it.
 
+    def net_layer(self, net, layer):
+        """The net's shapes on one layer, merged."""
+        if (net, layer) not in self.merged:
+            self.merged[(net, layer)] = self.nets[net][layer].merged()
+        return self.merged[(net, layer)]
+
     def across(self, net, layers, x0, y0, x1, y1):
         """mA that the net's metals carry across the cut line from (x0, y0) to (x1, y1), which runs along x or y."""
         if x0 != x1 and y0 != y1:
@@ -205,7 +213,7 @@ class Drawing:
         line = pya.DBox(min(x0, x1) - grow, min(y0, y1) - grow, max(x0, x1) + grow, max(y0, y1) + grow)
         total = 0.0
         for layer in layers:
-            crossed = (self.nets[net][layer].merged() & pya.Region(line.to_itype(self.layout.dbu))).merged()
+            crossed = (self.net_layer(net, layer) & pya.Region(line.to_itype(self.layout.dbu))).merged()
             for polygon in crossed.each():
                 box = polygon.bbox().to_dtype(self.layout.dbu)
                 total += METAL_MA_PER_UM[layer] * (box.height() if x0 == x1 else box.width())
@@ -214,7 +222,7 @@ class Drawing:
     def through(self, net, cut, left, bottom, right, top):
         """mA that the net's cuts of one kind inside a box carry."""
         inside = pya.Region(pya.DBox(left, bottom, right, top).to_itype(self.layout.dbu))
-        return CUT_MA[cut] * self.nets[net][cut].merged().inside(inside).count()
+        return CUT_MA[cut] * self.net_layer(net, cut).inside(inside).count()
 
 
 class CurrentTable:
