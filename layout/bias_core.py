@@ -830,6 +830,8 @@ def output_sections(table, drawing, net, rows, array_rows, stubs, line_y, trunk,
     table.add(net, "finger drain, Via1, stub, Via2", each, fewest)
 
     # TRACKS AND JUNCTIONS
+    # The array's rows only. IB4's track in the core row feeds the level
+    # shift's 10 uA and nothing else.
     for r in range(array_rows):
         low, high = line_y[r][0][net]
         ends = sorted({(left + right) / 2 for n, left, right, _ in stubs[r] if n == net} | {x - half - 0.1, x + half + 0.1})
