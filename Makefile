@@ -77,12 +77,14 @@ layout_views: layout
 
 # Magic's netlist of each block into build/extracted/magic, and the same with
 # parallel fingers and capacitors merged into build/extracted, which the
-# amplifier's benches simulate. The extraction itself runs without the merged
+# amplifier's benches simulate. reduce.py reads Magic's .ext record and raw
+# netlist from the extraction's work folder to find each resistor's body. The extraction itself runs without the merged
 # netlist named (-D reduced=), since that is what it writes.
 extract: layout
 	@for block in $(BLOCKS); do \
 		signoff extract signoff/$$block.toml -D reduced= --to build/extracted/magic || exit 1; \
-		python3 layout/reduce.py build/extracted/magic/$$block.spice build/extracted/$$block.spice || exit 1; \
+		python3 layout/reduce.py build/extracted/magic/$$block.spice build/extracted/$$block.spice \
+			build/signoff/$$block.extract/cells/$$block || exit 1; \
 	done
 
 # CROSSINGS, KEPT OUT OF CI

@@ -22,8 +22,8 @@ XCS3 IN B3 cap_cmim w=11.49u l=11.49u
 XRF OUT F GND rppd w=2u l=0.889u
 * The bottom plates sit on F, behind the resistor. In the band the plates
 * tie F to IN, so their substrate capacitance still loads the input.
-XCF1 IN F cap_cmim w=44.7u l=44.7u        ; 3 pF plates
-XCF2 IN F cap_cmim w=44.7u l=44.7u
+XCF1 IN F cap_cmim w=44.6u l=44.8u        ; 3 pF plates
+XCF2 IN F cap_cmim w=44.6u l=44.8u
 
 * BALLAST
 * 300 ohm feeds the bases stiffly in current, so the stage's DC current
@@ -31,8 +31,9 @@ XCF2 IN F cap_cmim w=44.7u l=44.7u
 XRB IB IN GND rsil w=1u l=9.647u b=3
 
 * REPLICA
-* Three Nx=1 units (K = 8) between the cells, each with 24 x 300 + 8 x 40 =
-* 7520 ohm, so a replica unit drops what an emitter of the stage drops.
+* Three Nx=1 units (K = 8) in the third cell's row, beside it, each with
+* 24 x 300 + 8 x 40 = 7520 ohm, so a replica unit drops what an emitter of
+* the stage drops.
 XQR1 IB BR1 E GND npn13G2 Nx=1
 XRR1 IB BR1 GND rsil w=0.5u l=22.52u b=23
 XQR2 IB BR2 E GND npn13G2 Nx=1

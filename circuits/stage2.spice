@@ -25,8 +25,8 @@ XCS4 IN B4 cap_cmim w=11.49u l=11.49u
 XRF OUT F GND rppd w=2u l=0.889u
 * The bottom plates sit on F, behind the resistor. In the band the plates
 * tie F to IN, so their substrate capacitance still loads the input.
-XCF1 IN F cap_cmim w=44.7u l=44.7u        ; 3 pF plates
-XCF2 IN F cap_cmim w=44.7u l=44.7u
+XCF1 IN F cap_cmim w=66.2u l=30.18u        ; 3 pF plates
+XCF2 IN F cap_cmim w=66.2u l=30.18u
 
 * BALLAST
 * 300 ohm feeds the bases stiffly in current, so the stage's DC current
@@ -34,8 +34,9 @@ XCF2 IN F cap_cmim w=44.7u l=44.7u
 XRB IB IN GND rsil w=1u l=9.647u b=3
 
 * REPLICA
-* Four Nx=1 units (K = 7) between the cells, each with 28 x 300 + 7 x 40 =
-* 8680 ohm, so a replica unit drops what an emitter of the stage drops.
+* Four Nx=1 units (K = 7) between the two cells of the lower row, each with
+* 28 x 300 + 7 x 40 = 8680 ohm, so a replica unit drops what an emitter of
+* the stage drops.
 XQR1 IB BR1 E GND npn13G2 Nx=1
 XRR1 IB BR1 GND rsil w=0.5u l=26.11u b=23
 XQR2 IB BR2 E GND npn13G2 Nx=1

@@ -27,8 +27,8 @@ XCS4 IN B4 cap_cmim w=11.49u l=11.49u
 XRF OUT F GND rppd w=2u l=0.889u
 * The bottom plates sit on F, behind the resistor. In the band the plates
 * tie F to IN, so their substrate capacitance still loads the input.
-XCF1 IN F cap_cmim w=51.6u l=51.6u        ; 4 pF plates
-XCF2 IN F cap_cmim w=51.6u l=51.6u
+XCF1 IN F cap_cmim w=69.9u l=38.09u        ; 4 pF plates
+XCF2 IN F cap_cmim w=69.9u l=38.09u
 
 * BALLAST
 * 300 ohm feeds the bases stiffly in current, so the stage's DC current
@@ -36,8 +36,9 @@ XCF2 IN F cap_cmim w=51.6u l=51.6u
 XRB IB IN GND rsil w=1u l=9.647u b=3
 
 * REPLICA
-* Four Nx=1 units (K = 8) between the cells, each with 32 x 300 + 8 x 40 =
-* 9920 ohm, so a replica unit drops what an emitter of the stage drops.
+* Four Nx=1 units (K = 8) between the two cells of the lower row, each with
+* 32 x 300 + 8 x 40 = 9920 ohm, so a replica unit drops what an emitter of
+* the stage drops.
 XQR1 IB BR1 E GND npn13G2 Nx=1
 XRR1 IB BR1 GND rsil w=0.5u l=25.565u b=27
 XQR2 IB BR2 E GND npn13G2 Nx=1

@@ -29,9 +29,9 @@ XCS4 IN B4 cap_cmim w=14.09u l=14.09u
 XRF OUT F GND rppd w=2u l=0.541u
 * The bottom plates sit on F, behind the resistor. In the band the plates
 * tie F to IN, so their substrate capacitance still loads the input.
-XCF1 IN F cap_cmim w=51.6u l=51.6u        ; 4 pF plates
-XCF2 IN F cap_cmim w=51.6u l=51.6u
-XCF3 IN F cap_cmim w=51.6u l=51.6u
+XCF1 IN F cap_cmim w=85u l=31.32u        ; 4 pF plates
+XCF2 IN F cap_cmim w=85u l=31.32u
+XCF3 IN F cap_cmim w=85u l=31.32u
 
 * BALLAST
 * 300 ohm feeds the bases stiffly in current, so the DC current rises by
@@ -40,9 +40,9 @@ XCF3 IN F cap_cmim w=51.6u l=51.6u
 XRB IB IN GND rsil w=1u l=9.647u b=3
 
 * REPLICA
-* Five Nx=1 units (K = 8), placed between the output cells. Each ballast is
-* 40 x 300 + 10 x 24 = 12240 ohm, so a replica unit drops what an emitter
-* of the stage drops.
+* Five Nx=1 units (K = 8) between the two cells of the lower row. Each
+* ballast is 40 x 300 + 10 x 24 = 12240 ohm, so a replica unit drops what an
+* emitter of the stage drops.
 XQR1 IB BR1 E GND npn13G2 Nx=1
 XRR1 IB BR1 GND rsil w=0.5u l=27.664u b=31
 XQR2 IB BR2 E GND npn13G2 Nx=1

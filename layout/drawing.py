@@ -29,9 +29,10 @@ METAL_MA_PER_UM = {"Metal1": 1.0, "Metal2": 2.0, "Metal3": 2.0, "Metal4": 2.0, "
 CUT_MA = {"Via1": 0.4, "Via2": 0.4, "Via3": 0.4, "Via4": 0.4, "TopVia1": 1.4, "TopVia2": 10.0}
 
 # NO-FILL LAYERS
-# The layers of the kit's NoFillerStack cell, datatype 23 of each filled layer.
-NO_FILL = {"Activ": 1, "GatPoly": 5, "Metal1": 8, "Metal2": 10, "Metal3": 30, "Metal4": 50, "Metal5": 67,
-           "TopMetal1": 126, "TopMetal2": 134}
+# Datatype 23 of each metal, as the kit's NoFillerStack cell draws them. Its
+# Activ and GatPoly no-fill layers are left out: Magic reads them as
+# obstructions over the devices and then extracts no device under them.
+NO_FILL = {"Metal1": 8, "Metal2": 10, "Metal3": 30, "Metal4": 50, "Metal5": 67, "TopMetal1": 126, "TopMetal2": 134}
 
 
 class DrawError(Exception):
