@@ -4,15 +4,21 @@ PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 BLOCK_CONFIGS := $(filter-out signoff/copper_band%,$(wildcard signoff/*.toml))
-BENCHES := sparam tone stage_mu kick startup startup_slow dc p1db
+
+# Benches with a row at tt, and those whose rows are all at other corners
+TYPICAL_BENCHES := sparam tone stage_mu kick startup startup_slow dc supply p1db model agreement
+OTHER_BENCHES := breakdown
 
 .PHONY: all test venv plots crossings crossings_rfcmim layout layout_views extract model records touchstone datasheet_table
 
 # TYPICAL BENCHES
+# Nominal runs only: the mismatch rows and the benches judged at other corners
+# are left to make test, and the last line says so.
 all: $(VENV)/.done extract model
-	@for bench in $(BENCHES); do \
-		signoff sim signoff/copper_band.toml $$bench --corner tt || exit 1; \
+	@for bench in $(TYPICAL_BENCHES); do \
+		signoff sim signoff/copper_band.toml $$bench --corner tt --samples 0 || exit 1; \
 	done
+	@echo "Not run at tt: the mismatch rows and the bench $(OTHER_BENCHES), whose rows are judged at other corners; make test runs them."
 
 # UNIT TESTS AND SIGN-OFF
 # The drawn blocks' configurations run beside the amplifier's, which sets the

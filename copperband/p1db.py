@@ -1,3 +1,4 @@
+import argparse
 import math
 import os
 import re
@@ -54,11 +55,10 @@ HIGH_OFFSETS_DB = (8.0,)
 # The high level serves Psat and the driver back-offs, whose rows are judged at these corners only
 HIGH_CORNERS = ("tt", "slow")
 
-# Codes also swept at the breakdown corner, for the output stage's peak Vce. They take the found code's estimate of
-# input P1dB, moved by the difference of small-signal gain, since the output stage sets the output P1dB and its
-# current changes little between neighbouring codes.
+# Codes that the breakdown bench (--low-codes) sweeps beside the found one, for the output stage's peak Vce. They
+# take the found code's estimate of input P1dB, moved by the difference of small-signal gain, since the output stage
+# sets the output P1dB and its current changes little between neighbouring codes.
 LOW_CODES = (0, 1)
-LOW_CODE_CORNER = "fast_hot"
 
 # At most this many ngspice processes run at once, each on one thread
 JOBS = int(os.environ.get("P1DB_JOBS", "8"))
@@ -628,7 +628,21 @@ def _environment(name):
     return value
 
 
-def main():
+def swept_codes(found, low_codes):
+    """The found code first, then the low codes it is not, when they are asked for."""
+    return [found] + ([code for code in LOW_CODES if code != found] if low_codes else [])
+
+
+def arguments(argv):
+    parser = argparse.ArgumentParser(prog="python3 -m copperband.p1db",
+                                     description="Transistor P1dB of the whole amplifier on its trim code")
+    parser.add_argument("--low-codes", action="store_true",
+                        help=f"also sweep codes {' and '.join(map(str, LOW_CODES))} and print their peak Vce")
+    return parser.parse_args(argv)
+
+
+def main(argv=()):
+    low_codes = arguments(argv).low_codes
     try:
         vdd = float(_environment("SIGNOFF_VDD"))
         header = Path(_environment("SIGNOFF_HEADER")).resolve()
@@ -645,9 +659,7 @@ def main():
         search = run_search(bench / "search", header, netlist, root)
         print(f"trim search: code {search.code}, {search.s21_low_db:.3f} dB at {search.temp_c:g} C and "
               f"{search.vdd_v:g} V, cpu {search.cpu_s:.1f} s", file=sys.stderr)
-        codes = [search.code]
-        if corner == LOW_CODE_CORNER:
-            codes += [code for code in LOW_CODES if code != search.code]
+        codes = swept_codes(search.code, low_codes)
 
         # LEVELS, SIDE BY SIDE
         high = corner in HIGH_CORNERS
@@ -660,7 +672,7 @@ def main():
             "trim_s21_low_db": search.s21_low_db,
             **figures(swept[search.code], high),
         }
-        if corner == LOW_CODE_CORNER:
+        if low_codes:
             for code in LOW_CODES:
                 found[f"vce_peak_code{code}_v"] = vce_peak(swept[code])
         cpu += search.cpu_s
@@ -675,4 +687,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

@@ -22,8 +22,9 @@ covers it. Where a check is pending, its row in ``signoff/pending`` says why.
      - high
      - S4 has 40 emitters at 23 mA into a 7.5 ohm load line. The output match was held to that load when the
        other matches were tuned on the simulator.
-     - Rows op1db and the project's vce_peak_transistors (p1db bench at tt, slow and fast_hot), and the model
-       rows vce_peak (every corner) and vce_peak_mismatch (30 samples at fast_hot).
+     - Rows op1db, the project's vce_peak_transistors (p1db bench at tt, slow and slow_cold) and
+       vce_peak_breakdown (breakdown bench at fast_hot), and the model rows vce_peak (every corner) and
+       vce_peak_mismatch (30 samples at fast_hot).
    * - R2
      - Drivers sized on 2.5 dB steps sit only 1.3 to 2 dB below compression, so the chain compresses early.
      - high
@@ -90,7 +91,8 @@ covers it. Where a check is pending, its row in ``signoff/pending`` says why.
        average current rises with drive, and the p1db bench gives 4.1 dBm at 1.38 V peak Vce at tt. The case
        held at the corners of the first cut (1.7 dBm at slow and 1.71 V at fast_hot), which the trim's output
        stage map and the feed resistor closed.
-     - vce_peak_transistors at tt, slow, fast_hot and slow_cold, and vce_peak_mismatch on the model.
+     - vce_peak_transistors at tt, slow and slow_cold, vce_peak_breakdown at fast_hot, and vce_peak_mismatch on
+       the model.
    * - S2
      - A bias core that stays off after the ramp passes the start-up and DC power rows, because the final
        current is leakage.
@@ -103,10 +105,11 @@ covers it. Where a check is pending, its row in ``signoff/pending`` says why.
      - The model's peak Vce is never compared with transistors, so a model reading 1 dB low passes while the
        device exceeds 1.6 V.
      - high
-     - The transistor p1db bench also runs at fast_hot and is held to 1.6 V. The model takes its peak Vce from
-       the output stage's collector record in its own block run (DC and three harmonics), and the agreement
-       bench prints the model's peak Vce beside the transistors' at tt and slow.
-     - vce_peak_transistors, and the agreement bench's vce_peak_error_v (printed, not a row).
+     - The transistor p1db sweep also runs at fast_hot, as the breakdown bench, and is held to 1.6 V. The model
+       takes its peak Vce from the output stage's collector record in its own block run (DC and three
+       harmonics), and the agreement bench prints the model's peak Vce beside the transistors' at tt and slow.
+     - vce_peak_transistors and vce_peak_breakdown, and the agreement bench's vce_peak_error_v (printed, not a
+       row).
    * - R11
      - Every collector feed leaned on one ideal rail node. 5 pH of rail between the feeds took S21 from 18.6 to
        10.1 dB.
@@ -151,8 +154,8 @@ covers it. Where a check is pending, its row in ``signoff/pending`` says why.
      - 300 ohm rsil ballasts with replica ballasts scaled to them, the trim's S4 map, and 2.5 ohm of rsil in
        S4's collector feed behind its RF short. The rise is now 19% at tt and 25% at fast_hot, where the stage
        peaks at 1.50 V.
-     - Rows op1db, op1db_cold, vce_peak_transistors, vce_peak_code0 and vce_peak_code1; the p1db bench prints
-       S4's DC current at each level and its rise to P1dB.
+     - Rows op1db, op1db_cold, vce_peak_transistors, and vce_peak_breakdown, vce_peak_code0 and vce_peak_code1
+       (breakdown bench); the p1db bench prints S4's DC current at each level and its rise to P1dB.
    * - R17
      - The drivers gave half the compression at slow while their back-offs read 4 to 5 dB.
      - medium

@@ -461,16 +461,17 @@ A CI run of 43 minutes
 Floating nets that held the time step down
    Magic writes each piece of metal that no device touches as a net of its own, tied to ground through 1e15 ohm.
    The five extracted blocks carry 74 such nets. A make test of the extracted view before they were folded took 29
-   min 19 s of wall time against the 30 minutes that CI may take. The first nanosecond of the tt level at -15.87 dBm
-   took 18.25 s of user CPU time, and 7.90 s once each floating net was folded into its neighbours by the star-mesh
-   transform, which is exact for a net of capacitors alone; the window's projections and collector peak agreed to
-   five digits (two scratch runs side by side on an otherwise idle machine). With the folding in
+   min 19 s of wall time against the 30 minutes that CI may take. The first nanosecond of the tt level at -15.87
+   dBm took 18.25 s of user CPU time, and 7.90 s once each floating net was folded into its neighbours by the
+   star-mesh transform, which is exact for a net of capacitors alone; the window's projections and collector peak
+   agreed to five digits (two scratch runs side by side on an otherwise idle machine). With the folding in
    ``layout/reduce.py``, ``signoff sim`` of the p1db bench at tt printed the same figures as before (OP1dB 3.9143
    dBm, every level's output to the thousandth of a dB), and the sparam bench at tt the same S21 (17.529 to 18.913
    dB). The CI run of 069370d, with the folding, took 19 min 6 s. The p1db bench's per-corner "cpu" is ngspice's
    analysis time, which grows with the machine's load: 2017, 1709, 1757 and 3613 s at tt, slow, slow_cold and
-   fast_hot in the make test before the folding, and 1517, 1380, 1153 and 2126 s in that CI run. Each block's
-   configuration still passes pex with the folded netlist.
+   fast_hot in the make test before the folding, and 1517, 1380, 1153 and 2126 s in that CI run. The fast_hot
+   sweep, with codes 0 and 1 beside the found code, now runs as the breakdown bench, so that part of the cost moved
+   there unchanged. Each block's configuration still passes pex with the folded netlist.
 
 The stage fixture on the amplifier's bond wire
    The stage_mu and supply benches fed the whole amplifier, which serves their trim search, and the measured stage

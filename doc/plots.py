@@ -23,9 +23,9 @@ TOUCHSTONE_CORNERS = ("tt", "slow", "fast", "slow_cold", "fast_hot")
 TOUCHSTONE_COMMAND = ("signoff sim signoff/copper_band.toml sparam --corner tt,slow,fast,slow_cold,fast_hot "
                       "-j 2 --samples 0 --out build/touchstone")
 
-# The p1db corners come from their own run of `signoff sim`, which no make target starts
-P1DB_RUN = ROOT / "build" / "t_p1db"
-P1DB_COMMAND = "signoff sim signoff/copper_band.toml p1db --corner tt,slow,fast_hot,slow_cold --out build/t_p1db"
+# The p1db corners come from their own run of `signoff sim`, which make plots starts
+P1DB_RUN = ROOT / "build" / "plots" / "p1db"
+P1DB_COMMAND = "signoff sim signoff/copper_band.toml p1db --corner tt,slow -j 2 --samples 0 --out build/plots/p1db"
 P1DB_CORNERS = ("tt", "slow")
 LEVEL = re.compile(r"^level\s+(\S+) dBm: pout\s+(\S+) dBm, pdc\s+(\S+) mW, vce peak (\S+) V", re.M)
 

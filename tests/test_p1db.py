@@ -1,4 +1,5 @@
 import math
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -545,7 +546,9 @@ def test_main_prints_figures(monkeypatch, tmp_path, capsys):
     amplifier = Amplifier()
     command_environment(monkeypatch, tmp_path, amplifier)
     assert p1db.main() == 0
-    figures = printed_figures(capsys.readouterr().out)
+    printed = capsys.readouterr()
+    figures = printed_figures(printed.out)
+    assert "cpu of this corner: 361 s" in printed.err  # search, four coarse and eight levels
 
     assert (figures["trim_code"], figures["search_temp_c"], figures["search_vdd_v"]) == (FAST_CODE, 27.0, 1.2)
     assert figures["trim_s21_low_db"] == 17.9
@@ -576,12 +579,40 @@ def test_main_prints_figures(monkeypatch, tmp_path, capsys):
     assert coarse == list(p1db.COARSE_DBM)
 
 
-@pytest.mark.parametrize("found_code, extra", [(FAST_CODE, [0, 1]), (1, [0]), (0, [1])])
-def test_main_sweeps_the_low_codes_at_fast_hot(monkeypatch, tmp_path, capsys, found_code, extra):
-    amplifier = Amplifier(found_code=found_code)
-    command_environment(monkeypatch, tmp_path, amplifier, corner="fast_hot")
+@pytest.mark.parametrize("corner", ["fast_hot", "slow_cold"])
+def test_main_sweeps_only_the_found_code(monkeypatch, tmp_path, capsys, corner):
+    amplifier = Amplifier()
+    command_environment(monkeypatch, tmp_path, amplifier, corner=corner)
     assert p1db.main() == 0
     figures = printed_figures(capsys.readouterr().out)
+    assert figures["vce_peak_v"] == pytest.approx(1.3 + 0.05 * FAST_CODE, abs=2e-4)
+    assert not any(name.startswith("vce_peak_code") for name in figures)
+    assert sorted({code for _, code, _ in amplifier.runs}) == [FAST_CODE]
+
+
+@pytest.mark.parametrize("found_code, low_codes, swept", [(3, False, [3]), (0, False, [0]), (3, True, [3, 0, 1]),
+                                                          (1, True, [1, 0]), (0, True, [0, 1])])
+def test_swept_codes(found_code, low_codes, swept):
+    assert p1db.swept_codes(found_code, low_codes) == swept
+
+
+def test_arguments():
+    assert p1db.arguments([]).low_codes is False
+    assert p1db.arguments(["--low-codes"]).low_codes is True
+    with pytest.raises(SystemExit) as stop:
+        p1db.arguments(["--low-code", "0"])
+    assert stop.value.code != 0
+
+
+@pytest.mark.parametrize("found_code, extra", [(FAST_CODE, [0, 1]), (1, [0]), (0, [1])])
+def test_main_sweeps_the_low_codes_when_asked(monkeypatch, tmp_path, capsys, found_code, extra):
+    amplifier = Amplifier(found_code=found_code)
+    command_environment(monkeypatch, tmp_path, amplifier, corner="fast_hot")
+    assert p1db.main(["--low-codes"]) == 0
+    printed = capsys.readouterr()
+    figures = printed_figures(printed.out)
+    # the search, the found code's coarse pass, then seven levels for each code
+    assert f"cpu of this corner: {1 + 40 + 7 * 40 * (1 + len(extra))} s" in printed.err
     assert figures["vce_peak_code0_v"] == pytest.approx(1.3, abs=2e-4)
     assert figures["vce_peak_code1_v"] == pytest.approx(1.35, abs=2e-4)
     assert figures["vce_peak_v"] == pytest.approx(1.3 + 0.05 * found_code, abs=2e-4)
@@ -596,6 +627,39 @@ def test_main_sweeps_the_low_codes_at_fast_hot(monkeypatch, tmp_path, capsys, fo
         assert len(drives) == 7 and drives[0] == p1db.SMALL_SIGNAL_DBM
         own = rapp_ip1db(amplifier.gain(code), PSAT_DBM)
         assert (drives[1] + drives[6]) / 2 == pytest.approx(own, abs=0.1)
+
+
+def bench_rows(bench):
+    config = tomllib.loads((ROOT / "signoff" / "copper_band.toml").read_text())
+    limits = tomllib.loads((ROOT / config["include"]).read_text())
+    command = next(entry["command"] for entry in config["bench"] if entry["name"] == bench).split()
+    assert command[:3] == ["python3", "-m", "copperband.p1db"]
+    return command[3:], [row for row in limits["spec"] + config["spec"] if row["figure"].startswith(f"{bench}.")]
+
+
+# make runs the p1db bench at tt, where signoff sim judges every row of the bench
+@pytest.mark.parametrize("bench, every_row_at", [("p1db", "tt"), ("breakdown", None)])
+def test_every_row_finds_its_figure(monkeypatch, tmp_path, capsys, bench, every_row_at):
+    argv, rows = bench_rows(bench)
+    assert rows
+    corners = {corner for row in rows for corner in row["corners"]} | ({every_row_at} - {None})
+    for corner in sorted(corners):
+        (tmp_path / corner).mkdir()
+        amplifier = Amplifier()
+        command_environment(monkeypatch, tmp_path / corner, amplifier, corner=corner)
+        assert p1db.main(argv) == 0
+        printed = printed_figures(capsys.readouterr().out)
+        judged = [row for row in rows if corner in row["corners"] or corner == every_row_at]
+        missing = [row["name"] for row in judged if row["figure"].split(".", 1)[1] not in printed]
+        assert not missing, f"{bench} at {corner} prints no figure for {missing}"
+        assert amplifier.runs
+
+
+def test_breakdown_rows_at_fast_hot_only():
+    _, rows = bench_rows("breakdown")
+    assert all(row["corners"] == ["fast_hot"] for row in rows)
+    _, rows = bench_rows("p1db")
+    assert not any("fast_hot" in row["corners"] for row in rows)
 
 
 def test_main_fails_on_an_unsettled_level(monkeypatch, tmp_path, capsys):
@@ -618,7 +682,7 @@ def test_main_fails_when_a_low_code_fails(monkeypatch, tmp_path, capsys):
         return level_of(folder, drive, code, *rest)
 
     monkeypatch.setattr(p1db, "run_level", failing)
-    assert p1db.main() == 1
+    assert p1db.main(["--low-codes"]) == 1
     assert "=" not in capsys.readouterr().out
 
 

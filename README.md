@@ -37,6 +37,10 @@ notes, The band tilted by the cap corner at fast). The 30 mismatch samples of th
 The model agrees with the six-level transistor P1dB within 0.22 dB at tt (4.14 against 3.91 dBm) and 0.48 dB at
 slow (5.12 against 4.64 dBm), and its peak Vce at P1dB drive reads 4 mV above the transistors' at both.
 
+In that run the p1db bench also ran at fast_hot, with codes 0 and 1 beside the found code. That sweep now runs as
+the breakdown bench, which holds the rows on the transistors' peak Vce at fast_hot and on its own trim search. The
+table below gives those figures from the p1db bench of that run.
+
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | S21, lowest from 57 to 66 GHz | at least 15 | 16.248 | dB | slow | 16.248 | 18.48 | met on the extracted view |
@@ -176,7 +180,8 @@ capacitor's lead inductance and plate resistance from the kit's cap_rfcmim expre
 |---|---|---|
 | sparam | deck with .sp, Python post | S21 at 57, 60 and 66 GHz, s21_min_db, s21_max_db, s11_max_db, mu_min (1 to 120 GHz), the lowest mu where S21 is above -20 dB, the middle code's band figures, rail_shift_db |
 | tone | transient deck, -30 dBm at 60 GHz, bias core live | gain_db |
-| p1db | command: a coarse pass, a small-signal level and six levels around the corner's own input P1dB, each its own ngspice job | op1db_dbm, psat_dbm, pae_peak_pct, vce_peak_v, back-offs and gain drops of the drivers, S4's DC current at each level |
+| p1db | command: a coarse pass, a small-signal level and six levels around the corner's own input P1dB, each its own ngspice job, on the found code | op1db_dbm, psat_dbm, pae_peak_pct, vce_peak_v, back-offs and gain drops of the drivers, S4's DC current at each level |
+| breakdown | the p1db command with --low-codes: codes 0 and 1 swept beside the found code, on the found code's estimate of P1dB | the p1db figures, vce_peak_code0_v and vce_peak_code1_v |
 | dc | transient deck after a supply ramp | power_mw, each stage's current |
 | supply | DC sweep of the rail from 1.08 to 1.32 V | supply_error_pct |
 | startup | transient deck, 100 ns ramp from 0 V with the real stage loads, at the found code and codes 0 and 7 | settle_us, vsd_min_v, core_branch_v, startup_vgs_v |
@@ -186,6 +191,12 @@ capacitor's lead inductance and plate resistance from the kit's cap_rfcmim expre
 | model | command: the trim search with S21 at 60 GHz, a stepped run of the output stage driven by the third stage, the Rapp fit, then the compiled Verilog-A model at eight levels | op1db_dbm, vce_peak_v, the fitted Psat and smoothness, the output stage's own OP1dB and peak Vce |
 | agreement | command: one trim search, then the model and the transistor p1db sweep on that code | op1db_error_db, both OP1dB figures, both peak Vce figures |
 
+The p1db bench runs where compression is judged (tt, slow and slow_cold), and the breakdown bench at fast_hot
+only. The breakdown bench's sweeps are those that the p1db bench ran at fast_hot before the two were split, so a
+sign-off run costs the same. It runs 26 ngspice jobs there (the trim search, four coarse levels and seven levels
+for each of three codes), against 12 for the p1db bench on one code, and 13 at tt and slow, where a level for Psat
+is added.
+
 Every bench prints its trim code, search_temp_c and search_vdd_v. Every deck feeds VCC from the corner's supply
 through a 1 nH, 0.2 ohm bond wire, drives RFIN from 50 ohm and loads RFOUT with 50 ohm. The measurement code (OP1dB,
 mu, the fundamental of a record, the settle check) is the package `copperband`, with its tests in `tests/`.
@@ -193,7 +204,7 @@ mu, the fundamental of a record, the settle check) is the package `copperband`, 
 ## Use
 
 ```
-make          # the blocks drawn and extracted, then the typical benches, printing their figures
+make          # the blocks drawn and extracted, then every bench with a row at tt, nominal, printing its figures
 make test     # the same extraction, unit tests, signoff/pending, then signoff run on every configuration in signoff/
 make layout   # draw the blocks into build/layout
 make layout_views       # the block pictures in doc/
