@@ -82,7 +82,7 @@ layout_views: layout
 	BLOCKS="$(BLOCKS)" $(KLAYOUT) -r layout/snapshot.py
 
 # Magic's netlist of each block into build/extracted/magic, and the same with
-# parallel fingers and capacitors merged into build/extracted, which the
+# MOS fingers and capacitors merged into build/extracted, which the
 # amplifier's benches simulate. The extraction itself runs without the merged
 # netlist named (-D reduced=), since that is what it writes.
 extract: layout

@@ -410,6 +410,96 @@ The band tilted by the cap corner at fast
    1 with 18.48 to 20.66 dB (code 2: 21.69 dB), slow_cold code 6 with 18.43 to 20.96 dB, and the band's highest
    point lay 3.36 and 3.17 dB above the searched edge at fast and slow_cold.
 
+Copies merged in the extracted netlists
+---------------------------------------
+
+``layout/reduce.py`` of 3cfe599 merged the fingers of each MOS device into one device with ng, and equal resistors,
+MIM capacitors and npn13G2 through m. The kit draws local mismatch once an instance, so we compared the spread of
+separate copies with that of the merged device in scratch decks on ngspice-45, one thread, with the kit's typical
+mismatch sections and seed 7. Each deck held 200 groups, and each group held the copies as Magic writes them beside
+the device that ``layout/reduce.py`` made of them, so every group drew its own sample. The figure is the relative
+standard deviation of each group's total: drain or collector current, conductance at 1 V, or capacitance from the
+ac current at 1 MHz. With 200 groups the ratio of two spreads is known to about 7% (one standard error).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Copies
+     - Condition
+     - Separate (%)
+     - Merged (%)
+     - Merged over separate
+   * - rppd, w=2u l=22.8u
+     - 4
+     - 1 V
+     - 0.119
+     - 0.129
+     - 1.09
+   * - rsil, w=0.5u l=27.664u b=31
+     - 5
+     - 1 V
+     - 0.037
+     - 0.037
+     - 0.99
+   * - sg13_lv_nmos, w=10u l=0.5u a finger
+     - 20
+     - VGS 0.35 V, VDS 0.6 V
+     - 0.522
+     - 0.506
+     - 0.97
+   * - sg13_lv_nmos, the same
+     - 20
+     - VGS 0.7 V, VDS 0.6 V
+     - 0.173
+     - 0.294
+     - 1.70
+   * - sg13_lv_pmos, w=10u l=1u a finger
+     - 16
+     - VSG 0.35 V, VSD 0.6 V
+     - 0.430
+     - 0.465
+     - 1.08
+   * - sg13_lv_pmos, the same
+     - 16
+     - VSG 0.7 V, VSD 0.6 V
+     - 0.106
+     - 0.212
+     - 1.99
+   * - cap_cmim, 18.2u square
+     - 4
+     - 1 MHz
+     - 0.028
+     - 0.056
+     - 2.02
+   * - npn13G2, Nx=10
+     - 4
+     - VBE 0.85 V, VCE 1.2 V
+     - 5.25
+     - 9.72
+     - 1.85
+
+MIM capacitors and npn13G2 merged through m
+   The kit scales a cap_cmim's area by one agauss draw an instance, divided by the square root of its area, and
+   an npn13G2's area by one draw of 10% whatever its Nx. Neither sees m, so m copies spread as one, twice as wide
+   as four separate copies. They now stay as drawn.
+
+Resistors merged through m
+   r3_cmc divides each mismatch term by the square root of m, and the spreads agreed. The kit draws each
+   resistor's number of standard deviations as gauss(1, 1, 1), whose mean is one, so in a mismatch run every
+   resistor lies one sigma off on average. Separate copies keep that offset, and m divides it by the square root
+   of m. The four rppd above read their conductance 0.151% below nominal on average, and the merged one 0.081%.
+   Resistors now stay as drawn as well.
+
+MOS fingers merged with ng
+   The kit's threshold and mobility draws scale with the square root of m l w over the whole device, which matches
+   separate fingers, but w (4 nm) and l (2 nm) are drawn once a device. In weak inversion the threshold draw
+   dominates and the spreads agree. In strong inversion the single l draw makes the merged device spread 1.7 (NMOS,
+   l=0.5u) and 2.0 (PMOS, l=1u) times as wide. The fingers stay merged, because the PSP devices set the cost of
+   every transient (see A core that made every transient seven times slower), and the bias core's 147 devices would
+   be 4538 unmerged. The mismatch rows therefore see the spread of the core's strong-inversion devices up to twice
+   as wide as drawn fingers would give.
+
 Measurement
 -----------
 
@@ -459,19 +549,20 @@ A CI run of 43 minutes
    The kicks now come 5.1 ns apart from 0.2 ns instead of 6 ns apart from 1 ns, with the same windows after each.
 
 Floating nets that held the time step down
-   Magic writes each piece of metal that no device touches as a net of its own, tied to ground through 1e15 ohm.
-   The five extracted blocks carry 74 such nets. A make test of the extracted view before they were folded took 29
-   min 19 s of wall time against the 30 minutes that CI may take. The first nanosecond of the tt level at -15.87
-   dBm took 18.25 s of user CPU time, and 7.90 s once each floating net was folded into its neighbours by the
-   star-mesh transform, which is exact for a net of capacitors alone; the window's projections and collector peak
-   agreed to five digits (two scratch runs side by side on an otherwise idle machine). With the folding in
-   ``layout/reduce.py``, ``signoff sim`` of the p1db bench at tt printed the same figures as before (OP1dB 3.9143
-   dBm, every level's output to the thousandth of a dB), and the sparam bench at tt the same S21 (17.529 to 18.913
-   dB). The CI run of 069370d, with the folding, took 19 min 6 s. The p1db bench's per-corner "cpu" is ngspice's
-   analysis time, which grows with the machine's load: 2017, 1709, 1757 and 3613 s at tt, slow, slow_cold and
-   fast_hot in the make test before the folding, and 1517, 1380, 1153 and 2126 s in that CI run. The fast_hot
-   sweep, with codes 0 and 1 beside the found code, now runs as the breakdown bench, so that part of the cost moved
-   there unchanged. Each block's configuration still passes pex with the folded netlist.
+   Magic writes the body of each rppd and rsil, the poly under its resistor marker, as a net of its own that only
+   capacitors touch, tied to ground through 1e15 ohm. The five extracted blocks carry 74 such nets. A make test of
+   the extracted view before they were folded took 29 min 19 s of wall time against the 30 minutes that CI may
+   take. The first nanosecond of the tt level at -15.87 dBm took 18.25 s of user CPU time, and 7.90 s once each
+   floating net was folded into its neighbours by the star-mesh transform, which is exact for a net of capacitors
+   alone; the window's projections and collector peak agreed to five digits (two scratch runs side by side on an
+   otherwise idle machine). With the folding in ``layout/reduce.py``, ``signoff sim`` of the p1db bench at tt
+   printed the same figures as before (OP1dB 3.9143 dBm, every level's output to the thousandth of a dB), and the
+   sparam bench at tt the same S21 (17.529 to 18.913 dB). The CI run of 069370d, with the folding, took 19 min 6 s.
+   The p1db bench's per-corner "cpu" is ngspice's analysis time, which grows with the machine's load: 2017, 1709,
+   1757 and 3613 s at tt, slow, slow_cold and fast_hot in the make test before the folding, and 1517, 1380, 1153
+   and 2126 s in that CI run. The fast_hot sweep, with codes 0 and 1 beside the found code, now runs as the
+   breakdown bench, so that part of the cost moved there unchanged. Each block's configuration still passes pex
+   with the folded netlist.
 
 The stage fixture on the amplifier's bond wire
    The stage_mu and supply benches fed the whole amplifier, which serves their trim search, and the measured stage
@@ -549,7 +640,8 @@ The CI run of a531835, the first over all corners, missed S21 and the tone gain 
 OP1dB at slow, the first stage alone at fast_hot (mu of 0.972) and the peak Vce at fast_hot. The trim, the
 stabilising networks and the output stage's feed resistor mended those, as the sections above describe. The
 replica ratio still misses its 3% (see Replica ratio) after three attempts, and stays in ``signoff/pending``
-with its best figures.
+with its best figures. The mismatch samples run on merged MOS fingers, which spread up to twice as wide as drawn
+fingers in strong inversion (see Copies merged in the extracted netlists).
 
 Tools
 -----

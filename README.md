@@ -127,11 +127,14 @@ clean clone, empty HOME) every block signed off, with these figures:
 | bias_core | 248,260 | IB4 at code 3 into 0.85 V, 2.78 to 3.27 mA | 3.000 | 3.111 | 2.923 | SIGNOFF PASS |
 
 Every bench of the whole amplifier simulates these extractions (`make extract`, which `make` and `make test` run
-first). `layout/reduce.py` merges parallel fingers and capacitors and folds the nets that only capacitors touch
-into their neighbours, which is exact for those nets and cut the CPU time of a p1db level by 57% (failure notes,
-Floating nets that held the time step down). The extracted stages first cost about 3 dB of S21
-on every code, mostly through their base and feedback-plate capacitance; the matches were set again on them
-(failure notes, Drawn blocks in the amplifier).
+first). `layout/reduce.py` merges the fingers of each MOS device and the parallel capacitors. It also folds the
+body of each rppd and rsil, which Magic writes as a net of its own that only capacitors touch, into its
+neighbours. That is exact and cut the CPU time of a p1db level by 57% (failure notes, Floating nets that held the
+time step down). Resistors, MIM capacitors and npn13G2 stay as drawn, so each copy keeps its own mismatch draw.
+Merged MOS fingers spread up to twice as wide under mismatch as separate ones in strong inversion (failure notes,
+Copies merged in the extracted netlists). The extracted stages first cost about 3 dB of S21 on every code, mostly
+through their base and feedback-plate capacitance; the matches were set again on them (failure notes, Drawn blocks
+in the amplifier).
 
 ![stage4](doc/stage4_layout.png)
 
