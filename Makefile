@@ -4,15 +4,21 @@ PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 BLOCK_CONFIGS := $(filter-out signoff/copper_band%,$(wildcard signoff/*.toml))
-BENCHES := sparam tone stage_mu kick startup startup_slow dc p1db
+
+# Benches with a row at tt, and those whose rows are all at other corners
+TYPICAL_BENCHES := sparam tone stage_mu kick startup startup_slow dc supply p1db model agreement
+OTHER_BENCHES := breakdown
 
 .PHONY: all test venv plots crossings crossings_rfcmim layout layout_views extract model records touchstone datasheet_table
 
 # TYPICAL BENCHES
+# Nominal runs only: the mismatch rows and the benches judged at other corners
+# are left to make test, and the last line says so.
 all: $(VENV)/.done extract model
-	@for bench in $(BENCHES); do \
-		signoff sim signoff/copper_band.toml $$bench --corner tt || exit 1; \
+	@for bench in $(TYPICAL_BENCHES); do \
+		signoff sim signoff/copper_band.toml $$bench --corner tt --samples 0 || exit 1; \
 	done
+	@echo "Not run at tt: the mismatch rows and the bench $(OTHER_BENCHES), whose rows are judged at other corners; make test runs them."
 
 # UNIT TESTS AND SIGN-OFF
 # The drawn blocks' configurations run beside the amplifier's, which sets the
@@ -76,10 +82,11 @@ layout_views: layout
 	BLOCKS="$(BLOCKS)" $(KLAYOUT) -r layout/snapshot.py
 
 # Magic's netlist of each block into build/extracted/magic, and the same with
-# parallel fingers and capacitors merged into build/extracted, which the
+# MOS fingers and capacitors merged into build/extracted, which the
 # amplifier's benches simulate. reduce.py reads Magic's .ext record and raw
-# netlist from the extraction's work folder to find each resistor's body. The extraction itself runs without the merged
-# netlist named (-D reduced=), since that is what it writes.
+# netlist from the extraction's work folder to find each resistor's body.
+# The extraction itself runs without the merged netlist named (-D reduced=),
+# since that is what it writes.
 extract: layout
 	@for block in $(BLOCKS); do \
 		signoff extract signoff/$$block.toml -D reduced= --to build/extracted/magic || exit 1; \
