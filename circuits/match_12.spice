@@ -1,7 +1,7 @@
 .subckt match_12 IN OUT VCC GND
 
 * COLLECTOR FEED
-XFEED IN VCC line l=21.79p rdc=0.038
+XFEED IN VCC line l=23.53p rdc=0.041
 
 * RF SHORT
 * Five 0.5 pF plates resonate with their own leads near 62 GHz, so the

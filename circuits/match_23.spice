@@ -1,7 +1,7 @@
 .subckt match_23 IN OUT VCC GND
 
 * COLLECTOR FEED
-XFEED IN VCC line l=18.88p rdc=0.033
+XFEED IN VCC line l=20.39p rdc=0.036
 
 * RF SHORT
 * Five 0.5 pF plates resonate with their own leads near 62 GHz, so the

@@ -5,7 +5,7 @@
 * optimum (near 6 ohm at its devices, which left it less than 2.5 dB of
 * room at the chain's P1dB). On the extracted stages it backs off 6.4 dB
 * at tt.
-XFEED IN VCC line l=15.39p rdc=0.027
+XFEED IN VCC line l=16.62p rdc=0.029
 
 * RF SHORT
 * Five 0.5 pF plates resonate with their own leads near 62 GHz, so the

@@ -1,8 +1,8 @@
 .subckt match_out IN OUT VCC GND
 
 * COLLECTOR FEED
-* 57 pH resonates the output capacitance of the 40 emitters, the feedback
-* network and the drawn collector bus near 61 GHz. The L section below sets
+* 57 pH resonates the output capacitance of the 40 emitters and the
+* feedback network in the band. The L section below sets
 * the load line, about 8 ohm at the devices from 57 to 66 GHz.
 XFEED IN VF line l=57.0p rdc=0.048
 

@@ -17,9 +17,12 @@ XRS3 IN B3 GND rppd w=5u l=0.5u
 XCS3 IN B3 cap_cmim w=11.49u l=11.49u
 
 * FEEDBACK
-* 150 ohm through 6 pF holds mu above 1 at 1 GHz up to the top trim code
-* at fast_hot. 4 pF left mu at 0.99 there.
-XRF OUT F GND rppd w=2u l=0.889u
+* 96 ohm through 6 pF. The drawn stages carry less wiring capacitance than
+* the first layout, so their band moved up and their gain rose, and 150 ohm
+* left S21 at 22.8 dB at fast. The minimum length of rppd sets the width.
+* With 150 ohm, 6 pF held mu above 1 at 1 GHz up to the top trim code at
+* fast_hot, where 4 pF left it at 0.99.
+XRF OUT F GND rppd w=2.03u l=0.5u
 * The bottom plates sit on F, behind the resistor. In the band the plates
 * tie F to IN, so their substrate capacitance still loads the input.
 XCF1 IN F cap_cmim w=44.6u l=44.8u        ; 3 pF plates

@@ -20,9 +20,10 @@ XRS4 IN B4 GND rppd w=5u l=0.5u
 XCS4 IN B4 cap_cmim w=11.49u l=11.49u
 
 * FEEDBACK
-* 150 ohm through 6 pF holds mu above 1 at 1 GHz up to the top trim code
-* at fast_hot. 4 pF left mu at 0.97 there.
-XRF OUT F GND rppd w=2u l=0.889u
+* 96 ohm through 6 pF, lowered from 150 ohm with stage1's for the drawn
+* stages. With 150 ohm, 6 pF held mu above 1 at 1 GHz up to the top trim
+* code at fast_hot, where 4 pF left it at 0.97.
+XRF OUT F GND rppd w=2.03u l=0.5u
 * The bottom plates sit on F, behind the resistor. In the band the plates
 * tie F to IN, so their substrate capacitance still loads the input.
 XCF1 IN F cap_cmim w=66.2u l=30.18u        ; 3 pF plates

@@ -22,9 +22,10 @@ XRS4 IN B4 GND rppd w=5u l=0.5u
 XCS4 IN B4 cap_cmim w=11.49u l=11.49u
 
 * FEEDBACK
-* 150 ohm through 8 pF holds mu above 1 at 1 GHz at fast_hot with the
-* highest current of the trim map. 4 pF left mu at 0.97 there.
-XRF OUT F GND rppd w=2u l=0.889u
+* 96 ohm through 8 pF, lowered from 150 ohm with stage1's for the drawn
+* stages. With 150 ohm, 8 pF held mu above 1 at 1 GHz at fast_hot with the
+* highest current of the trim map, where 4 pF left it at 0.97.
+XRF OUT F GND rppd w=2.03u l=0.5u
 * The bottom plates sit on F, behind the resistor. In the band the plates
 * tie F to IN, so their substrate capacitance still loads the input.
 XCF1 IN F cap_cmim w=69.9u l=38.09u        ; 4 pF plates

@@ -25,7 +25,8 @@ XCS4 IN B4 cap_cmim w=14.09u l=14.09u
 * FEEDBACK
 * 105 ohm from collector to base through 12 pF holds mu above 1 at 1 GHz
 * at fast_hot with the highest current of the trim map, and costs about
-* 0.3 dB of output power against the 7.5 ohm load.
+* 0.3 dB of output power against the 7.5 ohm load. 76 ohm cost another 0.34
+* dB of OP1dB at tt on the drawn stages.
 XRF OUT F GND rppd w=2u l=0.541u
 * The bottom plates sit on F, behind the resistor. In the band the plates
 * tie F to IN, so their substrate capacitance still loads the input.

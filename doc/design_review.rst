@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before any circuit was drawn, by reading and hand calculation against the kit's model
 parameters. A second review of the revised plan added three cases (S1 to S3). The first cut was then measured one
 factor at a time at every corner, which gave R11 to R19, and a review of the revision with a process trim gave R20
-to R24. Each row below gives the failing case, its severity, what the design does about it, and the check that
+to R24. A review of the drawing and its extraction gave R25 to R29. Each row below gives the failing case, its severity, what the design does about it, and the check that
 covers it. Where a check is pending, its row in ``signoff/pending`` says why.
 
 .. list-table::
@@ -206,3 +206,43 @@ covers it. Where a check is pending, its row in ``signoff/pending`` says why.
      - The search sets 27 C and 1.2 V and steps the codes by alter with no reset between them, then resets and
        applies the code.
      - Project rows search_temp_BENCH and search_vdd_BENCH on every bench.
+   * - R25
+     - stage4's OUT left the cells on a 2.0 um Metal2 bus, 10 mA of capacity at the pin against about 40 mA, and
+       stage2 and stage3 had the same sections.
+     - critical
+     - Each gain cell's collector rises on its own Metal1 to TopMetal1 stack to a TopMetal2 strap that leaves
+       at the block's edge as OUT. The straps are sized for a slow part on code 7 at 85 C and 1.32 V at saturated
+       drive (25, 32, 30 and 50 mA in stage1 to stage4).
+     - The drawing's current table, which ``make layout`` prints and which fails the drawing when a section is
+       short. It holds every cell's cover and stack, the strap at its narrowest and at the pin, and the IB and E
+       sections below.
+   * - R26
+     - The IB feeds (2 mA of Metal1, 2.5 mA of Metal3, 3.6 mA of cuts) and the core's 4 mA output trunks carried
+       up to 4.12 mA.
+     - high
+     - Each replica collector joins a Metal2 and Metal3 strip, a 3 um Metal3 riser and 3 um Metal3 buses, with
+       cuts to match, sized for the code-7 IB (4.0, 5.6, 3.8 and 5.4 mA). The core's trunks and supply bars are
+       widened to the same currents.
+     - As R25, with the bias core's own current table.
+   * - R27
+     - The emitter ground box sat under the IN spine and over OUT and IB, so no mesh could enter where the
+       return estimate entered it.
+     - high
+     - The emitters of each row join on a Metal2 to Metal5 band that runs to E bars at both edges of the
+       block, labelled as the E pins. ``circuits/emitter_return.spice`` holds the drawn path from the bars into the
+       mesh, which the drawing estimates and checks.
+     - Rows s21_min, s21_max and s11_max at every corner on the new extraction and returns, and the drawing's
+       check of the returns.
+   * - R28
+     - Three of stage4's replica units sat beyond the rows, 1 to 2 K cooler than the cells.
+     - medium
+     - The replica units sit in the lower row between the two cells (beside the third cell in stage1). The
+       drawing prints the mutual heating of cells and replicas, and the failure notes give its effect.
+     - The replica_ratio rows of the stages and the project's stage_mu bench, and the failure notes (Drawn core
+       that can be built).
+   * - R29
+     - No fill exclusion over the RF blocks.
+     - medium
+     - Metal1 to TopMetal2 no-fill shapes cover each stage and its plates. Activ and GatPoly no-fill are left
+       out, since Magic then extracts no device under them (failure notes).
+     - The drawn blocks' layers, read by each block's DRC and LVS.
