@@ -230,10 +230,29 @@ def measure_stage(record, text, levels_dbm=STAGE_DBM, hold=STAGE_HOLD, read=STAG
 
 def run_stage(folder, header, netlist, root, code, levels_dbm=STAGE_DBM):
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "stage.sp").write_text(stage_deck(header, netlist, root, code, levels_dbm))
+    deck = stage_deck(header, netlist, root, code, levels_dbm)
+    (folder / "stage.sp").write_text(deck)
     (folder / "record.txt").unlink(missing_ok=True)
-    text = p1db.simulate(folder, "stage.sp")
+    try:
+        text = p1db.simulate(folder, "stage.sp")
+    except MeasurementError:
+        # A mismatch sample at fast_hot stopped on a time step too small in
+        # the bias core's trim logic. Gear gets through it, so that run is
+        # repeated with gear and the change is printed.
+        if not stepped_out(folder):
+            raise
+        (folder / "ngspice.log").replace(folder / "ngspice_trapezoidal.log")
+        (folder / "stage.sp").write_text(deck.replace(f".options reltol={p1db.RELTOL:g}",
+                                                      f".options reltol={p1db.RELTOL:g} method=gear"))
+        print(f"model: {folder}: time step too small with the trapezoidal rule, run again with gear",
+              file=sys.stderr)
+        text = p1db.simulate(folder, "stage.sp")
     return measure_stage(read_wrdata(folder / "record.txt"), text, levels_dbm)
+
+
+def stepped_out(folder):
+    return any("Timestep too small" in (folder / name).read_text(errors="replace")
+               for name in ("ngspice.log", "ngspice.err") if (folder / name).is_file())
 
 
 def extension(stage, levels_dbm=STAGE_DBM):

@@ -410,6 +410,219 @@ The band tilted by the cap corner at fast
    1 with 18.48 to 20.66 dB (code 2: 21.69 dB), slow_cold code 6 with 18.43 to 20.96 dB, and the band's highest
    point lay 3.36 and 3.17 dB above the searched edge at fast and slow_cold.
 
+Drawn core that can be built
+----------------------------
+
+The second drawing of the stages puts every replica unit in a row with the cells, carries each collector on its
+own stack to a TopMetal2 strap and takes the emitter bands out to E bars at both edges of the block. The figures
+below come from ``make layout`` (the drawing's own summary and current table), from ``signoff sim`` of the
+sparam bench at the five corners with ``--samples 0``, and from the p1db bench at tt and slow_cold, on scratch
+clones of 73e002a to 9bf51f2 with one change at a time. The CI run of 9bf51f2 gave the rest.
+
+No-fill on the device layers
+   The kit's NoFillerStack cell draws datatype 23 of Activ and GatPoly as well as of every metal. With all nine
+   over a stage, Magic read the Activ and GatPoly shapes as obstructions and extracted no device under them, so
+   lvs failed on every stage. Only Metal1 to TopMetal2 no-fill is drawn. Activ and GatPoly fill can still land in
+   the open parts of the stages, where it sits below Metal1 and couples the plates to nothing but the substrate.
+
+Resistor bodies folded away
+   On the redrawn stages pex failed (stage4's reduced netlist held 153.3 fF of wiring against the 459.9 fF that
+   Magic found) and every bench refused the netlists. Each of stage4's five replica ballasts is a bent rsil whose
+   body carries about 60 fF to the substrate, and the star-mesh fold of a body that only capacitors touch left
+   about 1 fF of it between IB and GND. A body is not floating metal but the resistor itself, so
+   ``layout/reduce.py`` now reads Magic's .ext record of each resistor and its raw netlist, and splits the
+   body's capacitors half to each end of the resistor. All 74 bodies of the five blocks are split, none is
+   folded, and every block passes pex again.
+
+Emitter returns
+   The returns are now the drawn paths from the cells along the bands to both bars, with 0.3 pH and 7 mohm for
+   the entry into the mesh there. The drawing estimates each band as 0.5 um filaments with their mutual
+   inductance and fails when ``circuits/emitter_return.spice`` differs from the estimate.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Stage
+        - First drawing (pH, mohm)
+        - Drawn bands to both bars (pH, mohm)
+      * - stage1
+        - 3.20, 33
+        - 1.47, 22.4
+      * - stage2
+        - 2.66, 28
+        - 1.55, 21.9
+      * - stage3
+        - 2.80, 29
+        - 1.66, 22.6
+      * - stage4
+        - 2.49, 26
+        - 2.00, 24.7
+
+Replicas beside the cells
+   The drawing prints a point-source estimate of each device's rise from the other gain cells, per mW a cell.
+   The replica units now sit between the cells and read 0.14 to 0.22 K against 0.13 to 0.15 K for the cells, so
+   they run slightly warmer instead of 1 to 2 K cooler. At stage4's design current (50 mA at 1.32 V, 16.5 mW a
+   cell) the difference is 0.2 to 0.8 K. At the npn13G2's 1.15 mV/K near 20 uA that is 0.2 to 0.9 mV of Vbe,
+   which lowers the stage current by at most 3.6% without the ballasts and less with them.
+
+The band moved up on the redrawn stages
+   With the matches of e4fca51, the redrawn stages put S21 at 18.54 to 20.13 dB at tt on code 2, and fast read
+   18.79 to 22.76 dB on code 0 with S11 at -5.87 dB. The old emitter returns on the new stages changed little
+   (fast 19.59 to 23.13 dB on code 2), so the returns are not the cause. The new stages carry far less wiring
+   capacitance: stage4's IN about 13 fF against 60 fF and its OUT about 9 fF against 32 fF, stage1's OUT 5 fF
+   against 33 fF. The old extraction of any one stage in place of the new brought fast's highest S21 to 22.0 to
+   23.0 dB, so every stage shares the shift.
+
+   One factor at a time from tt, with the trim search of the bench:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Condition
+        - Code
+        - 57 GHz
+        - 60 GHz
+        - 66 GHz
+        - S11 (dB)
+      * - tt
+        - 2
+        - 18.54
+        - 20.01
+        - 19.35
+        - -8.63
+      * - process ff
+        - 1
+        - 17.39
+        - 19.02
+        - 18.48
+        - -8.25
+      * - res bcs
+        - 1
+        - 17.96
+        - 19.34
+        - 18.76
+        - -8.99
+      * - cap bcs
+        - 4
+        - 18.40
+        - 20.59
+        - 20.88
+        - -7.45
+      * - hbt bcs
+        - 0
+        - 19.96
+        - 22.11
+        - 21.74
+        - -6.93
+      * - 1.32 V
+        - 2
+        - 18.88
+        - 20.35
+        - 19.71
+        - -8.63
+      * - -20 C
+        - 2
+        - 19.51
+        - 21.00
+        - 20.32
+        - -8.57
+
+   The hbt corner puts fast on its lowest code with 2 dB to spare, and the cap corner tilts the band up. We then
+   changed one thing at a time, at the five corners:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Change
+        - Lowest S21 (dB)
+        - Highest S21 (dB)
+      * - matches of e4fca51
+        - 16.06 at slow
+        - 22.76 at fast
+      * - interstage and output feeds 6% longer
+        - 16.00 at slow
+        - 22.99 at fast (code 0)
+      * - feedback of every stage 0.7 of its rppd length
+        - 15.86 at slow
+        - 22.49 at fast
+      * - both
+        - 15.86 at slow
+        - 21.62 at fast
+      * - feeds 10% longer, feedback 0.6
+        - 16.70 at slow
+        - 21.08 at slow_cold
+      * - feeds 8% longer, feedback 0.57 in stage1 and 0.6 in the others
+        - 16.58 at fast_hot
+        - 20.91 at slow_cold
+
+   On the redrawn blocks the last change put fast on code 2 (the search gave 17.210 dB on code 1 and 18.563 dB
+   on code 2, 0.03 dB nearer 17.9 dB), where fast read 21.70 dB. The trim's steps are 1.1 to 1.6 dB, so a part
+   near a boundary can take either code, and the target decides which corner sits near one. At 17.7 dB fast took
+   code 1, but in the CI run of 9bf51f2 13 of the 30 mismatch samples at slow took code 5, and the model's OP1dB
+   on them fell to 2.55 to 4.10 dBm (2.55 dBm on sample 4), against 3.85 to 5.21 dBm on code 6. At 17.8 dB fast
+   takes code 1 by 0.20 dB (17.231 against 18.575 dB), tt code 3 and slow and slow_cold code 6, and the five
+   corners read 16.58 to 20.95 dB. On code 2 fast reads up to 21.70 dB, inside the 22 dB limit but not 1 dB inside
+   it, and no row judges the runner-up code yet.
+
+Output power on the redrawn stages
+   With every stage's feedback at 0.6 of its length, stage4's 76 ohm cost OP1dB: 3.005 dBm at tt against 3.91 dBm
+   on the first drawing. With stage4 back at 105 ohm and the drivers at 96 ohm, tt read 3.348 dBm and slow_cold
+   2.759 dBm, against 3.29 dBm on the first drawing. These were the attempts on slow_cold, p1db bench:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Change from the drivers at 96 ohm
+        - OP1dB at tt (dBm)
+        - OP1dB at slow_cold (dBm)
+        - Highest S21 at slow_cold (dB)
+      * - none
+        - 3.348
+        - 2.759
+        - 20.95
+      * - output feed 4% longer
+        - 3.337
+        -
+        - 20.96
+      * - output feed 8% longer
+        - 3.326
+        -
+        - 20.96
+      * - third match's feed at its first length
+        - 3.122
+        -
+        - 20.64
+      * - third match's feed 6% longer
+        - 3.491
+        -
+        - 21.14
+      * - third match's feed 12% longer
+        - 3.613
+        -
+        - 21.29
+      * - third match's series line 30% longer
+        -
+        - 2.906
+        - 21.21
+      * - both, feed 6% and series line 30% longer
+        -
+        - 3.005
+        - 21.37
+
+   The old extraction of stage4 alone, with its old return, gave 3.564 dBm at tt, so the new stage4 accounts for
+   about 0.2 dB and the third match's transformation into the output stage's smaller input capacitance for the
+   rest. Every change that lifts OP1dB at slow_cold also lifts S21 there past 21 dB, so op1db_cold stays in
+   ``signoff/pending`` with 2.76 dBm. The output stage's current at cold is the lever left (about 15% below its
+   27 C value on the PTAT core).
+
+Time step too small in the model bench
+   In the CI run of 9bf51f2 the model bench's output-stage run stopped with "Timestep too small" at fast_hot
+   on mismatch sample 7 (at 1.52 ns, on a node of the bias core's trim logic) and in the planted fault's copy at
+   fast_hot (at 5.6 fs, on the output stage's rail). Gear integration gets through such runs on this kit, so the
+   bench repeats a run that stops this way with ``method=gear``, keeps the first log beside it and prints that it
+   did. Gear at 0.5 ps read the tone bench 0.17 dB low (see Measurement), so a repeated run is named in the
+   bench's output.
+
 Copies merged in the extracted netlists
 ---------------------------------------
 
@@ -640,7 +853,8 @@ The CI run of a531835, the first over all corners, missed S21 and the tone gain 
 OP1dB at slow, the first stage alone at fast_hot (mu of 0.972) and the peak Vce at fast_hot. The trim, the
 stabilising networks and the output stage's feed resistor mended those, as the sections above describe. The
 replica ratio still misses its 3% (see Replica ratio) after three attempts, and stays in ``signoff/pending``
-with its best figures. The mismatch samples run on merged MOS fingers, which spread up to twice as wide as drawn
+with its best figures. OP1dB at slow_cold (project row op1db_cold) misses 3 dBm on the redrawn stages after three
+attempts (see Drawn core that can be built). The mismatch samples run on merged MOS fingers, which spread up to twice as wide as drawn
 fingers in strong inversion (see Copies merged in the extracted netlists).
 
 Tools

@@ -359,3 +359,40 @@ def test_extension(order):
     # Past 1 dB at the bottom level: downwards, ending at it
     downwards = model.extension(arranged([1.2, 2.0, 3.1][:count] + [4.0] * (count - 3)))
     assert downwards == pytest.approx([model.STAGE_DBM[0] - spacing * (count - 1 - index) for index in range(count)])
+
+
+class Stop(Exception):
+    pass
+
+
+def test_run_stage_repeats_with_gear_on_a_time_step_too_small(monkeypatch, tmp_path, capsys):
+    decks = []
+
+    def simulate(folder, name, record=True):
+        decks.append((folder / name).read_text())
+        if len(decks) == 1:
+            (folder / "ngspice.log").write_text("run\n")
+            (folder / "ngspice.err").write_text("doAnalyses: TRAN:  Timestep too small; time = 1.52e-09\n")
+            raise MeasurementError("ngspice exited with 1")
+        raise Stop
+
+    monkeypatch.setattr(p1db, "simulate", simulate)
+    with pytest.raises(Stop):
+        model.run_stage(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, 1)
+    assert "method=gear" not in decks[0] and "method=gear" in decks[1]
+    assert (tmp_path / "ngspice_trapezoidal.log").is_file()
+    assert "run again with gear" in capsys.readouterr().err
+
+
+def test_run_stage_other_failures_are_not_repeated(monkeypatch, tmp_path):
+    calls = []
+
+    def simulate(folder, name, record=True):
+        calls.append(name)
+        (folder / "ngspice.err").write_text("Error: no such model\n")
+        raise MeasurementError("ngspice exited with 1")
+
+    monkeypatch.setattr(p1db, "simulate", simulate)
+    with pytest.raises(MeasurementError):
+        model.run_stage(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, 1)
+    assert calls == ["stage.sp"]

@@ -115,16 +115,32 @@ Both plots are drawn by `doc/plots.py` from `signoff sim` runs of the sparam and
 `make layout` draws stage1 to stage4 and bias_core with KLayout from their schematics and the kit's PCells into
 `build/layout`, and `make layout_views` renders the pictures below. Each block has its own configuration in
 `signoff/` (kind analog), where lvs compares the drawing with the schematic, pex takes the reduced extraction
-that the amplifier's benches simulate, and one row is simulated on it. In the CI run of af6cee1 (`bash .ci/run`,
-clean clone, empty HOME) every block signed off, with these figures:
+that the amplifier's benches simulate, and one row is simulated on it.
 
-| Block | Area (um2) | Row | tt | slow | fast | Verdict |
-|---|---|---|---|---|---|---|
-| stage1 | 14,047 | stage current over IB current, 7.7 to 9.5 | 8.301 | 8.000 | 8.621 | SIGNOFF PASS |
-| stage2 | 14,618 | the same, 6.7 to 8.3 | 7.266 | 7.011 | 7.545 | SIGNOFF PASS |
-| stage3 | 15,537 | the same, 7.7 to 9.5 | 8.395 | 7.970 | 8.954 | SIGNOFF PASS |
-| stage4 | 22,623 | the same, 7.7 to 9.5 | 8.392 | 7.948 | 8.994 | SIGNOFF PASS, layout fault caught |
-| bias_core | 248,260 | IB4 at code 3 into 0.85 V, 2.78 to 3.27 mA | 3.000 | 3.111 | 2.923 | SIGNOFF PASS |
+Each stage is drawn in two rows across the block. The upper row holds two gain cells at its ends and the lower row
+the others, with every replica unit between them (beside the third cell in stage1). Each cell's collector rises on
+its own Metal1 to TopMetal1 stack to a TopMetal2 strap, which leaves at the block's right edge as OUT. The emitters
+of each row join on a Metal2 to Metal5 band that runs to E bars at both edges, where the chip's ground mesh lands,
+and `circuits/emitter_return.spice` holds the path from the cells to the bars and into the mesh as the drawing
+estimates it. Metal1 to TopMetal2 no-fill covers every stage and its plates. The npn13G2 PCells' own substrate
+rings are left uncontacted. The substrate is tied by the contacted ptap ring on GND round each block, and in the
+bias core also by the tap strip under every row of devices.
+
+The drawing prints a current table for every block, each net's section at its narrowest against the kit's DC
+limits (Metal1 1 mA/um, Metal2 to Metal5 2 mA/um, 0.4 mA a Via1 to Via4 cut, from its technology LEF), and fails
+when a section is short. Collectors are sized for a slow part on code 7 at 85 C and 1.32 V at saturated drive, IB
+for its code-7 current. The tightest sections, as `make layout` prints them:
+
+| Block | OUT strap at the pin (mA) | Tightest collector section (mA) | IB (mA) | E (mA) | Return (pH, mohm) |
+|---|---|---|---|---|---|
+| stage1 | 25 of 70.4 | 8.33 of 14.8 (a cell's Metal1) | 4.0 of 6.0 (riser and bus) | 8.59 of 34.2 (band) | 1.47, 22.4 |
+| stage2 | 32 of 70.4 | 8.0 of 12.95 (a cell's Metal1) | 5.6 of 6.0 (riser and bus) | 10.58 of 34.2 (band) | 1.55, 21.9 |
+| stage3 | 30 of 70.4 | 7.5 of 14.8 (a cell's Metal1) | 3.8 of 6.0 (riser and bus) | 9.39 of 34.2 (band) | 1.66, 22.6 |
+| stage4 | 50 of 70.4 | 50 of 70.4 (the strap) | 5.4 of 6.0 (riser and bus) | 15.39 of 34.2 (band) | 2.00, 24.7 |
+
+The bias core's output trunks carry IB1 to IB4 at 4.0, 5.6, 3.8 and 5.4 mA against 4.4, 6.2, 4.2 and 6.0 mA, and
+its supply bars 19.8 mA against 22.0 (VCC) and 20.8 mA (GND). Its PTAT pair is a 3 x 3 array with 16 dummies
+round it, so XM2's centroid sits on XM1's.
 
 Every bench of the whole amplifier simulates these extractions (`make extract`, which `make` and `make test` run
 first). `layout/reduce.py` merges the fingers of each MOS device and the parallel capacitors. It also folds the
