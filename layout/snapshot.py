@@ -3,7 +3,7 @@ import os
 import pya
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-WIDTH = 1000
+SIDE = 1000                # pixels along the longer side
 
 
 def snapshot(gds, png):
@@ -12,9 +12,9 @@ def snapshot(gds, png):
     view.load_layer_props(os.path.join(os.environ["KLAYOUT_PATH"], "tech", "sg13g2.lyp"))
     view.max_hier()
     box = view.active_cellview().cell.dbbox().enlarged(2, 2)
-    height = int(WIDTH * box.height() / box.width())
+    scale = SIDE / max(box.width(), box.height())
     view.zoom_box(box)
-    view.save_image(png, WIDTH, height)
+    view.save_image(png, int(box.width() * scale), int(box.height() * scale))
 
 
 if __name__ == "__main__":
