@@ -12,13 +12,13 @@ Rsearch_temp search_temp 0 1meg
 * TRIM SEARCH
 * The code is chosen as at test: at 27 C and 1.2 V, on this run's process
 * and mismatch sample, the code whose lower S21 of 57 and 66 GHz is nearest
-* 17.8 dB. The deck names its rail source VSUP, drives RFIN with ac 1
+* 17.95 dB. The deck names its rail source VSUP, drives RFIN with ac 1
 * behind 50 ohm and loads RFOUT with 50 ohm, so S21 is twice v(rfout). An
 * ac run stands in for sp because ngspice's sp slows down steeply past
 * eight ports. Codes are stepped by alter with no reset between them,
 * because reset would bring back the deck's own temperature.
 .control
-set trim_target = 17.8
+set trim_target = 17.95
 set trim_code = -1
 set trim_error = 1e9
 set trim_low = 0

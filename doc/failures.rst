@@ -559,10 +559,14 @@ The band moved up on the redrawn stages
    on code 2, 0.03 dB nearer 17.9 dB), where fast read 21.70 dB. The trim's steps are 1.1 to 1.6 dB, so a part
    near a boundary can take either code, and the target decides which corner sits near one. At 17.7 dB fast took
    code 1, but in the CI run of 9bf51f2 13 of the 30 mismatch samples at slow took code 5, and the model's OP1dB
-   on them fell to 2.55 to 4.10 dBm (2.55 dBm on sample 4), against 3.85 to 5.21 dBm on code 6. At 17.8 dB fast
-   takes code 1 by 0.20 dB (17.231 against 18.575 dB), tt code 3 and slow and slow_cold code 6, and the five
-   corners read 16.58 to 20.95 dB. On code 2 fast reads up to 21.70 dB, inside the 22 dB limit but not 1 dB inside
-   it, and no row judges the runner-up code yet.
+   on them fell to 2.55 to 4.10 dBm (2.55 dBm on sample 4), against 3.85 to 5.21 dBm on code 6. At 17.8 dB (CI
+   run of 574f0e9) fast took code 1 and the five corners read 16.58 to 20.95 dB, but 8 samples at slow still took
+   code 5 and sample 4 still read 2.55 dBm. Fast's boundary between codes 1 and 2 lies at 17.903 dB and sample 4's
+   between codes 5 and 6 at 17.911 dB, so no target serves both. The target is 17.95 dB, which puts sample 4 on
+   code 6 (3.504 dBm, ``signoff sim`` of the model bench at slow with four samples) and fast and fast_hot on code
+   2, where fast reads 19.92 to 21.72 dB. That is inside the 22 dB limit but only 0.28 dB inside it, against the
+   1 dB that we aim for, and the samples at slow whose boundary lies above 17.95 dB keep code 5 with 3.44 to 4.10
+   dBm. The trim's step and its boundaries are left open.
 
 Output power on the redrawn stages
    With every stage's feedback at 0.6 of its length, stage4's 76 ohm cost OP1dB: 3.005 dBm at tt against 3.91 dBm
