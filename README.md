@@ -16,95 +16,91 @@ RFIN ─ M_IN ─ [S1] ─ M_12 ─ [S2] ─ M_23 ─ [S3] ─ M_34 ─ [S4] ─
 
 ## Results
 
-The table is `spec/table.md` of the CI run of 2026-12-22 (`bash .ci/run` in a clean clone of commit af6cee1, empty
-HOME, 28 min 18 s of wall time on 8 cores), as signoff printed it. Every transistor figure comes from the extracted
-view: the four stages and the bias core as drawn, extracted by Magic and reduced by `layout/reduce.py`, between the
-line models of the matches, the rail and the emitter returns. The model's figures come from the Verilog-A model,
-whose parameters each run takes from block runs on that extracted view at the same corner, code and mismatch
-sample (*Datasheet*, Behavioural model). The verdict was SIGNOFF OPEN: the replica ratio rows are missed after three
-attempts and stand in `signoff/pending`, and every other row is met at every corner and sample where it runs. The
-model's OP1dB at fast (2.82 dBm) misses 3 dBm on a stretch row, which the specification does not bind there. The
-back-offs of the drivers are lower bounds, since none compresses within the sweep. Both planted circuit faults were
-caught (the start-up row, and the model's peak Vce at fast_hot and fast), and the layout fault by lvs in stage4's
+The table is `spec/table.md` of the CI run of d7202de (`bash .ci/run` in a clean clone, empty HOME, 30 min 1.5 s of
+wall time and 11,934 s of user CPU on 8 cores), as signoff printed it. Every transistor figure comes from the
+extracted view: the four stages and the bias core as drawn, extracted by Magic and reduced by `layout/reduce.py`,
+between the line models of the matches, the rail and the emitter returns. The model's figures come from the
+Verilog-A model, whose parameters each run takes from block runs on that extracted view at the same corner, code
+and mismatch sample (*Datasheet*, Behavioural model). The verdict was SIGNOFF OPEN. The replica ratio rows are
+missed after three attempts, and OP1dB at slow_cold (2.76 dBm, project row op1db_cold) is missed on the redrawn
+stages after three attempts. Both stand in `signoff/pending`, and every other row is met at every corner and sample
+where it runs. The model's OP1dB at slow_cold (2.89 dBm) misses 3 dBm on a stretch row, which the specification does
+not bind there. The back-offs of the drivers are lower bounds, since none compresses within the sweep. Both planted
+circuit faults were caught (the start-up row, and the model's peak Vce), and the layout fault by lvs in stage4's
 configuration.
 
-Every bench found code 3 at tt, 6 at slow and slow_cold and 1 at fast and fast_hot. Fast parts sit near the
-boundary between codes 1 and 2: in the search code 1 gives 17.294 dB at the lower band edge and code 2 18.509 dB,
-0.003 dB further from 17.9 dB. In scratch decks fast on code 2 reads at most 21.69 dB from 57 to 66 GHz (failure
-notes, The band tilted by the cap corner at fast). The 30 mismatch samples of the sparam bench at tt took code 3
-(26 samples) or 4 (4 samples).
-
-The model agrees with the six-level transistor P1dB within 0.22 dB at tt (4.14 against 3.91 dBm) and 0.48 dB at
-slow (5.12 against 4.64 dBm), and its peak Vce at P1dB drive reads 4 mV above the transistors' at both.
-
-In that run the p1db bench also ran at fast_hot, with codes 0 and 1 beside the found code. That sweep now runs as
-the breakdown bench, which holds the rows on the transistors' peak Vce at fast_hot and on its own trim search. The
-table below gives those figures from the p1db bench of that run.
+Every bench found code 3 at tt, 6 at slow and slow_cold and 2 at fast and fast_hot. The trim target of 17.95 dB
+keeps slow's mismatch samples off code 5, where the model's OP1dB fell to 2.55 dBm, and puts fast on code 2, where
+S21 reaches 21.72 dB, 0.28 dB inside its limit (failure notes, Drawn core that can be built). The CPU time grew
+from the 10,900 s of ea01848, since resistors, MIM capacitors and npn13G2 now stay as separate copies.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| S21, lowest from 57 to 66 GHz | at least 15 | 16.248 | dB | slow | 16.248 | 18.48 | met on the extracted view |
-| S21, highest from 57 to 66 GHz | at most 22 | 20.962 | dB | slow_cold | 18.835 | 20.962 | met on the extracted view |
-| S11, highest from 57 to 66 GHz | at most -6 | -8.5844 | dB | fast | -12.53 | -8.5844 | met on the extracted view |
-| Stability factor mu, lowest from 1 to 120 GHz | at least 1 | 1.0018 |  | tt | 1.0018 | 1.0018 | met on the extracted view |
-| S21, lowest from 57 to 66 GHz, mismatch samples | at least 15 | 17.256 | dB | tt sample 29 | 17.256 | 18.557 | met on the extracted view |
-| S21, highest from 57 to 66 GHz, mismatch samples | at most 22 | 20.093 | dB | tt sample 6 | 18.475 | 20.093 | met on the extracted view |
-| Gain of a -30 dBm 60 GHz tone, transient, bias core live, typical | at least 15, at most 22 | 18.887 | dB | tt | 18.887 | 18.887 | met on the extracted view |
-| Gain of a -30 dBm 60 GHz tone, transient, bias core live | at least 15, at most 22 | 20.626 | dB | slow_cold | 18.507 | 20.626 | met on the extracted view |
-| Output P1dB at 60 GHz, transistors | at least 3 | 3.9144 | dBm | tt | 3.9144 | 4.638 | met on the extracted view |
-| Saturated output power at 60 GHz, transistors | at least 5 | 8.9278 | dBm | tt | 8.9278 | 8.9278 | met on the extracted view (stretch) |
-| Peak power-added efficiency at 60 GHz, transistors | at least 4 | 6.5221 | % | tt | 6.5221 | 6.5221 | met on the extracted view (stretch) |
-| Output-stage peak Vce at P1dB drive, on the model | at most 1.6 | 1.4787 | V | fast_hot | 1.1457 | 1.4787 | met on the model |
-| Output P1dB at 60 GHz, on the model | at least 3 | 2.8152 | dBm | fast | 2.8152 | 5.1205 | missed on the model (stretch) |
-| Model OP1dB against the transistors, magnitude of the difference | at most 1 | 0.4824 | dB | slow | 0.2223 | 0.4824 | met on the model |
-| Output-stage peak Vce at P1dB drive, on the model, mismatch samples at the breakdown corner | at most 1.6 | 1.501 | V | fast_hot sample 6 | 1.4618 | 1.501 | met on the model |
-| Output P1dB at 60 GHz, on the model, mismatch samples at slow | at least 3 | 4.2022 | dBm | slow sample 20 | 4.2022 | 5.6484 | met on the model |
-| Bias core to 95% of its final current, from the start of a 100 ns supply ramp | at most 1 | 0.71501 | us | slow_cold | 0.49072 | 0.71501 | met on the extracted view |
-| DC power from the rail at idle, transient | at most 125 | 78.786 | mW | tt | 78.786 | 78.786 | met on the extracted view |
-| First stage alone between bias tees, lowest mu from 1 to 120 GHz | at least 1 | 1.1165 |  | fast | 1.1165 | 1.1507 | met on the extracted view |
-| Second stage alone between bias tees, lowest mu from 1 to 120 GHz | at least 1 | 1.0919 |  | fast | 1.0919 | 1.1298 | met on the extracted view |
-| Third stage alone between bias tees, lowest mu from 1 to 120 GHz | at least 1 | 1.0927 |  | fast_hot | 1.0927 | 1.1228 | met on the extracted view |
-| Output stage alone between bias tees, lowest mu from 1 to 120 GHz | at least 1 | 1.0775 |  | fast_hot | 1.0775 | 1.1033 | met on the extracted view |
-| First stage's collector current over its mirror current, change from the typical ratio | at least -3, at most 3 | -4.512 | % | slow | -4.512 | 3.261 | missed on the extracted view |
-| Second stage's collector current over its mirror current, change from the typical ratio | at least -3, at most 3 | -4.368 | % | slow | -4.368 | 3.29 | missed on the extracted view |
-| Third stage's collector current over its mirror current, change from the typical ratio | at least -3, at most 3 | 5.948 | % | fast | -5.051 | 5.948 | missed on the extracted view |
-| Output stage's collector current over its mirror current, change from the typical ratio | at least -3, at most 3 | 6.206 | % | fast | -5.46 | 6.206 | missed on the extracted view |
-| Swing 4 to 5 ns after a current kick into the rail or a collector, over the swing of the first nanosecond | at most 0.1 | 0.00018373 |  | fast_hot | 6.1613e-05 | 0.00018373 | met on the extracted view |
-| Rail current within 5% of its operating point, from the start of a 100 us supply ramp | at most 101 | 93.374 | us | slow | 81.98 | 93.374 | met on the extracted view |
-| Lowest source-drain voltage of the bias core's output mirrors | at least 0.12 | 0.15592 | V | slow_cold | 0.15592 | 0.50238 | met on the extracted view |
-| Supply the bias core's branch needs: PMOS diode, two cascode levels at 4 kT/q each, and the wide device's drain | at most 0.95 | 0.9285 | V | slow_cold | 0.73548 | 0.9285 | met on the extracted view |
-| Start-up device's gate-source voltage in the operating point, the higher of codes 0 and 7 | at most -0.1 | -0.21252 | V | fast | -0.30568 | -0.21252 | met on the extracted view |
-| Start-up device's gate-source voltage in the operating point, the higher of codes 0 and 7, at 85 C | at most -0.1 | -0.15387 | V | fast_hot | -0.15387 | -0.15387 | met on the extracted view |
-| First stage's distance from its own 1 dB compression at the chain's P1dB | at least 3 | 6.8657 | dB | tt | 6.8657 | 7.7473 | met on the extracted view |
-| Second stage's distance from its own 1 dB compression at the chain's P1dB | at least 3 | 7.0173 | dB | tt | 7.0173 | 7.5746 | met on the extracted view |
-| Third stage's distance from its own 1 dB compression at the chain's P1dB | at least 3 | 6.4404 | dB | tt | 6.4404 | 6.9066 | met on the extracted view |
-| Output-stage peak Vce at P1dB drive, transistors | at most 1.6 | 1.4904 | V | fast_hot | 1.1414 | 1.4904 | met on the extracted view |
-| Output P1dB at 60 GHz, transistors, slow process at -20 C and 1.08 V | at least 3 | 3.2901 | dBm | slow_cold | 3.2901 | 3.2901 | met on the extracted view |
-| Output-stage peak Vce at P1dB drive, transistors, on trim code 0 | at most 1.6 | 1.493 | V | fast_hot | 1.493 | 1.493 | met on the extracted view |
-| Output-stage peak Vce at P1dB drive, transistors, on trim code 1 | at most 1.6 | 1.4904 | V | fast_hot | 1.4904 | 1.4904 | met on the extracted view |
-| Sum of the three drivers' gain drops at the chain's P1dB drive | at most 0.333 | 0.0693 | dB | slow | -0.002 | 0.0693 | met on the extracted view |
-| Temperature of the sparam bench's trim search | at least 27, at most 27 | 27 | C | tt | 27 | 27 | met on the extracted view |
-| Supply of the sparam bench's trim search | at least 1.2, at most 1.2 | 1.2 | V | tt | 1.2 | 1.2 | met on the extracted view |
-| Temperature of the tone bench's trim search | at least 27, at most 27 | 27 | C | tt | 27 | 27 | met on the extracted view |
-| Supply of the tone bench's trim search | at least 1.2, at most 1.2 | 1.2 | V | tt | 1.2 | 1.2 | met on the extracted view |
-| Temperature of the kick bench's trim search | at least 27, at most 27 | 27 | C | tt | 27 | 27 | met on the extracted view |
-| Supply of the kick bench's trim search | at least 1.2, at most 1.2 | 1.2 | V | tt | 1.2 | 1.2 | met on the extracted view |
-| Temperature of the startup bench's trim search | at least 27, at most 27 | 27 | C | tt | 27 | 27 | met on the extracted view |
-| Supply of the startup bench's trim search | at least 1.2, at most 1.2 | 1.2 | V | tt | 1.2 | 1.2 | met on the extracted view |
-| Temperature of the startup_slow bench's trim search | at least 27, at most 27 | 27 | C | tt | 27 | 27 | met on the extracted view |
-| Supply of the startup_slow bench's trim search | at least 1.2, at most 1.2 | 1.2 | V | tt | 1.2 | 1.2 | met on the extracted view |
-| Temperature of the stage_mu bench's trim search | at least 27, at most 27 | 27 | C | tt | 27 | 27 | met on the extracted view |
-| Supply of the stage_mu bench's trim search | at least 1.2, at most 1.2 | 1.2 | V | tt | 1.2 | 1.2 | met on the extracted view |
-| Temperature of the dc bench's trim search | at least 27, at most 27 | 27 | C | tt | 27 | 27 | met on the extracted view |
-| Supply of the dc bench's trim search | at least 1.2, at most 1.2 | 1.2 | V | tt | 1.2 | 1.2 | met on the extracted view |
-| Temperature of the supply bench's trim search | at least 27, at most 27 | 27 | C | tt | 27 | 27 | met on the extracted view |
-| Supply of the supply bench's trim search | at least 1.2, at most 1.2 | 1.2 | V | tt | 1.2 | 1.2 | met on the extracted view |
-| Temperature of the p1db bench's trim search | at least 27, at most 27 | 27 | C | tt | 27 | 27 | met on the extracted view |
-| Supply of the p1db bench's trim search | at least 1.2, at most 1.2 | 1.2 | V | tt | 1.2 | 1.2 | met on the extracted view |
-| Largest change of S21 from 57 to 66 GHz with 10 pH more in every rail segment | at most 0.5 | 0.0576 | dB | fast | 0.0115 | 0.0576 | met on the extracted view |
-| Largest change of a bias core output from its 1.2 V value, 1.08 to 1.32 V | at most 3 | 1.2781 | % | slow | 0.67707 | 1.2781 | met on the extracted view |
+| S21, lowest from 57 to 66 GHz | at least 15 | 16.792 | dB | slow | 16.792 | 19.921 | met |
+| S21, highest from 57 to 66 GHz | at most 22 | 21.724 | dB | fast | 18.552 | 21.724 | met |
+| S11, highest from 57 to 66 GHz | at most -6 | -8.2357 | dB | fast | -13.205 | -8.2357 | met |
+| Stability factor mu, lowest from 1 to 120 GHz | at least 1 | 1.0018 |  | tt | 1.0018 | 1.0018 | met |
+| S21, lowest from 57 to 66 GHz, mismatch samples | at least 15 | 17.192 | dB | tt sample 19 | 17.192 | 18.742 | met |
+| S21, highest from 57 to 66 GHz, mismatch samples | at most 22 | 19.549 | dB | tt sample 24 | 18.102 | 19.549 | met |
+| Gain of a -30 dBm 60 GHz tone, transient, bias core live, typical | at least 15, at most 22 | 18.51 | dB | tt | 18.51 | 18.51 | met |
+| Gain of a -30 dBm 60 GHz tone, transient, bias core live | at least 15, at most 22 | 21.326 | dB | fast | 18.416 | 21.326 | met |
+| Output P1dB at 60 GHz, transistors | at least 3 | 3.3432 | dBm | tt | 3.3432 | 4.1166 | met |
+| Saturated output power at 60 GHz, transistors | at least 5 | 8.1083 | dBm | tt | 8.1083 | 8.1083 | met (stretch) |
+| Peak power-added efficiency at 60 GHz, transistors | at least 4 | 5.5415 | % | tt | 5.5415 | 5.5415 | met (stretch) |
+| Output-stage peak Vce at P1dB drive, on the model | at most 1.6 | 1.482 | V | fast_hot | 1.1342 | 1.482 | met |
+| Output P1dB at 60 GHz, on the model | at least 3 | 2.888 | dBm | slow_cold | 2.888 | 5.16 | missed (stretch) |
+| Model OP1dB against the transistors, magnitude of the difference | at most 1 | 0.4874 | dB | slow | 0.1849 | 0.4874 | met |
+| Output-stage peak Vce at P1dB drive, on the model, mismatch samples at the breakdown corner | at most 1.6 | 1.5065 | V | fast_hot sample 16 | 1.4493 | 1.5065 | met |
+| Output P1dB at 60 GHz, on the model, mismatch samples at slow | at least 3 | 3.4381 | dBm | slow sample 15 | 3.4381 | 5.2127 | met |
+| Bias core to 95% of its final current, from the start of a 100 ns supply ramp | at most 1 | 0.71948 | us | slow_cold | 0.49544 | 0.71948 | met |
+| DC power from the rail at idle, transient | at most 125 | 78.787 | mW | tt | 78.787 | 78.787 | met |
+| First stage alone between bias tees, lowest mu from 1 to 120 GHz | at least 1 | 1.1573 |  | fast | 1.1573 | 1.1842 | met |
+| Second stage alone between bias tees, lowest mu from 1 to 120 GHz | at least 1 | 1.1163 |  | fast | 1.1163 | 1.1408 | met |
+| Third stage alone between bias tees, lowest mu from 1 to 120 GHz | at least 1 | 1.0606 |  | fast_hot | 1.0606 | 1.1229 | met |
+| Output stage alone between bias tees, lowest mu from 1 to 120 GHz | at least 1 | 1.0705 |  | fast_hot | 1.0705 | 1.0967 | met |
+| First stage's collector current over its mirror current, change from the typical ratio | at least -3, at most 3 | -4.511 | % | slow | -4.511 | 3.449 | missed |
+| Second stage's collector current over its mirror current, change from the typical ratio | at least -3, at most 3 | -4.367 | % | slow | -4.367 | 3.44 | missed |
+| Third stage's collector current over its mirror current, change from the typical ratio | at least -3, at most 3 | 6.246 | % | fast | -5.05 | 6.246 | missed |
+| Output stage's collector current over its mirror current, change from the typical ratio | at least -3, at most 3 | 6.666 | % | fast | -5.46 | 6.666 | missed |
+| Swing 4 to 5 ns after a current kick into the rail or a collector, over the swing of the first nanosecond | at most 0.1 | 0.00035474 |  | fast | 5.9637e-05 | 0.00035474 | met |
+| Rail current within 5% of its operating point, from the start of a 100 us supply ramp | at most 101 | 93.352 | us | slow | 81.965 | 93.352 | met |
+| Lowest source-drain voltage of the bias core's output mirrors | at least 0.12 | 0.15595 | V | slow_cold | 0.15595 | 0.4953 | met |
+| Supply the bias core's branch needs: PMOS diode, two cascode levels at 4 kT/q each, and the wide device's drain | at most 0.95 | 0.9285 | V | slow_cold | 0.73547 | 0.9285 | met |
+| Start-up device's gate-source voltage in the operating point, the higher of codes 0 and 7 | at most -0.1 | -0.21252 | V | fast | -0.30568 | -0.21252 | met |
+| Start-up device's gate-source voltage in the operating point, the higher of codes 0 and 7, at 85 C | at most -0.1 | -0.15387 | V | fast_hot | -0.15387 | -0.15387 | met |
+| First stage's distance from its own 1 dB compression at the chain's P1dB | at least 3 | 6.772 | dB | tt | 6.772 | 7.7014 | met |
+| Second stage's distance from its own 1 dB compression at the chain's P1dB | at least 3 | 6.8111 | dB | tt | 6.8111 | 7.4701 | met |
+| Third stage's distance from its own 1 dB compression at the chain's P1dB | at least 3 | 6.1617 | dB | tt | 6.1617 | 6.4035 | met |
+| Output-stage peak Vce at P1dB drive, transistors | at most 1.6 | 1.2924 | V | tt | 1.1321 | 1.2924 | met |
+| Output-stage peak Vce at P1dB drive, transistors, at the breakdown corner | at most 1.6 | 1.4907 | V | fast_hot | 1.4907 | 1.4907 | met |
+| Output P1dB at 60 GHz, transistors, slow process at -20 C and 1.08 V | at least 3 | 2.7592 | dBm | slow_cold | 2.7592 | 2.7592 | missed |
+| Output-stage peak Vce at P1dB drive, transistors, on trim code 0 | at most 1.6 | 1.4839 | V | fast_hot | 1.4839 | 1.4839 | met |
+| Output-stage peak Vce at P1dB drive, transistors, on trim code 1 | at most 1.6 | 1.4811 | V | fast_hot | 1.4811 | 1.4811 | met |
+| Sum of the three drivers' gain drops at the chain's P1dB drive | at most 0.333 | 0.1244 | dB | slow | 0.0787 | 0.1244 | met |
+| Temperature of the sparam bench's trim search | at least 27, at most 27 | 27 | C | tt | 27 | 27 | met |
+| Supply of the sparam bench's trim search | at least 1.2, at most 1.2 | 1.2 | V | tt | 1.2 | 1.2 | met |
+| Temperature of the tone bench's trim search | at least 27, at most 27 | 27 | C | tt | 27 | 27 | met |
+| Supply of the tone bench's trim search | at least 1.2, at most 1.2 | 1.2 | V | tt | 1.2 | 1.2 | met |
+| Temperature of the kick bench's trim search | at least 27, at most 27 | 27 | C | tt | 27 | 27 | met |
+| Supply of the kick bench's trim search | at least 1.2, at most 1.2 | 1.2 | V | tt | 1.2 | 1.2 | met |
+| Temperature of the startup bench's trim search | at least 27, at most 27 | 27 | C | tt | 27 | 27 | met |
+| Supply of the startup bench's trim search | at least 1.2, at most 1.2 | 1.2 | V | tt | 1.2 | 1.2 | met |
+| Temperature of the startup_slow bench's trim search | at least 27, at most 27 | 27 | C | tt | 27 | 27 | met |
+| Supply of the startup_slow bench's trim search | at least 1.2, at most 1.2 | 1.2 | V | tt | 1.2 | 1.2 | met |
+| Temperature of the stage_mu bench's trim search | at least 27, at most 27 | 27 | C | tt | 27 | 27 | met |
+| Supply of the stage_mu bench's trim search | at least 1.2, at most 1.2 | 1.2 | V | tt | 1.2 | 1.2 | met |
+| Temperature of the dc bench's trim search | at least 27, at most 27 | 27 | C | tt | 27 | 27 | met |
+| Supply of the dc bench's trim search | at least 1.2, at most 1.2 | 1.2 | V | tt | 1.2 | 1.2 | met |
+| Temperature of the supply bench's trim search | at least 27, at most 27 | 27 | C | tt | 27 | 27 | met |
+| Supply of the supply bench's trim search | at least 1.2, at most 1.2 | 1.2 | V | tt | 1.2 | 1.2 | met |
+| Temperature of the p1db bench's trim search | at least 27, at most 27 | 27 | C | tt | 27 | 27 | met |
+| Temperature of the breakdown bench's trim search | at least 27, at most 27 | 27 | C | fast_hot | 27 | 27 | met |
+| Supply of the p1db bench's trim search | at least 1.2, at most 1.2 | 1.2 | V | tt | 1.2 | 1.2 | met |
+| Supply of the breakdown bench's trim search | at least 1.2, at most 1.2 | 1.2 | V | fast_hot | 1.2 | 1.2 | met |
+| Largest change of S21 from 57 to 66 GHz with 10 pH more in every rail segment | at most 0.5 | 0.045 | dB | fast | 0.0093 | 0.045 | met |
+| Largest change of a bias core output from its 1.2 V value, 1.08 to 1.32 V | at most 3 | 1.2769 | % | slow | 0.67948 | 1.2769 | met |
 
-Both plots are drawn by `doc/plots.py` from `signoff sim` runs of the sparam and p1db benches at tt on commit 069370d, the extracted view, which printed the same figures as its CI run at tt (S21 17.529 to 18.913 dB, OP1dB 3.9143 dBm).
+Both plots are drawn by `doc/plots.py` (`make plots`) from the runs of `make` in a clean clone of d7202de, the extracted view, which printed the same figures at tt as the CI run of that commit (S21 17.807 to 18.552 dB, OP1dB 3.3432 dBm).
 
 ![S-parameters at tt](doc/sparam_tt.png)
 
@@ -126,6 +122,16 @@ estimates it. Metal1 to TopMetal2 no-fill covers every stage and its plates. The
 rings are left uncontacted. The substrate is tied by the contacted ptap ring on GND round each block, and in the
 bias core also by the tap strip under every row of devices.
 
+In the CI run of d7202de every block signed off, with these figures:
+
+| Block | Area (um2) | Row | tt | slow | fast | Verdict |
+|---|---|---|---|---|---|---|
+| stage1 | 13,144 | stage current over IB current, 7.7 to 9.5 | 8.301 | 8.000 | 8.621 | SIGNOFF PASS |
+| stage2 | 17,244 | the same, 6.7 to 8.3 | 7.266 | 7.011 | 7.545 | SIGNOFF PASS |
+| stage3 | 19,245 | the same, 7.7 to 9.5 | 8.395 | 7.970 | 8.954 | SIGNOFF PASS |
+| stage4 | 23,992 | the same, 7.7 to 9.5 | 8.392 | 7.948 | 8.994 | SIGNOFF PASS, layout fault caught |
+| bias_core | 250,310 | IB4 at code 3 into 0.85 V, 2.78 to 3.27 mA | 3.000 | 3.111 | 2.923 | SIGNOFF PASS |
+
 The drawing prints a current table for every block, each net's section at its narrowest against the kit's DC
 limits (Metal1 1 mA/um, Metal2 to Metal5 2 mA/um, 0.4 mA a Via1 to Via4 cut, from its technology LEF), and fails
 when a section is short. Collectors are sized for a slow part on code 7 at 85 C and 1.32 V at saturated drive, IB
@@ -143,14 +149,14 @@ its supply bars 19.8 mA against 22.0 (VCC) and 20.8 mA (GND). Its PTAT pair is a
 round it, so XM2's centroid sits on XM1's.
 
 Every bench of the whole amplifier simulates these extractions (`make extract`, which `make` and `make test` run
-first). `layout/reduce.py` merges the fingers of each MOS device and the parallel capacitors. It also folds the
-body of each rppd and rsil, which Magic writes as a net of its own that only capacitors touch, into its
-neighbours. That is exact and cut the CPU time of a p1db level by 57% (failure notes, Floating nets that held the
-time step down). Resistors, MIM capacitors and npn13G2 stay as drawn, so each copy keeps its own mismatch draw.
-Merged MOS fingers spread up to twice as wide under mismatch as separate ones in strong inversion (failure notes,
-Copies merged in the extracted netlists). The extracted stages first cost about 3 dB of S21 on every code, mostly
-through their base and feedback-plate capacitance; the matches were set again on them (failure notes, Drawn blocks
-in the amplifier).
+first). `layout/reduce.py` merges the fingers of each MOS device and the parallel capacitors. Magic writes the body
+of each rppd and rsil as a net of its own that only capacitors touch, and its 1e15 ohm tie held ngspice's time step
+down (failure notes, Floating nets that held the time step down). `layout/reduce.py` removes each such net and
+splits its capacitors half to each end of its resistor, whose ends it names from Magic's .ext record (failure
+notes, Drawn core that can be built). Resistors, MIM capacitors and npn13G2 stay as drawn, so each copy keeps its
+own mismatch draw. Merged MOS fingers spread up to twice as wide under mismatch as separate ones in strong inversion (failure notes,
+Copies merged in the extracted netlists). The matches were set again on the redrawn stages, which carry far less
+wiring capacitance than the first drawing (failure notes, Drawn core that can be built).
 
 ![stage4](doc/stage4_layout.png)
 
