@@ -31,8 +31,8 @@ configuration.
 
 Every bench found code 3 at tt, 6 at slow and slow_cold and 2 at fast and fast_hot. The trim target of 17.95 dB
 keeps slow's mismatch samples off code 5, where the model's OP1dB fell to 2.55 dBm, and puts fast on code 2, where
-S21 reaches 21.72 dB, 0.28 dB inside its limit (failure notes, Drawn core that can be built). The CPU time grew
-from the 10,900 s of ea01848, since resistors, MIM capacitors and npn13G2 now stay as separate copies.
+S21 reaches 21.72 dB, 0.28 dB inside its limit (failure notes, Drawn core that can be built). The CI run of 4d22e5f,
+which changed only documents, printed the same table in 25 min 42 s of wall time and 10,130 s of user CPU.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
