@@ -241,9 +241,11 @@ def run_stage(folder, header, netlist, root, code, levels_dbm=STAGE_DBM):
         # repeated with gear and the change is printed.
         if not stepped_out(folder):
             raise
+        options = f".options reltol={p1db.RELTOL:g}"
+        if deck.count(options) != 1:
+            raise
         (folder / "ngspice.log").replace(folder / "ngspice_trapezoidal.log")
-        (folder / "stage.sp").write_text(deck.replace(f".options reltol={p1db.RELTOL:g}",
-                                                      f".options reltol={p1db.RELTOL:g} method=gear"))
+        (folder / "stage.sp").write_text(deck.replace(options, f"{options} method=gear"))
         print(f"model: {folder}: time step too small with the trapezoidal rule, run again with gear",
               file=sys.stderr)
         text = p1db.simulate(folder, "stage.sp")
