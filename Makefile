@@ -7,7 +7,7 @@ BLOCK_CONFIGS := $(filter-out signoff/copper_band%,$(wildcard signoff/*.toml))
 
 # Benches with a row at tt, and those whose rows are all at other corners
 TYPICAL_BENCHES := sparam tone stage_mu kick startup startup_slow dc supply p1db model agreement
-OTHER_BENCHES := breakdown
+OTHER_BENCHES := breakdown held
 
 .PHONY: all test venv plots crossings crossings_rfcmim layout layout_views extract model records touchstone datasheet_table
 
@@ -18,7 +18,7 @@ all: $(VENV)/.done extract model
 	@for bench in $(TYPICAL_BENCHES); do \
 		signoff sim signoff/copper_band.toml $$bench --corner tt --samples 0 || exit 1; \
 	done
-	@echo "Not run at tt: the mismatch rows and the bench $(OTHER_BENCHES), whose rows are judged at other corners; make test runs them."
+	@echo "Not run at tt: the mismatch rows and the benches $(OTHER_BENCHES), whose rows are judged at other corners; make test runs them."
 
 # UNIT TESTS AND SIGN-OFF
 # The drawn blocks' configurations run beside the amplifier's, which sets the

@@ -60,6 +60,11 @@ HIGH_CORNERS = ("tt", "slow")
 # sets the output P1dB and its current changes little between neighbouring codes.
 LOW_CODES = (0, 1)
 
+# A held code (--held-code) is swept in place of the found one, and its levels are judged only from 8 ns on. Its
+# row has a margin of tenths of a dB, and the cells' temperature (time constant near 10 ns) still moves a level
+# after three 1 ns windows first agree at 4 to 5 ns.
+HELD_EARLIEST = 8e-9
+
 # At most this many ngspice processes run at once, each on one thread
 JOBS = int(os.environ.get("P1DB_JOBS", "8"))
 
@@ -145,9 +150,10 @@ def search_deck(header, netlist, root):
     return "\n".join(lines) + "\n"
 
 
-def deck(level_dbm, header, netlist, root, code, windows=None):
-    """One level's deck. Without windows it runs one window at a time until three agree or LIMIT is reached;
-    with windows it writes a short record of v(rfout) alone, which is not judged as settled."""
+def deck(level_dbm, header, netlist, root, code, windows=None, earliest=0.0):
+    """One level's deck. Without windows it runs one window at a time until three agree, among those that end at or
+    after earliest, or LIMIT is reached; with windows it writes a short record of v(rfout) alone, which is not
+    judged as settled."""
     amplitude = np.sqrt(8 * SOURCE_OHM * 1e-3 * 10 ** (level_dbm / 10))  # open-circuit peak for this available power
     bits = trim_bits(code)
     lines = [f"* copper-band p1db at {level_dbm:+.2f} dBm available, {FREQUENCY / 1e9:g} GHz, trim code {code}"]
@@ -215,7 +221,7 @@ def deck(level_dbm, header, netlist, root, code, windows=None):
         "  meas tran projection_q integ quadrature from=$&window_start to=$&window_stop",
         "  meas tran peak max v(xdut.c4) from=$&window_start to=$&window_stop",
         "  let amplitude = 2*sqrt(projection_i^2 + projection_q^2)/span",
-        f"  if k > {AGREEING - 1}",
+        f"  if k >= {first_judged(earliest)}",
         "    let step_db = abs(20*log10(amplitude/amplitude_1))",
         "    let reach_db = abs(20*log10(amplitude/amplitude_2))",
         "    let before_db = abs(20*log10(amplitude_1/amplitude_2))",
@@ -250,6 +256,11 @@ def deck(level_dbm, header, netlist, root, code, windows=None):
         ".end",
     ]
     return "\n".join(lines) + "\n"
+
+
+def first_judged(earliest):
+    """Number of the first window whose group of agreeing windows is judged, counting from one."""
+    return max(AGREEING, math.ceil(earliest / WINDOW - 1e-9))
 
 
 # RUNS
@@ -331,11 +342,12 @@ def early_window():
     return (COARSE_WINDOWS - 1) * WINDOW, COARSE_WINDOWS * WINDOW
 
 
-def measure(folder, drive_dbm, vdd, text):
+def measure(folder, drive_dbm, vdd, text, earliest=0.0):
     """One level's figures over its settled window, as judged on the written record."""
     record = _read(folder, PROBES)
     time = record["time"]
-    settled = settle(time, record["v(rfout)"], record["v(xdut.c4)"], FREQUENCY, WINDOW, TOLERANCE_DB, TOLERANCE_V, LIMIT)
+    settled = settle(time, record["v(rfout)"], record["v(xdut.c4)"], FREQUENCY, WINDOW, TOLERANCE_DB, TOLERANCE_V, LIMIT,
+                     earliest)
 
     def tone(name, start=settled.start, stop=settled.stop):
         return fundamental(time, record[name], FREQUENCY, start, stop)
@@ -367,11 +379,11 @@ def measure_coarse(folder, drive_dbm, text):
     return Coarse(drive_dbm, _dbv(output.amplitude), cpu_seconds(text))
 
 
-def run_level(folder, drive_dbm, code, vdd, header, netlist, root):
+def run_level(folder, drive_dbm, code, vdd, header, netlist, root, earliest=0.0):
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "level.sp").write_text(deck(drive_dbm, header, netlist, root, code))
+    (folder / "level.sp").write_text(deck(drive_dbm, header, netlist, root, code, earliest=earliest))
     (folder / "record.txt").unlink(missing_ok=True)
-    return measure(folder, drive_dbm, vdd, simulate(folder, "level.sp"))
+    return measure(folder, drive_dbm, vdd, simulate(folder, "level.sp"), earliest)
 
 
 def run_coarse(folder, drive_dbm, code, header, netlist, root):
@@ -577,9 +589,11 @@ def report(levels, prefix):
               f"{level.settled_ns:.0f} ns, cpu {level.cpu_s:.1f} s", file=sys.stderr)
 
 
-def sweeps(pool, bench, codes, vdd, header, netlist, root, high):
+def sweeps(pool, bench, codes, vdd, header, netlist, root, high, earliest=0.0):
     """Levels of every code. The first code gets a coarse pass; the others take its estimate of input P1dB, moved
-    by their difference of small-signal gain. Only the first code gets the high level, and only if high is set."""
+    by their difference of small-signal gain. Only the first code gets the high level, and only if high is set.
+    Every level above the small-signal one is judged from earliest on. The small-signal level adds no heat to the
+    cells, so it is judged from the start."""
     first, others = codes[0], codes[1:]
 
     # SMALL SIGNAL AND COARSE PASS
@@ -610,7 +624,7 @@ def sweeps(pool, bench, codes, vdd, header, netlist, root, high):
         fine, top = placement(estimates[code], high=high and code == first)
         jobs[code] = [(f"code {code} level {drive:+.2f} dBm",
                        pool.submit(run_level, bench / f"code_{code}" / f"level_{index}", drive, code, vdd, header,
-                                   netlist, root))
+                                   netlist, root, earliest))
                       for index, drive in enumerate((*fine, *top), start=1)]
     found = {}
     for code in codes:
@@ -628,21 +642,29 @@ def _environment(name):
     return value
 
 
-def swept_codes(found, low_codes):
-    """The found code first, then the low codes it is not, when they are asked for."""
+def swept_codes(found, low_codes, held=None):
+    """The held code alone when there is one, or else the found code first, then the low codes it is not when they
+    are asked for."""
+    if held is not None:
+        return [held]
     return [found] + ([code for code in LOW_CODES if code != found] if low_codes else [])
 
 
 def arguments(argv):
     parser = argparse.ArgumentParser(prog="python3 -m copperband.p1db",
                                      description="Transistor P1dB of the whole amplifier on its trim code")
-    parser.add_argument("--low-codes", action="store_true",
-                        help=f"also sweep codes {' and '.join(map(str, LOW_CODES))} and print their peak Vce")
+    codes = parser.add_mutually_exclusive_group()
+    codes.add_argument("--low-codes", action="store_true",
+                       help=f"also sweep codes {' and '.join(map(str, LOW_CODES))} and print their peak Vce")
+    codes.add_argument("--held-code", type=int, choices=range(8), metavar="CODE",
+                       help="sweep this code alone in place of the found one, each level judged from "
+                            f"{HELD_EARLIEST * 1e9:g} ns on")
     return parser.parse_args(argv)
 
 
 def main(argv=()):
-    low_codes = arguments(argv).low_codes
+    options = arguments(argv)
+    low_codes, held = options.low_codes, options.held_code
     try:
         vdd = float(_environment("SIGNOFF_VDD"))
         header = Path(_environment("SIGNOFF_HEADER")).resolve()
@@ -659,18 +681,20 @@ def main(argv=()):
         search = run_search(bench / "search", header, netlist, root)
         print(f"trim search: code {search.code}, {search.s21_low_db:.3f} dB at {search.temp_c:g} C and "
               f"{search.vdd_v:g} V, cpu {search.cpu_s:.1f} s", file=sys.stderr)
-        codes = swept_codes(search.code, low_codes)
+        codes = swept_codes(search.code, low_codes, held)
 
         # LEVELS, SIDE BY SIDE
-        high = corner in HIGH_CORNERS
+        high = corner in HIGH_CORNERS and held is None
+        earliest = HELD_EARLIEST if held is not None else 0.0
         with ThreadPoolExecutor(max_workers=JOBS) as pool:
-            swept, cpu = sweeps(pool, bench, codes, vdd, header, netlist, root, high)
+            swept, cpu = sweeps(pool, bench, codes, vdd, header, netlist, root, high, earliest)
         found = {
             "trim_code": float(search.code),
             "search_temp_c": search.temp_c,
             "search_vdd_v": search.vdd_v,
             "trim_s21_low_db": search.s21_low_db,
-            **figures(swept[search.code], high),
+            **({"held_code": float(held)} if held is not None else {}),
+            **figures(swept[codes[0]], high),
         }
         if low_codes:
             for code in LOW_CODES:

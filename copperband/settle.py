@@ -44,9 +44,10 @@ def windows(time, output, collector, frequency, window=1e-9, limit=30e-9):
     return found
 
 
-def settle(time, output, collector, frequency, window=1e-9, tolerance_db=0.05, tolerance_v=5e-3, limit=30e-9):
+def settle(time, output, collector, frequency, window=1e-9, tolerance_db=0.05, tolerance_v=5e-3, limit=30e-9,
+           earliest=0.0):
     """The first window that agrees with each of the two windows before it, in output fundamental and peak collector
-    voltage.
+    voltage, among the windows that end at or after earliest (measured from the record's start).
 
     Two windows astride a crest of a ringing envelope can agree exactly. Any three successive windows of a ring of
     5 ns period spread by at least 0.65 of its amplitude, whatever its phase, so they agree only once the ring is
@@ -57,7 +58,13 @@ def settle(time, output, collector, frequency, window=1e-9, tolerance_db=0.05, t
         span = laid[-1].stop - laid[0].start if laid else 0.0
         raise NotSettled(f"the record ({span:g} s) holds fewer than {AGREEING} windows of {window:g} s")
 
-    for index in range(AGREEING - 1, len(laid)):
+    if not 0 <= earliest <= limit:
+        raise NotSettled(f"the earliest end of a settled window ({earliest:g} s) lies outside 0 to {limit:g} s")
+    first = max(AGREEING, int(np.ceil(earliest / window - 1e-9)))
+    if len(laid) < first:
+        raise NotSettled(f"the record ends before {earliest:g} s, where its windows are first judged")
+
+    for index in range(first - 1, len(laid)):
         group = laid[index - AGREEING + 1:index + 1]
         spread_db, spread_v = spread(group)
         if spread_db <= tolerance_db and spread_v <= tolerance_v:

@@ -94,9 +94,20 @@ def test_deck_stops_when_three_windows_agree():
     text = p1db.deck(-10.0, Path("/h/header.spice"), Path("/h/cells.spice"), ROOT, 0)
     assert ("if step_db <= 0.04 and reach_db <= 0.04 and before_db <= 0.04 and step_v <= 0.004 and reach_v <= 0.004 "
             "and before_v <= 0.004") in text
-    assert "if k > 2" in text
+    assert "if k >= 3" in text
     assert "let reach_db = abs(20*log10(amplitude/amplitude_2))" in text
     assert "let before_db = abs(20*log10(amplitude_1/amplitude_2))" in text
+
+
+def test_deck_judges_from_the_earliest_window():
+    text = p1db.deck(-10.0, Path("/h/header.spice"), Path("/h/cells.spice"), ROOT, 5, earliest=8e-9)
+    assert "if k >= 8" in text and "if k >= 3" not in text
+    assert "tran 5e-13 3e-08 0 5e-13" in text
+
+
+@pytest.mark.parametrize("earliest, first", [(0.0, 3), (2e-9, 3), (3e-9, 3), (4e-9, 4), (8e-9, 8), (7.5e-9, 8)])
+def test_first_judged(earliest, first):
+    assert p1db.first_judged(earliest) == first
 
 
 def test_coarse_deck_is_short_and_unjudged():
@@ -487,6 +498,7 @@ class Amplifier:
         self.found_code = found_code
         self.fail_drive = fail_drive
         self.runs = []
+        self.earliest = set()
 
     def gain(self, code):
         return GAIN_DB + code - self.found_code
@@ -501,8 +513,9 @@ class Amplifier:
         self.runs.append(("coarse", code, drive))
         return p1db.Coarse(drive, float(rapp(drive, self.gain(code), PSAT_DBM)) - 10.0, 10.0)
 
-    def level(self, folder, drive, code, vdd, header, netlist, root):
+    def level(self, folder, drive, code, vdd, header, netlist, root, earliest=0.0):
         self.runs.append(("level", code, drive))
+        self.earliest.add((drive == p1db.SMALL_SIGNAL_DBM, earliest))
         if self.fail_drive is not None and drive > self.fail_drive:
             raise NotSettled("no three successive windows agree")
         pout = float(rapp(drive, self.gain(code), PSAT_DBM))
@@ -596,12 +609,51 @@ def test_swept_codes(found_code, low_codes, swept):
     assert p1db.swept_codes(found_code, low_codes) == swept
 
 
+@pytest.mark.parametrize("found_code, low_codes, held", [(6, False, 5), (5, False, 5), (2, False, 5)])
+def test_swept_codes_of_a_held_code(found_code, low_codes, held):
+    assert p1db.swept_codes(found_code, low_codes, held) == [held]
+
+
 def test_arguments():
     assert p1db.arguments([]).low_codes is False
+    assert p1db.arguments([]).held_code is None
     assert p1db.arguments(["--low-codes"]).low_codes is True
-    with pytest.raises(SystemExit) as stop:
-        p1db.arguments(["--low-code", "0"])
-    assert stop.value.code != 0
+    assert p1db.arguments(["--held-code", "5"]).held_code == 5
+    for wrong in (["--low-code", "0"], ["--held-code", "8"], ["--held-code", "five"], ["--held-code"],
+                  ["--low-codes", "--held-code", "5"]):
+        with pytest.raises(SystemExit) as stop:
+            p1db.arguments(wrong)
+        assert stop.value.code != 0
+
+
+@pytest.mark.parametrize("found_code", [6, 5, 4])
+def test_main_sweeps_the_held_code_alone(monkeypatch, tmp_path, capsys, found_code):
+    amplifier = Amplifier(found_code=found_code)
+    command_environment(monkeypatch, tmp_path, amplifier, corner="slow")
+    assert p1db.main(["--held-code", "5"]) == 0
+    printed = capsys.readouterr()
+    figures = printed_figures(printed.out)
+    # the search, the held code's coarse pass and its seven levels, with no high level at slow
+    assert f"cpu of this corner: {1 + 40 + 7 * 40} s" in printed.err
+    assert {code for _, code, _ in amplifier.runs} == {5}
+    assert [run[1] for run in amplifier.runs if run[0] == "coarse"] == [5] * len(p1db.COARSE_DBM)
+    # the small-signal level is judged from the start, the others from HELD_EARLIEST on
+    assert amplifier.earliest == {(True, 0.0), (False, p1db.HELD_EARLIEST)}
+    assert figures["trim_code"] == found_code and figures["held_code"] == 5
+    # the held code's own Rapp curve: its gain is that of code 5 and its saturation is the same
+    gain = amplifier.gain(5)
+    assert figures["gain_db"] == pytest.approx(gain, abs=0.01)
+    assert figures["op1db_dbm"] == pytest.approx(rapp_ip1db(gain, PSAT_DBM) + gain - 1, abs=0.1)
+    assert figures["vce_peak_v"] == pytest.approx(1.3 + 0.05 * 5, abs=2e-4)
+    assert "psat_dbm" not in figures and not any(name.startswith("backoff") for name in figures)
+
+
+def test_main_judges_from_the_start_without_a_held_code(monkeypatch, tmp_path, capsys):
+    amplifier = Amplifier()
+    command_environment(monkeypatch, tmp_path, amplifier, corner="slow")
+    assert p1db.main() == 0
+    assert "held_code" not in printed_figures(capsys.readouterr().out)
+    assert amplifier.earliest == {(True, 0.0), (False, 0.0)}
 
 
 @pytest.mark.parametrize("found_code, extra", [(FAST_CODE, [0, 1]), (1, [0]), (0, [1])])
@@ -638,7 +690,7 @@ def bench_rows(bench):
 
 
 # make runs the p1db bench at tt, where signoff sim judges every row of the bench
-@pytest.mark.parametrize("bench, every_row_at", [("p1db", "tt"), ("breakdown", None)])
+@pytest.mark.parametrize("bench, every_row_at", [("p1db", "tt"), ("breakdown", None), ("held", None)])
 def test_every_row_finds_its_figure(monkeypatch, tmp_path, capsys, bench, every_row_at):
     argv, rows = bench_rows(bench)
     assert rows
@@ -658,6 +710,8 @@ def test_every_row_finds_its_figure(monkeypatch, tmp_path, capsys, bench, every_
 def test_breakdown_rows_at_fast_hot_only():
     _, rows = bench_rows("breakdown")
     assert all(row["corners"] == ["fast_hot"] for row in rows)
+    _, rows = bench_rows("held")
+    assert all(row["corners"] == ["slow"] for row in rows)
     _, rows = bench_rows("p1db")
     assert not any("fast_hot" in row["corners"] for row in rows)
 

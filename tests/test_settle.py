@@ -57,6 +57,47 @@ def test_settles_where_three_agree():
     assert old_rule(*stepped(amplitudes, peaks)).start == pytest.approx(4e-9)
 
 
+# EARLIEST JUDGED WINDOW
+
+def thermal_tail(stop_ns, tail_db, sign=1):
+    """Windows that settle at 3 ns and then drift by tail_db more with a 10 ns time constant."""
+    count = int(stop_ns)
+    drift = [sign * tail_db * (1 - np.exp(-max(index - 2, 0) / 10)) for index in range(count)]
+    amplitudes = [0.37 * 10 ** (value / 20) for value in drift]
+    amplitudes[:2] = [0.2, 0.3]
+    return stepped(amplitudes, [1.46] * count), amplitudes
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_earliest_moves_the_judged_window(sign):
+    record, amplitudes = thermal_tail(12, 0.15, sign)
+    early = settle(*record, TONE)
+    late = settle(*record, TONE, earliest=8e-9)
+    assert (early.start, early.stop) == pytest.approx((4e-9, 5e-9))
+    assert (late.start, late.stop) == pytest.approx((7e-9, 8e-9))
+    assert late.amplitude == pytest.approx(amplitudes[7], rel=5e-3)
+    # the tail goes on moving the read after three windows first agree
+    assert sign * 20 * np.log10(late.amplitude / early.amplitude) > 0.03
+
+
+def test_earliest_below_three_windows_changes_nothing():
+    record, _ = thermal_tail(12, 0.15)
+    assert settle(*record, TONE, earliest=2e-9) == settle(*record, TONE)
+
+
+def test_earliest_past_the_record():
+    record, _ = thermal_tail(7, 0.15)
+    with pytest.raises(NotSettled):
+        settle(*record, TONE, earliest=8e-9)
+
+
+@pytest.mark.parametrize("earliest", [-1e-9, 31e-9])
+def test_earliest_outside_the_limit(earliest):
+    record, _ = thermal_tail(12, 0.15)
+    with pytest.raises(NotSettled):
+        settle(*record, TONE, earliest=earliest)
+
+
 def test_amplitude_first_then_collector():
     amplitudes = [0.2, 0.3, 0.37, 0.37, 0.37, 0.37, 0.37, 0.37]
     peaks = [1.30, 1.40, 1.42, 1.44, 1.45, 1.46, 1.462, 1.462]
