@@ -257,22 +257,22 @@ XTPS3 gs3 tb3 vg VCC sg13_lv_pmos w=16u l=0.13u ng=2
 + as=5.44p ad=3.04p ps=33.55u pd=16.87u
 XTUS3 gs3 t3 VCC VCC sg13_lv_pmos w=0.5u l=0.5u ng=1
 + as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XTNS4 gs4 t4 vg GND sg13_lv_nmos w=13u l=0.5u ng=2
-+ as=4.42p ad=2.47p ps=27.18u pd=13.66u    ; 126 fingers
-XTPS4 gs4 tb4 vg VCC sg13_lv_pmos w=13u l=0.13u ng=2
-+ as=4.42p ad=2.47p ps=27.18u pd=13.66u
+XTNS4 gs4 t4 vg GND sg13_lv_nmos w=17u l=0.5u ng=2
++ as=5.78p ad=3.23p ps=35.41u pd=17.79u    ; 166 fingers
+XTPS4 gs4 tb4 vg VCC sg13_lv_pmos w=17u l=0.13u ng=2
++ as=5.78p ad=3.23p ps=35.41u pd=17.79u
 XTUS4 gs4 t4 VCC VCC sg13_lv_pmos w=0.5u l=0.5u ng=1
 + as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XTNS5 gs5 t5 vg GND sg13_lv_nmos w=19u l=0.5u ng=2
-+ as=6.46p ad=3.61p ps=39.52u pd=19.85u    ; 186 fingers
-XTPS5 gs5 tb5 vg VCC sg13_lv_pmos w=19u l=0.13u ng=2
-+ as=6.46p ad=3.61p ps=39.52u pd=19.85u
+XTNS5 gs5 t5 vg GND sg13_lv_nmos w=22u l=0.5u ng=3
++ as=6.38p ad=4.18p ps=38.41u pd=23.14u    ; 218 fingers
+XTPS5 gs5 tb5 vg VCC sg13_lv_pmos w=22u l=0.13u ng=3
++ as=6.38p ad=4.18p ps=38.41u pd=23.14u
 XTUS5 gs5 t5 VCC VCC sg13_lv_pmos w=0.5u l=0.5u ng=1
 + as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XTNS6 gs6 t6 vg GND sg13_lv_nmos w=29u l=0.5u ng=3
-+ as=8.41p ad=5.51p ps=50.63u pd=30.50u    ; 286 fingers
-XTPS6 gs6 tb6 vg VCC sg13_lv_pmos w=29u l=0.13u ng=3
-+ as=8.41p ad=5.51p ps=50.63u pd=30.50u
+XTNS6 gs6 t6 vg GND sg13_lv_nmos w=21u l=0.5u ng=3
++ as=6.09p ad=3.99p ps=36.66u pd=22.09u    ; 214 fingers
+XTPS6 gs6 tb6 vg VCC sg13_lv_pmos w=21u l=0.13u ng=3
++ as=6.09p ad=3.99p ps=36.66u pd=22.09u
 XTUS6 gs6 t6 VCC VCC sg13_lv_pmos w=0.5u l=0.5u ng=1
 + as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XTNS7 gs7 t7 vg GND sg13_lv_nmos w=74u l=0.5u ng=8
@@ -340,6 +340,9 @@ XPO3S7 IB3 gs7 VCC VCC sg13_lv_pmos w=240u l=2u ng=24
 + as=48.6p ad=45.6p ps=269.72u pd=249.12u                     ; to 2.74 mA at code 7
 
 * OUTPUT 4
+* Code 5 sits only 3% below code 6. Slow parts a little faster than the
+* nominal one are written code 5, and their output P1dB at 85 C and 1.08 V
+* follows this current.
 XPO4B IB4 vg VCC VCC sg13_lv_pmos w=4440u l=2u ng=444
 + as=846.6p ad=843.6p ps=4629.32u pd=4608.72u                 ; 2.21 mA at code 0
 XPO4S1 IB4 gs1 VCC VCC sg13_lv_pmos w=160u l=2u ng=16
@@ -348,12 +351,12 @@ XPO4S2 IB4 gs2 VCC VCC sg13_lv_pmos w=540u l=2u ng=54
 + as=105.6p ad=102.6p ps=581.12u pd=560.52u                   ; to 2.56 mA at code 2
 XPO4S3 IB4 gs3 VCC VCC sg13_lv_pmos w=840u l=2u ng=84
 + as=162.6p ad=159.6p ps=892.52u pd=871.92u                   ; to 2.98 mA at code 3
-XPO4S4 IB4 gs4 VCC VCC sg13_lv_pmos w=240u l=2u ng=24
-+ as=48.6p ad=45.6p ps=269.72u pd=249.12u                     ; to 3.10 mA at code 4
-XPO4S5 IB4 gs5 VCC VCC sg13_lv_pmos w=480u l=2u ng=48
-+ as=94.2p ad=91.2p ps=518.84u pd=498.24u                     ; to 3.34 mA at code 5
-XPO4S6 IB4 gs6 VCC VCC sg13_lv_pmos w=940u l=2u ng=94
-+ as=181.6p ad=178.6p ps=996.32u pd=975.72u                   ; to 3.81 mA at code 6
+XPO4S4 IB4 gs4 VCC VCC sg13_lv_pmos w=640u l=2u ng=64
++ as=124.6p ad=121.6p ps=684.92u pd=664.32u                   ; to 3.30 mA at code 4
+XPO4S5 IB4 gs5 VCC VCC sg13_lv_pmos w=800u l=2u ng=80
++ as=155.0p ad=152.0p ps=851.00u pd=830.40u                   ; to 3.70 mA at code 5
+XPO4S6 IB4 gs6 VCC VCC sg13_lv_pmos w=220u l=2u ng=22
++ as=44.8p ad=41.8p ps=248.96u pd=228.36u                     ; to 3.81 mA at code 6
 XPO4S7 IB4 gs7 VCC VCC sg13_lv_pmos w=260u l=2u ng=26
 + as=52.4p ad=49.4p ps=290.48u pd=269.88u                     ; to 3.94 mA at code 7
 

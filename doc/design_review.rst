@@ -4,8 +4,9 @@ Design review
 The plan was reviewed before any circuit was drawn, by reading and hand calculation against the kit's model
 parameters. A second review of the revised plan added three cases (S1 to S3). The first cut was then measured one
 factor at a time at every corner, which gave R11 to R19, and a review of the revision with a process trim gave R20
-to R24. A review of the drawing and its extraction gave R25 to R29. Each row below gives the failing case, its severity, what the design does about it, and the check that
-covers it. Where a check is pending, its row in ``signoff/pending`` says why.
+to R24. A review of the drawing and its extraction gave R25 to R29, and runs of slow mismatch samples on trim
+code 5 gave T1. Each row below gives the failing case, its severity, what the design does about it, and the check
+that covers it. Where a check is pending, its row in ``signoff/pending`` says why.
 
 .. list-table::
    :header-rows: 1
@@ -246,3 +247,9 @@ covers it. Where a check is pending, its row in ``signoff/pending`` says why.
      - Metal1 to TopMetal2 no-fill shapes cover each stage and its plates. Activ and GatPoly no-fill are left
        out, since Magic then extracts no device under them (failure notes).
      - The drawn blocks' layers, read by each block's DRC and LVS.
+   * - T1
+     - A slow part a little faster than nominal takes code 5, whose output mirror carried 3.34 mA, and OP1dB at
+       slow fell to 2.90 dBm.
+     - medium
+     - Code 5 carries 3.70 mA.
+     - Row op1db_code5 (held bench, slow).

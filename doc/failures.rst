@@ -565,8 +565,8 @@ The band moved up on the redrawn stages
    between codes 5 and 6 at 17.911 dB, so no target serves both. The target is 17.95 dB, which puts sample 4 on
    code 6 (3.504 dBm, ``signoff sim`` of the model bench at slow with four samples) and fast and fast_hot on code
    2, where fast reads 19.92 to 21.72 dB. That is inside the 22 dB limit but only 0.28 dB inside it, against the
-   1 dB that we aim for, and the samples at slow whose boundary lies above 17.95 dB keep code 5 with 3.44 to 4.10
-   dBm. The trim's step and its boundaries are left open.
+   1 dB that we aim for, and the samples at slow whose boundary lies above 17.95 dB keep code 5, where the model read 3.44 to 4.10
+   dBm (see Slow parts on code 5 for the transistors). The trim's step and its boundaries are left open.
 
 Output power on the redrawn stages
    With every stage's feedback at 0.6 of its length, stage4's 76 ohm cost OP1dB: 3.005 dBm at tt against 3.91 dBm
@@ -626,6 +626,108 @@ Time step too small in the model bench
    bench repeats a run that stops this way with ``method=gear``, keeps the first log beside it and prints that it
    did. Gear at 0.5 ps read the tone bench 0.17 dB low (see Measurement), so a repeated run is named in the
    bench's output.
+
+Slow parts on code 5
+--------------------
+
+The figures in this section come from ``signoff sim`` runs of the held bench (the p1db command with
+``--held-code 5``, every level above the small-signal one judged from 8 ns on) at slow without samples, on
+scratch clones of 1fa507f with the held bench added, and on a scratch corner set that changes one factor from tt.
+The mismatch runs are ``signoff sim signoff/copper_band.toml held --corner slow --samples 10``.
+
+Output P1dB below 3 dBm on code 5
+   The nominal slow part finds code 6, whose lower band edge at 27 C and 1.2 V is 18.47 dB, against 16.81 dB on
+   code 5, so a slow part about 0.3 dB faster than nominal is written code 5. On code 5 the output stage's mirror
+   carried 3.34 mA against 3.81 mA on code 6, and the nominal slow part held on code 5 compressed at 2.896 dBm.
+   The p1db bench's rule, which stops at the first three agreeing windows (4 to 5 ns), read 3.064 dBm on the same
+   part, so the cells' temperature tail is worth 0.17 dB there, and the mismatch samples on code 5 had run only
+   on the model, which reads about 0.5 dB above the transistors at slow. The figures that *Drawn core that can
+   be built* gives for the code-5 samples (3.44 to 4.10 dBm) are the model's.
+
+   Held on code 5, one factor at a time from tt:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Condition
+        - Code found
+        - Gain on code 5 (dB)
+        - S4 current at -40 dBm (mA)
+        - OP1dB on code 5 (dBm)
+      * - tt
+        - 3
+        - 21.70
+        - 27.88
+        - 4.393
+      * - process ss
+        - 3
+        - 21.43
+        - 27.11
+        - 4.165
+      * - res wcs
+        - 3
+        - 21.47
+        - 25.30
+        - 3.534
+      * - cap wcs
+        - 3
+        - 22.94
+        - 27.88
+        - 4.536
+      * - hbt wcs
+        - 6
+        - 17.54
+        - 27.11
+        - 3.376
+      * - 1.08 V
+        - 3
+        - 21.38
+        - 27.28
+        - 4.153
+      * - 85 C
+        - 3
+        - 20.46
+        - 32.30
+        - 5.020
+      * - slow
+        - 6
+        - 16.69
+        - 27.34
+        - 2.896
+
+   The hbt corner takes 1.0 dB and the resistor corner 0.86 dB, the latter through 9% less PTAT current in the
+   output stage. The output stage is current-limited at P1dB, so its mirror current on code 5 is the lever.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Output stage's mirror, codes 4, 5 and 6 (mA)
+        - OP1dB held on code 5 at slow (dBm)
+        - Gain on code 5 (dB)
+        - Lower band edge on code 5, 27 C (dB)
+      * - 3.10, 3.34, 3.81
+        - 2.896
+        - 16.69
+        - 16.81
+      * - 3.10, 3.60, 3.81
+        - 3.352
+        - 16.85
+        -
+      * - 3.30, 3.70, 3.81
+        - 3.516
+        - 16.91
+        - 16.99
+
+   The segments of codes 4 to 6 now carry 3.30, 3.70 and 3.81 mA, with the fingers moved from code 6's segment
+   to those of codes 4 and 5, so codes 0 to 3, 6 and 7 keep their currents and every corner keeps its code (the
+   sparam bench at the five corners printed the same figures as before). Code 4 was raised with code 5 so that no
+   step of the output stage's mirror from code 3 up exceeds 12%. The gain on code 5 rose by 0.2 dB, so the
+   nominal slow part still finds code 6 (18.47 against 16.99 dB).
+
+   Ten mismatch samples at slow, each held on code 5 whatever code it finds, then read 3.474 to 3.996 dBm
+   (sample 9, written code 5, lowest; samples 2, 3, 6, 8 and 9 find code 5). On the old map a scratch run of
+   8 ns levels, read over their last nanosecond, had given sample 9 2.834 dBm on code 5. A slow part on either side of the boundary between codes 5 and 6 now keeps 0.47 dB or more above
+   3 dBm, and more on code 6, which carries more current. The peak Vce at P1dB stayed at 1.126 to 1.131 V.
 
 Copies merged in the extracted netlists
 ---------------------------------------

@@ -165,11 +165,12 @@ wiring capacitance than the first drawing (failure notes, Drawn core that can be
 ## Trim
 
 The code on TRIM2 to TRIM0 (binary, code 3 is the middle) switches thermometer segments of the bias core's output
-mirrors. The first two stages move steeply with the code and the last two gently, so a slow part gains most of
-its missing S21 from the drivers while its output stage keeps its current. The step of each output, in mA of
-mirror current, is written beside its segment in `circuits/bias_core.spice`. At test the code is the one that
-brings the lower of S21 at 57 and 66 GHz nearest 17.95 dB at 27 C and 1.2 V, and every bench picks its code that
-way before it runs at its own corner.
+mirrors. The first two stages move steeply with the code and the last two gently, so a slow part gains most of its
+missing S21 from the drivers while its output stage keeps its current. From code 3 up the output stage's mirror
+rises by at most 12% a step, and code 5, which slow parts a little faster than nominal take, sits 3% below code 6.
+The step of each output, in mA of mirror current, is written beside its segment in `circuits/bias_core.spice`. At
+test the code is the one that brings the lower of S21 at 57 and 66 GHz nearest 17.95 dB at 27 C and 1.2 V, and
+every bench picks its code that way before it runs at its own corner.
 
 | Pin | Use |
 |---|---|
