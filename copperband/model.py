@@ -228,27 +228,32 @@ def measure_stage(record, text, levels_dbm=STAGE_DBM, hold=STAGE_HOLD, read=STAG
     return Stage(found["stage_gain_db"], found["stage_vc_op_v"], found["stage_irail_op_a"], tuple(levels))
 
 
+# Options of the output stage's runs, in the order tried. A run that stops on a time step too small is repeated
+# with the next. Mismatch samples have stopped within the first femtoseconds on a node of the bias core's trim logic
+# or an output-stage emitter; 1e12 ohm from every node to ground got each through with the trapezoidal rule, and
+# gear got the earlier ones through.
+STAGE_RETRIES = (("the trapezoidal rule", "trapezoidal", ""),
+                 ("1e12 ohm from every node to ground", "rshunt", "rshunt=1e12"),
+                 ("gear", "gear", "method=gear"))
+
+
 def run_stage(folder, header, netlist, root, code, levels_dbm=STAGE_DBM):
     folder.mkdir(parents=True, exist_ok=True)
     deck = stage_deck(header, netlist, root, code, levels_dbm)
-    (folder / "stage.sp").write_text(deck)
-    (folder / "record.txt").unlink(missing_ok=True)
-    try:
-        text = p1db.simulate(folder, "stage.sp")
-    except MeasurementError:
-        # A mismatch sample at fast_hot stopped on a time step too small in
-        # the bias core's trim logic. Gear gets through it, so that run is
-        # repeated with gear and the change is printed.
-        if not stepped_out(folder):
-            raise
-        options = f".options reltol={p1db.RELTOL:g}"
-        if deck.count(options) != 1:
-            raise
-        (folder / "ngspice.log").replace(folder / "ngspice_trapezoidal.log")
-        (folder / "stage.sp").write_text(deck.replace(options, f"{options} method=gear"))
-        print(f"model: {folder}: time step too small with the trapezoidal rule, run again with gear",
-              file=sys.stderr)
-        text = p1db.simulate(folder, "stage.sp")
+    options = f".options reltol={p1db.RELTOL:g}"
+    for index, (_, _, extra) in enumerate(STAGE_RETRIES):
+        (folder / "stage.sp").write_text(deck.replace(options, f"{options} {extra}".rstrip()))
+        (folder / "record.txt").unlink(missing_ok=True)
+        try:
+            text = p1db.simulate(folder, "stage.sp")
+            break
+        except MeasurementError:
+            if index + 1 == len(STAGE_RETRIES) or not stepped_out(folder) or deck.count(options) != 1:
+                raise
+            what, log, _ = STAGE_RETRIES[index]
+            (folder / "ngspice.log").replace(folder / f"ngspice_{log}.log")
+            print(f"model: {folder}: time step too small with {what}, run again with {STAGE_RETRIES[index + 1][0]}",
+                  file=sys.stderr)
     return measure_stage(read_wrdata(folder / "record.txt"), text, levels_dbm)
 
 

@@ -622,10 +622,15 @@ Output power on the redrawn stages
 Time step too small in the model bench
    In the CI run of 9bf51f2 the model bench's output-stage run stopped with "Timestep too small" at fast_hot
    on mismatch sample 7 (at 1.52 ns, on a node of the bias core's trim logic) and in the planted fault's copy at
-   fast_hot (at 5.6 fs, on the output stage's rail). Gear integration gets through such runs on this kit, so the
-   bench repeats a run that stops this way with ``method=gear``, keeps the first log beside it and prints that it
-   did. Gear at 0.5 ps read the tone bench 0.17 dB low (see Measurement), so a repeated run is named in the
-   bench's output.
+   fast_hot (at 5.6 fs, on the output stage's rail). Gear integration got through both. With the bias core
+   drawn again for the code-5 currents (see Slow parts on code 5) every sample draws another mismatch, and the
+   CI run of 266fd63 stopped the same way at fast_hot samples 3 and 20 and slow sample 11 with gear as well, within
+   the first 5 fs on nodes of the trim logic (t1, t6, vg) and an output-stage emitter. With ``rshunt=1e12`` (1e12
+   ohm from every node to ground) the trapezoidal rule got through all three and slow sample 15, which gear had
+   rescued. On fast_hot sample 1, which runs without it, the option moved the stage's output by 0.0015 dB and its
+   collector peak by 0.5 mV at the top level. The bench now repeats a run that stops this way first with
+   ``rshunt=1e12`` and then with ``method=gear``, keeps each stopped log beside it and prints what it did. Gear at
+   0.5 ps read the tone bench 0.17 dB low (see Measurement), so a repeated run is named in the bench's output.
 
 Slow parts on code 5
 --------------------

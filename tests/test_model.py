@@ -365,23 +365,52 @@ class Stop(Exception):
     pass
 
 
-def test_run_stage_repeats_with_gear_on_a_time_step_too_small(monkeypatch, tmp_path, capsys):
-    decks = []
+def stopping_simulate(decks, stops):
+    """A simulate that stops on a time step too small for its first stops runs, then raises Stop."""
 
     def simulate(folder, name, record=True):
         decks.append((folder / name).read_text())
-        if len(decks) == 1:
-            (folder / "ngspice.log").write_text("run\n")
+        if len(decks) <= stops:
+            (folder / "ngspice.log").write_text(f"run {len(decks)}\n")
             (folder / "ngspice.err").write_text("doAnalyses: TRAN:  Timestep too small; time = 1.52e-09\n")
             raise MeasurementError("ngspice exited with 1")
         raise Stop
 
-    monkeypatch.setattr(p1db, "simulate", simulate)
+    return simulate
+
+
+def options_line(deck):
+    return next(line for line in deck.splitlines() if line.startswith(".options"))
+
+
+def test_run_stage_repeats_with_rshunt_on_a_time_step_too_small(monkeypatch, tmp_path, capsys):
+    decks = []
+    monkeypatch.setattr(p1db, "simulate", stopping_simulate(decks, 1))
     with pytest.raises(Stop):
         model.run_stage(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, 1)
-    assert "method=gear" not in decks[0] and "method=gear" in decks[1]
-    assert (tmp_path / "ngspice_trapezoidal.log").is_file()
+    assert [options_line(deck) for deck in decks] == [".options reltol=0.0001", ".options reltol=0.0001 rshunt=1e12"]
+    assert (tmp_path / "ngspice_trapezoidal.log").read_text() == "run 1\n"
+    assert "run again with 1e12 ohm from every node to ground" in capsys.readouterr().err
+
+
+def test_run_stage_repeats_with_gear_last(monkeypatch, tmp_path, capsys):
+    decks = []
+    monkeypatch.setattr(p1db, "simulate", stopping_simulate(decks, 2))
+    with pytest.raises(Stop):
+        model.run_stage(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, 1)
+    assert [options_line(deck) for deck in decks][1:] == [".options reltol=0.0001 rshunt=1e12",
+                                                          ".options reltol=0.0001 method=gear"]
+    assert (tmp_path / "ngspice_trapezoidal.log").read_text() == "run 1\n"
+    assert (tmp_path / "ngspice_rshunt.log").read_text() == "run 2\n"
     assert "run again with gear" in capsys.readouterr().err
+
+
+def test_run_stage_fails_when_every_retry_stops(monkeypatch, tmp_path):
+    decks = []
+    monkeypatch.setattr(p1db, "simulate", stopping_simulate(decks, 3))
+    with pytest.raises(MeasurementError):
+        model.run_stage(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, 1)
+    assert len(decks) == len(model.STAGE_RETRIES)
 
 
 def test_run_stage_other_failures_are_not_repeated(monkeypatch, tmp_path):
