@@ -62,8 +62,10 @@ LOW_CODES = (0, 1)
 
 # A held code (--held-code) is swept in place of the found one, and its levels are judged only from 8 ns on. Its
 # row has a margin of tenths of a dB, and the cells' temperature (time constant near 10 ns) still moves a level
-# after three 1 ns windows first agree at 4 to 5 ns.
+# after three 1 ns windows first agree at 4 to 5 ns. Its own coarse pass has placed the estimate within 0.3 dB of
+# P1dB at slow, so four fine levels (2.25 dB either way) serve it, at two thirds of the cost of six.
 HELD_EARLIEST = 8e-9
+HELD_FINE_COUNT = 4
 
 # At most this many ngspice processes run at once, each on one thread
 JOBS = int(os.environ.get("P1DB_JOBS", "8"))
@@ -441,14 +443,14 @@ def estimate_ip1db(drives_dbm, drops_db):
     return float(drives[nearest] - knee_offset(drops[nearest]) + target)
 
 
-def placement(estimate_dbm, high=True):
+def placement(estimate_dbm, high=True, count=FINE_COUNT):
     """Drives of the fine and high levels around an estimate of input P1dB."""
     if not math.isfinite(estimate_dbm):
         raise BadRecord(f"the P1dB estimate {estimate_dbm!r} is not a number")
     if estimate_dbm - SMALL_SIGNAL_DBM < MARGIN_DB:
         raise NoCompression(f"the estimated input P1dB ({estimate_dbm:.2f} dBm) is less than {MARGIN_DB:g} dB above "
                             f"the small-signal level ({SMALL_SIGNAL_DBM:g} dBm)")
-    offsets = FINE_STEP_DB * (np.arange(FINE_COUNT) - (FINE_COUNT - 1) / 2)
+    offsets = FINE_STEP_DB * (np.arange(count) - (count - 1) / 2)
     fine = tuple(float(estimate_dbm + offset) for offset in offsets)
     high = tuple(float(estimate_dbm + offset) for offset in HIGH_OFFSETS_DB) if high else ()
     return fine, high
@@ -512,15 +514,15 @@ def backoff_bound(levels, stage, ip1db_dbm):
     return collector[-1] - at_drive([level.drive_dbm for level in levels], collector, ip1db_dbm)
 
 
-def vce_peak(levels):
+def vce_peak(levels, fine_count=FINE_COUNT):
     """Peak S4 collector voltage at the chain's P1dB drive."""
-    chain = chain_compression(levels)
+    chain = chain_compression(levels, fine_count)
     return at_drive([level.drive_dbm for level in levels], [level.vce_peak_v for level in levels], chain.ip1db_dbm)
 
 
-def figures(levels, high=True):
+def figures(levels, high=True, fine_count=FINE_COUNT):
     """Every figure of one sweep, in print order. Without the high level a sweep has no Psat, PAE or back-off."""
-    chain = chain_compression(levels)
+    chain = chain_compression(levels, fine_count)
     found = {
         "op1db_dbm": chain.op1db_dbm,
         "ip1db_dbm": chain.ip1db_dbm,
@@ -529,7 +531,7 @@ def figures(levels, high=True):
     if high:
         found["psat_dbm"] = chain.psat_dbm
         found["pae_peak_pct"] = chain.pae_peak_pct
-    found["vce_peak_v"] = vce_peak(levels)
+    found["vce_peak_v"] = vce_peak(levels, fine_count)
 
     # DRIVER BACK-OFF
     for stage in DRIVERS if high else ():
@@ -589,11 +591,11 @@ def report(levels, prefix):
               f"{level.settled_ns:.0f} ns, cpu {level.cpu_s:.1f} s", file=sys.stderr)
 
 
-def sweeps(pool, bench, codes, vdd, header, netlist, root, high, earliest=0.0):
+def sweeps(pool, bench, codes, vdd, header, netlist, root, high, earliest=0.0, fine_count=FINE_COUNT):
     """Levels of every code. The first code gets a coarse pass; the others take its estimate of input P1dB, moved
     by their difference of small-signal gain. Only the first code gets the high level, and only if high is set.
-    Every level above the small-signal one is judged from earliest on. The small-signal level adds no heat to the
-    cells, so it is judged from the start."""
+    Each code gets fine_count fine levels. Every level above the small-signal one is judged from earliest on. The
+    small-signal level adds no heat to the cells, so it is judged from the start."""
     first, others = codes[0], codes[1:]
 
     # SMALL SIGNAL AND COARSE PASS
@@ -621,7 +623,7 @@ def sweeps(pool, bench, codes, vdd, header, netlist, root, high, earliest=0.0):
     # FINE AND HIGH LEVELS
     jobs = {}
     for code in codes:
-        fine, top = placement(estimates[code], high=high and code == first)
+        fine, top = placement(estimates[code], high=high and code == first, count=fine_count)
         jobs[code] = [(f"code {code} level {drive:+.2f} dBm",
                        pool.submit(run_level, bench / f"code_{code}" / f"level_{index}", drive, code, vdd, header,
                                    netlist, root, earliest))
@@ -685,16 +687,16 @@ def main(argv=()):
 
         # LEVELS, SIDE BY SIDE
         high = corner in HIGH_CORNERS and held is None
-        earliest = HELD_EARLIEST if held is not None else 0.0
+        earliest, fine_count = (HELD_EARLIEST, HELD_FINE_COUNT) if held is not None else (0.0, FINE_COUNT)
         with ThreadPoolExecutor(max_workers=JOBS) as pool:
-            swept, cpu = sweeps(pool, bench, codes, vdd, header, netlist, root, high, earliest)
+            swept, cpu = sweeps(pool, bench, codes, vdd, header, netlist, root, high, earliest, fine_count)
         found = {
             "trim_code": float(search.code),
             "search_temp_c": search.temp_c,
             "search_vdd_v": search.vdd_v,
             "trim_s21_low_db": search.s21_low_db,
             **({"held_code": float(held)} if held is not None else {}),
-            **figures(swept[codes[0]], high),
+            **figures(swept[codes[0]], high, fine_count),
         }
         if low_codes:
             for code in LOW_CODES:

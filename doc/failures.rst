@@ -734,6 +734,9 @@ Output P1dB below 3 dBm on code 5
    8 ns levels, read over their last nanosecond, had given sample 9 2.834 dBm on code 5. A slow part on either side of the boundary between codes 5 and 6 now keeps 0.47 dB or more above
    3 dBm, and more on code 6, which carries more current. The peak Vce at P1dB stayed at 1.126 to 1.131 V.
 
+   These runs swept six fine levels. The held bench now sweeps four, centred on the same estimate, and read the
+   same 3.5157 dBm on the nominal slow part, since the same two levels bracket its P1dB.
+
 Copies merged in the extracted netlists
 ---------------------------------------
 

@@ -322,6 +322,26 @@ def test_placement():
     assert p1db.SMALL_SIGNAL_DBM < fine[0]
 
 
+def test_placement_of_four_levels():
+    fine, high = p1db.placement(-12.0, high=False, count=4)
+    assert fine == pytest.approx((-14.25, -12.75, -11.25, -9.75)) and high == ()
+
+
+def test_held_sweep_brackets_p1db_only_within_its_four_levels():
+    centre = rapp_ip1db()
+    fine, _ = p1db.placement(centre, high=False, count=4)
+
+    def sweep(offset):
+        return [level(drive, [0.0] * 4, [0.0] * 4, pout=float(rapp(drive)))
+                for drive in (p1db.SMALL_SIGNAL_DBM, *(drive + offset for drive in fine))]
+
+    assert p1db.chain_compression(sweep(0.0), 4).ip1db_dbm == pytest.approx(centre, abs=0.1)
+    assert p1db.chain_compression(sweep(-2.0), 4).ip1db_dbm == pytest.approx(centre, abs=0.1)
+    for offset in (2.5, -2.5):
+        with pytest.raises(NoCompression):
+            p1db.chain_compression(sweep(offset), 4)
+
+
 def test_placement_too_near_the_small_signal_level():
     with pytest.raises(NoCompression):
         p1db.placement(p1db.SMALL_SIGNAL_DBM + 14.0)
@@ -633,8 +653,12 @@ def test_main_sweeps_the_held_code_alone(monkeypatch, tmp_path, capsys, found_co
     assert p1db.main(["--held-code", "5"]) == 0
     printed = capsys.readouterr()
     figures = printed_figures(printed.out)
-    # the search, the held code's coarse pass and its seven levels, with no high level at slow
-    assert f"cpu of this corner: {1 + 40 + 7 * 40} s" in printed.err
+    # the search, the held code's coarse pass, its small-signal level and four fine levels, with no high level
+    assert f"cpu of this corner: {1 + 40 + 5 * 40} s" in printed.err
+    drives = sorted(drive for kind, _, drive in amplifier.runs if kind == "level")
+    assert len(drives) == 1 + p1db.HELD_FINE_COUNT == 5 and drives[0] == p1db.SMALL_SIGNAL_DBM
+    assert np.diff(drives[1:]) == pytest.approx([p1db.FINE_STEP_DB] * 3, abs=1e-9)
+    assert (drives[1] + drives[-1]) / 2 == pytest.approx(rapp_ip1db(amplifier.gain(5), PSAT_DBM), abs=0.1)
     assert {code for _, code, _ in amplifier.runs} == {5}
     assert [run[1] for run in amplifier.runs if run[0] == "coarse"] == [5] * len(p1db.COARSE_DBM)
     # the small-signal level is judged from the start, the others from HELD_EARLIEST on

@@ -208,7 +208,7 @@ capacitor's lead inductance and plate resistance from the kit's cap_rfcmim expre
 | tone | transient deck, -30 dBm at 60 GHz, bias core live | gain_db |
 | p1db | command: a coarse pass, a small-signal level and six levels around the corner's own input P1dB, each its own ngspice job, on the found code | op1db_dbm, psat_dbm, pae_peak_pct, vce_peak_v, back-offs and gain drops of the drivers, S4's DC current at each level |
 | breakdown | the p1db command with --low-codes: codes 0 and 1 swept beside the found code, on the found code's estimate of P1dB | the p1db figures, vce_peak_code0_v and vce_peak_code1_v |
-| held | the p1db command with --held-code 5: the part swept on code 5 whatever code it finds, each level judged from 8 ns on | the p1db figures on code 5, with held_code |
+| held | the p1db command with --held-code 5: the part swept on code 5 whatever code it finds, with its own coarse pass and four fine levels, each judged from 8 ns on | OP1dB, gain and peak Vce on code 5, with held_code |
 | dc | transient deck after a supply ramp | power_mw, each stage's current |
 | supply | DC sweep of the rail from 1.08 to 1.32 V | supply_error_pct |
 | startup | transient deck, 100 ns ramp from 0 V with the real stage loads, at the found code and codes 0 and 7 | settle_us, vsd_min_v, core_branch_v, startup_vgs_v |
@@ -225,14 +225,13 @@ the same. It runs 26 ngspice jobs there (the trim search, four coarse levels and
 codes), against 12 for the p1db bench on one code, and 13 at tt and slow, where a level for Psat is added.
 
 The held bench reads its levels from 8 ns on, because the output cells' temperature still moves a level after
-three 1 ns windows first agree, and its row has only tenths of a dB of margin. Its levels cost 468 s of ngspice
-analysis at slow on an otherwise idle machine. The kick and tone benches pay for it. The kicks come 2.1 ns apart
-and each late swing is read 1 to 2 ns after its kick instead of 4 to 5 ns, which holds every ring to a faster
-decay and shortens the run from 25.6 to 10.7 ns. The tone deck stops at the first window that agrees with the two
-before it (4 ns at tt) instead of running to 6 ns. Run back to back at tt with `signoff sim`, the kick bench
-took 213 s of user CPU before and 137 s after, and the tone bench 109 s and 97 s, so the two save about 440 s
-over the five corners. The machine's CPU figures move by up to a third with the host's load (the held bench took
-646 s on a later run), so these are pairs taken minutes apart.
+three 1 ns windows first agree, and its row has only tenths of a dB of margin. The kick and tone benches pay for
+it. The kicks come 2.1 ns apart and each late swing is read 1 to 2 ns after its kick instead of 4 to 5 ns, which
+holds every ring to a faster decay and shortens the run from 25.6 to 10.7 ns. The tone deck stops at the first
+window that agrees with the two before it (4 ns at tt) instead of running to 6 ns. Run side by side with `signoff
+sim`, the held bench at slow took 504 s of user CPU (449 s of ngspice analysis), the kick bench at tt 205 s before
+the change and 131 s after, and the tone bench 104 s and 87 s, so the two save 455 s over the five corners. The
+machine's CPU figures move by a factor of two to three with its load, so only figures taken side by side compare.
 
 Every bench prints its trim code, search_temp_c and search_vdd_v. Every deck feeds VCC from the corner's supply
 through a 1 nH, 0.2 ohm bond wire, drives RFIN from 50 ohm and loads RFOUT with 50 ohm. The measurement code (OP1dB,
