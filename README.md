@@ -27,7 +27,9 @@ stages after three attempts. Both stand in `signoff/pending`, and every other ro
 where it runs. The model's OP1dB at slow_cold (2.89 dBm) misses 3 dBm on a stretch row, which the specification does
 not bind there. The back-offs of the drivers are lower bounds, since none compresses within the sweep. Both planted
 circuit faults were caught (the start-up row, and the model's peak Vce), and the layout fault by lvs in stage4's
-configuration.
+configuration. The rows of saturated output power and peak PAE (psat and pae_peak) give the output power and PAE at
+the p1db bench's top level, 8 dB above the input P1dB, where both still rise, so they are lower bounds of the
+saturated power and the peak PAE.
 
 Every bench found code 3 at tt, 6 at slow and slow_cold and 2 at fast and fast_hot. The trim target of 17.95 dB
 keeps slow's mismatch samples off code 5, where the model's OP1dB fell to 2.55 dBm, and puts fast on code 2, where
