@@ -875,6 +875,20 @@ A CI run of 43 minutes
    bench's small-signal level (CI run of fb95154 and a tt run of the change), for 112 s of CPU.
    The kicks now come 5.1 ns apart from 0.2 ns instead of 6 ns apart from 1 ns, with the same windows after each.
 
+Sparse's ordering on the bias core drawn for the code-5 currents
+   The CI runs of 266fd63 to d177b1b took 12,883 to 15,293 s of user CPU, against 11,570 s for 1fa507f the same
+   day, and the p1db bench's 23 levels at tt, slow and slow_cold, whose decks did not change, cost 5188 to 5413 s
+   there against 3417 s. The tt level at -15.79 dBm of slow's code 6, run by hand on the netlists of both runs,
+   eight copies of each side by side, took 48.1 s of user CPU on the old bias core and 55.1 s on the new one, with
+   the same 27,760 iterations and 8019 time points. Matrix factoring took 8.8 s against 5.1 s: the redrawn core has
+   the same capacitors between the same nets under other names, and Sparse 1.3 orders the matrix with more fill.
+   With KLU the same level took 40.0 s against 54.1 s for Sparse (eight copies of each side by side), and its
+   output fundamental over 3 to 4 ns, collector peak and rail current agreed within 5e-6 dB, 20 nV and 0.1 uA.
+   ``signoff sim`` at tt with KLU printed the tt figures of the CI run of d177b1b for sparam, stage_mu, startup,
+   startup_slow, tone, kick, dc, supply and model, and for p1db within one unit of the fourth decimal (OP1dB 3.3434 dBm,
+   psat 8.1082 against 8.1081 dBm, pae_peak 5.5414 against 5.5413 %). The amplifier's configuration and the
+   crossings now run every simulation with ``klu``. No bench uses ``.noise``, which KLU breaks.
+
 Floating nets that held the time step down
    Magic writes the body of each rppd and rsil, the poly under its resistor marker, as a net of its own that only
    capacitors touch, tied to ground through 1e15 ohm. The five extracted blocks carry 74 such nets. A make test of
