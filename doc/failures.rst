@@ -886,8 +886,16 @@ Sparse's ordering on the bias core drawn for the code-5 currents
    output fundamental over 3 to 4 ns, collector peak and rail current agreed within 5e-6 dB, 20 nV and 0.1 uA.
    ``signoff sim`` at tt with KLU printed the tt figures of the CI run of d177b1b for sparam, stage_mu, startup,
    startup_slow, tone, kick, dc, supply and model, and for p1db within one unit of the fourth decimal (OP1dB 3.3434 dBm,
-   psat 8.1082 against 8.1081 dBm, pae_peak 5.5414 against 5.5413 %). The amplifier's configuration and the
-   crossings now run every simulation with ``klu``. No bench uses ``.noise``, which KLU breaks.
+   psat 8.1082 against 8.1081 dBm, pae_peak 5.5414 against 5.5413 %).
+   With ``klu`` in the configuration's options, for every simulation, the CI run of 21f2233 failed where the tt runs
+   had not looked. At slow_cold the startup deck's operating point on code 7 came out with no rail current (singular
+   matrix at the MOS devices' noise nodes, gmin stepping failed), so settle_us, startup_vgs_v and the mirror headroom
+   were lost. The trim search of the dc, startup and startup_slow decks read 0 V on the rail at slow and slow_cold.
+   The model bench stopped on 6 of its 60 mismatch samples: the chain's deck at slow samples 5, 10 and 29 and fast_hot
+   sample 15, and the output-stage run at fast_hot samples 2 and 29 under all three of its integration settings. The
+   p1db, held, breakdown and agreement levels printed the figures of d177b1b within one unit of the fourth decimal at
+   every corner. Only the p1db command's level decks now take ``klu``. The trim searches, the model's decks and
+   every deck bench stay on Sparse.
 
 Floating nets that held the time step down
    Magic writes the body of each rppd and rsil, the poly under its resistor marker, as a net of its own that only

@@ -379,6 +379,13 @@ def stopping_simulate(decks, stops):
     return simulate
 
 
+def test_model_decks_stay_on_sparse(tmp_path):
+    # KLU stopped the chain and the output-stage run on six mismatch samples, so only the p1db levels take it
+    for deck in (model.chain_deck(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path),
+                 model.stage_deck(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, 5)):
+        assert "klu" not in deck
+
+
 def options_line(deck):
     return next(line for line in deck.splitlines() if line.startswith(".options"))
 

@@ -81,7 +81,8 @@ def test_deck_drive_and_parts():
     assert '.include "/h/header.spice"' in text and '.include "/h/cells.spice"' in text
     for line in ("Vrail vsup 0 dc {vdd}", "Lbond vsup bond 1n", "Rbond bond vcc 0.2", "Rsource drive rfin 50",
                  "Rload rfout 0 50", "xdut rfin rfout vcc 0 trim0 trim1 trim2 copper_band", "set num_threads=1",
-                 "Etrim0 trim0 0 vsup 0 0", "Etrim1 trim1 0 vsup 0 1", "Etrim2 trim2 0 vsup 0 1"):
+                 "Etrim0 trim0 0 vsup 0 0", "Etrim1 trim1 0 vsup 0 1", "Etrim2 trim2 0 vsup 0 1",
+                 ".options reltol=0.0001 klu"):
         assert line in text.splitlines()
     assert "stop when time > 1e-09" in text and "resume" in text and "tran 5e-13 3e-08 0 5e-13" in text
     body = "\n".join(line for line in text.splitlines() if not line.startswith(".include"))
@@ -130,6 +131,7 @@ def test_search_deck():
     body = "\n".join(line for line in lines if not line.startswith(".include"))
     assert "etrim" not in body.lower() and "temp" not in body.lower()
     assert "tran" not in text and lines[-1] == ".end"
+    assert "klu" not in text  # the level decks alone take KLU; an operating point of the search stays on Sparse
 
 
 # TRIM SEARCH LOG

@@ -234,9 +234,10 @@ window that agrees with the two before it (4 ns at tt) instead of running to 6 n
 sim`, the held bench at slow took 504 s of user CPU (449 s of ngspice analysis), the kick bench at tt 205 s before
 the change and 131 s after, and the tone bench 104 s and 87 s, so the two save 455 s over the five corners. The
 machine's CPU figures move by a factor of two to three with its load, so only figures taken side by side compare.
-Every simulation of the amplifier's configuration runs with KLU, which took a quarter less CPU than ngspice's
-default Sparse solver on a level of the p1db bench, with the same figures (failure notes, Sparse's ordering on the
-bias core drawn for the code-5 currents).
+The level decks of the p1db command (the p1db, breakdown, held and agreement benches) run with KLU, which took a
+quarter less CPU than ngspice's default Sparse solver on a level, with the same figures. Every other simulation
+stays on Sparse, since KLU lost operating points at slow_cold and stopped the model bench on some mismatch samples
+(failure notes, Sparse's ordering on the bias core drawn for the code-5 currents).
 
 Every bench prints its trim code, search_temp_c and search_vdd_v. Every deck feeds VCC from the corner's supply
 through a 1 nH, 0.2 ohm bond wire, drives RFIN from 50 ohm and loads RFOUT with 50 ohm. The measurement code (OP1dB,
