@@ -895,7 +895,8 @@ Sparse's ordering on the bias core drawn for the code-5 currents
    sample 15, and the output-stage run at fast_hot samples 2 and 29 under all three of its integration settings. The
    p1db, held, breakdown and agreement levels printed the figures of d177b1b within one unit of the fourth decimal at
    every corner. Only the p1db command's level decks now take ``klu``. The trim searches, the model's decks and
-   every deck bench stay on Sparse.
+   every deck bench stay on Sparse. The CI run of 12e12ed, so set, took 10,288 s of user CPU and 26 min 10 s, with
+   the p1db levels at tt, slow and slow_cold at 3599 s.
 
 Floating nets that held the time step down
    Magic writes the body of each rppd and rsil, the poly under its resistor marker, as a net of its own that only

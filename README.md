@@ -16,25 +16,26 @@ RFIN ─ M_IN ─ [S1] ─ M_12 ─ [S2] ─ M_23 ─ [S3] ─ M_34 ─ [S4] ─
 
 ## Results
 
-The table is `spec/table.md` of the CI run of d7202de (`bash .ci/run` in a clean clone, empty HOME, 30 min 1.5 s of
-wall time and 11,934 s of user CPU on 8 cores), as signoff printed it. Every transistor figure comes from the
-extracted view: the four stages and the bias core as drawn, extracted by Magic and reduced by `layout/reduce.py`,
-between the line models of the matches, the rail and the emitter returns. The model's figures come from the
-Verilog-A model, whose parameters each run takes from block runs on that extracted view at the same corner, code
-and mismatch sample (*Datasheet*, Behavioural model). The verdict was SIGNOFF OPEN. The replica ratio rows are
-missed after three attempts, and OP1dB at slow_cold (2.76 dBm, project row op1db_cold) is missed on the redrawn
-stages after three attempts. Both stand in `signoff/pending`, and every other row is met at every corner and sample
-where it runs. The model's OP1dB at slow_cold (2.89 dBm) misses 3 dBm on a stretch row, which the specification does
-not bind there. The back-offs of the drivers are lower bounds, since none compresses within the sweep. Both planted
-circuit faults were caught (the start-up row, and the model's peak Vce), and the layout fault by lvs in stage4's
-configuration. The rows of saturated output power and peak PAE (psat and pae_peak) give the output power and PAE at
-the p1db bench's top level, 8 dB above the input P1dB, where both still rise, so they are lower bounds of the
-saturated power and the peak PAE.
+The table is `spec/table.md` of the CI run of 12e12ed (`bash .ci/run` in a clean clone, empty HOME, 26 min 9.7 s of
+wall time and 10,288 s of user CPU on 8 cores, within the 30 minutes and 11,500 s of the architecture's sign-off
+cost), as signoff printed it. Every transistor figure comes from the extracted view: the four stages and the bias
+core as drawn, extracted by Magic and reduced by `layout/reduce.py`, between the line models of the matches, the
+rail and the emitter returns. The model's figures come from the Verilog-A model, whose parameters each run takes
+from block runs on that extracted view at the same corner, code and mismatch sample (*Datasheet*, Behavioural
+model). The verdict was SIGNOFF OPEN. The replica ratio rows are missed after three attempts, and OP1dB at slow_cold
+(2.76 dBm, project row op1db_cold) is missed on the redrawn stages after three attempts. Both stand in
+`signoff/pending`, and every other row is met at every corner and sample where it runs. The model's OP1dB at
+slow_cold (2.89 dBm) misses 3 dBm on a stretch row, which the specification does not bind there. The back-offs of
+the drivers are lower bounds, since none compresses within the sweep. Both planted circuit faults were caught (the
+start-up row, and the model's peak Vce), and the layout fault by lvs in stage4's configuration. The rows of
+saturated output power and peak PAE (psat and pae_peak) give the output power and PAE at the p1db bench's top level,
+8 dB above the input P1dB, where both still rise, so they are lower bounds of the saturated power and the peak PAE.
 
-Every bench found code 3 at tt, 6 at slow and slow_cold and 2 at fast and fast_hot. The trim target of 17.95 dB
-keeps slow's mismatch samples off code 5, where the model's OP1dB fell to 2.55 dBm, and puts fast on code 2, where
-S21 reaches 21.72 dB, 0.28 dB inside its limit (failure notes, Drawn core that can be built). The CI run of 4d22e5f,
-which changed only documents, printed the same table in 25 min 42 s of wall time and 10,130 s of user CPU.
+Every bench found code 3 at tt, 6 at slow and slow_cold and 2 at fast and fast_hot. Of the model bench's 30 mismatch
+samples at slow, 11 found code 5 and 19 code 6, and the lowest model OP1dB among them is 3.85 dBm (sample 24, on
+code 6). The nominal slow part held on code 5, as the test writes a slow part a little faster than nominal, gives
+3.52 dBm on the transistors (held bench, row op1db_code5). The target of 17.95 dB puts fast on code 2, where S21
+reaches 21.72 dB, 0.28 dB inside its limit (failure notes, Drawn core that can be built).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -42,40 +43,41 @@ which changed only documents, printed the same table in 25 min 42 s of wall time
 | S21, highest from 57 to 66 GHz | at most 22 | 21.724 | dB | fast | 18.552 | 21.724 | met |
 | S11, highest from 57 to 66 GHz | at most -6 | -8.2357 | dB | fast | -13.205 | -8.2357 | met |
 | Stability factor mu, lowest from 1 to 120 GHz | at least 1 | 1.0018 |  | tt | 1.0018 | 1.0018 | met |
-| S21, lowest from 57 to 66 GHz, mismatch samples | at least 15 | 17.192 | dB | tt sample 19 | 17.192 | 18.742 | met |
-| S21, highest from 57 to 66 GHz, mismatch samples | at most 22 | 19.549 | dB | tt sample 24 | 18.102 | 19.549 | met |
+| S21, lowest from 57 to 66 GHz, mismatch samples | at least 15 | 16.977 | dB | tt sample 19 | 16.977 | 18.718 | met |
+| S21, highest from 57 to 66 GHz, mismatch samples | at most 22 | 19.498 | dB | tt sample 21 | 17.912 | 19.498 | met |
 | Gain of a -30 dBm 60 GHz tone, transient, bias core live, typical | at least 15, at most 22 | 18.51 | dB | tt | 18.51 | 18.51 | met |
 | Gain of a -30 dBm 60 GHz tone, transient, bias core live | at least 15, at most 22 | 21.326 | dB | fast | 18.416 | 21.326 | met |
-| Output P1dB at 60 GHz, transistors | at least 3 | 3.3432 | dBm | tt | 3.3432 | 4.1166 | met |
-| Saturated output power at 60 GHz, transistors | at least 5 | 8.1083 | dBm | tt | 8.1083 | 8.1083 | met (stretch) |
-| Peak power-added efficiency at 60 GHz, transistors | at least 4 | 5.5415 | % | tt | 5.5415 | 5.5415 | met (stretch) |
+| Output P1dB at 60 GHz, transistors | at least 3 | 3.3434 | dBm | tt | 3.3434 | 4.1165 | met |
+| Saturated output power at 60 GHz, transistors | at least 5 | 8.1082 | dBm | tt | 8.1082 | 8.1082 | met (stretch) |
+| Peak power-added efficiency at 60 GHz, transistors | at least 4 | 5.5414 | % | tt | 5.5414 | 5.5414 | met (stretch) |
 | Output-stage peak Vce at P1dB drive, on the model | at most 1.6 | 1.482 | V | fast_hot | 1.1342 | 1.482 | met |
-| Output P1dB at 60 GHz, on the model | at least 3 | 2.888 | dBm | slow_cold | 2.888 | 5.16 | missed (stretch) |
-| Model OP1dB against the transistors, magnitude of the difference | at most 1 | 0.4874 | dB | slow | 0.1849 | 0.4874 | met |
-| Output-stage peak Vce at P1dB drive, on the model, mismatch samples at the breakdown corner | at most 1.6 | 1.5065 | V | fast_hot sample 16 | 1.4493 | 1.5065 | met |
-| Output P1dB at 60 GHz, on the model, mismatch samples at slow | at least 3 | 3.4381 | dBm | slow sample 15 | 3.4381 | 5.2127 | met |
-| Bias core to 95% of its final current, from the start of a 100 ns supply ramp | at most 1 | 0.71948 | us | slow_cold | 0.49544 | 0.71948 | met |
+| Output P1dB at 60 GHz, on the model | at least 3 | 2.887 | dBm | slow_cold | 2.887 | 5.1596 | missed (stretch) |
+| Model OP1dB against the transistors, magnitude of the difference | at most 1 | 0.4874 | dB | slow | 0.1842 | 0.4874 | met |
+| Output-stage peak Vce at P1dB drive, on the model, mismatch samples at the breakdown corner | at most 1.6 | 1.5083 | V | fast_hot sample 16 | 1.4555 | 1.5083 | met |
+| Output P1dB at 60 GHz, on the model, mismatch samples at slow | at least 3 | 3.8525 | dBm | slow sample 24 | 3.8525 | 5.2974 | met |
+| Bias core to 95% of its final current, from the start of a 100 ns supply ramp | at most 1 | 0.69619 | us | slow_cold | 0.49447 | 0.69619 | met |
 | DC power from the rail at idle, transient | at most 125 | 78.787 | mW | tt | 78.787 | 78.787 | met |
 | First stage alone between bias tees, lowest mu from 1 to 120 GHz | at least 1 | 1.1573 |  | fast | 1.1573 | 1.1842 | met |
 | Second stage alone between bias tees, lowest mu from 1 to 120 GHz | at least 1 | 1.1163 |  | fast | 1.1163 | 1.1408 | met |
 | Third stage alone between bias tees, lowest mu from 1 to 120 GHz | at least 1 | 1.0606 |  | fast_hot | 1.0606 | 1.1229 | met |
-| Output stage alone between bias tees, lowest mu from 1 to 120 GHz | at least 1 | 1.0705 |  | fast_hot | 1.0705 | 1.0967 | met |
+| Output stage alone between bias tees, lowest mu from 1 to 120 GHz | at least 1 | 1.0706 |  | fast_hot | 1.0706 | 1.0967 | met |
 | First stage's collector current over its mirror current, change from the typical ratio | at least -3, at most 3 | -4.511 | % | slow | -4.511 | 3.449 | missed |
 | Second stage's collector current over its mirror current, change from the typical ratio | at least -3, at most 3 | -4.367 | % | slow | -4.367 | 3.44 | missed |
 | Third stage's collector current over its mirror current, change from the typical ratio | at least -3, at most 3 | 6.246 | % | fast | -5.05 | 6.246 | missed |
 | Output stage's collector current over its mirror current, change from the typical ratio | at least -3, at most 3 | 6.666 | % | fast | -5.46 | 6.666 | missed |
-| Swing 4 to 5 ns after a current kick into the rail or a collector, over the swing of the first nanosecond | at most 0.1 | 0.00035474 |  | fast | 5.9637e-05 | 0.00035474 | met |
-| Rail current within 5% of its operating point, from the start of a 100 us supply ramp | at most 101 | 93.352 | us | slow | 81.965 | 93.352 | met |
+| Swing 1 to 2 ns after a current kick into the rail or a collector, over the swing of the first nanosecond | at most 0.1 | 0.004215 |  | fast | 0.0024654 | 0.004215 | met |
+| Rail current within 5% of its operating point, from the start of a 100 us supply ramp | at most 101 | 93.351 | us | slow | 81.965 | 93.351 | met |
 | Lowest source-drain voltage of the bias core's output mirrors | at least 0.12 | 0.15595 | V | slow_cold | 0.15595 | 0.4953 | met |
 | Supply the bias core's branch needs: PMOS diode, two cascode levels at 4 kT/q each, and the wide device's drain | at most 0.95 | 0.9285 | V | slow_cold | 0.73547 | 0.9285 | met |
 | Start-up device's gate-source voltage in the operating point, the higher of codes 0 and 7 | at most -0.1 | -0.21252 | V | fast | -0.30568 | -0.21252 | met |
 | Start-up device's gate-source voltage in the operating point, the higher of codes 0 and 7, at 85 C | at most -0.1 | -0.15387 | V | fast_hot | -0.15387 | -0.15387 | met |
-| First stage's distance from its own 1 dB compression at the chain's P1dB | at least 3 | 6.772 | dB | tt | 6.772 | 7.7014 | met |
-| Second stage's distance from its own 1 dB compression at the chain's P1dB | at least 3 | 6.8111 | dB | tt | 6.8111 | 7.4701 | met |
-| Third stage's distance from its own 1 dB compression at the chain's P1dB | at least 3 | 6.1617 | dB | tt | 6.1617 | 6.4035 | met |
+| First stage's distance from its own 1 dB compression at the chain's P1dB | at least 3 | 6.7718 | dB | tt | 6.7718 | 7.7013 | met |
+| Second stage's distance from its own 1 dB compression at the chain's P1dB | at least 3 | 6.8109 | dB | tt | 6.8109 | 7.47 | met |
+| Third stage's distance from its own 1 dB compression at the chain's P1dB | at least 3 | 6.1616 | dB | tt | 6.1616 | 6.4038 | met |
 | Output-stage peak Vce at P1dB drive, transistors | at most 1.6 | 1.2924 | V | tt | 1.1321 | 1.2924 | met |
 | Output-stage peak Vce at P1dB drive, transistors, at the breakdown corner | at most 1.6 | 1.4907 | V | fast_hot | 1.4907 | 1.4907 | met |
-| Output P1dB at 60 GHz, transistors, slow process at -20 C and 1.08 V | at least 3 | 2.7592 | dBm | slow_cold | 2.7592 | 2.7592 | missed |
+| Output P1dB at 60 GHz, transistors, slow process at -20 C and 1.08 V | at least 3 | 2.7591 | dBm | slow_cold | 2.7591 | 2.7591 | missed |
+| Output P1dB at 60 GHz, transistors, slow part held on trim code 5 | at least 3 | 3.5157 | dBm | slow | 3.5157 | 3.5157 | met |
 | Output-stage peak Vce at P1dB drive, transistors, on trim code 0 | at most 1.6 | 1.4839 | V | fast_hot | 1.4839 | 1.4839 | met |
 | Output-stage peak Vce at P1dB drive, transistors, on trim code 1 | at most 1.6 | 1.4811 | V | fast_hot | 1.4811 | 1.4811 | met |
 | Sum of the three drivers' gain drops at the chain's P1dB drive | at most 0.333 | 0.1244 | dB | slow | 0.0787 | 0.1244 | met |
@@ -99,6 +101,8 @@ which changed only documents, printed the same table in 25 min 42 s of wall time
 | Temperature of the breakdown bench's trim search | at least 27, at most 27 | 27 | C | fast_hot | 27 | 27 | met |
 | Supply of the p1db bench's trim search | at least 1.2, at most 1.2 | 1.2 | V | tt | 1.2 | 1.2 | met |
 | Supply of the breakdown bench's trim search | at least 1.2, at most 1.2 | 1.2 | V | fast_hot | 1.2 | 1.2 | met |
+| Temperature of the held bench's trim search | at least 27, at most 27 | 27 | C | slow | 27 | 27 | met |
+| Supply of the held bench's trim search | at least 1.2, at most 1.2 | 1.2 | V | slow | 1.2 | 1.2 | met |
 | Largest change of S21 from 57 to 66 GHz with 10 pH more in every rail segment | at most 0.5 | 0.045 | dB | fast | 0.0093 | 0.045 | met |
 | Largest change of a bias core output from its 1.2 V value, 1.08 to 1.32 V | at most 3 | 1.2769 | % | slow | 0.67948 | 1.2769 | met |
 
@@ -124,7 +128,7 @@ estimates it. Metal1 to TopMetal2 no-fill covers every stage and its plates. The
 rings are left uncontacted. The substrate is tied by the contacted ptap ring on GND round each block, and in the
 bias core also by the tap strip under every row of devices.
 
-In the CI run of d7202de every block signed off, with these figures:
+In the CI run of 12e12ed every block signed off, with these figures:
 
 | Block | Area (um2) | Row | tt | slow | fast | Verdict |
 |---|---|---|---|---|---|---|
@@ -132,7 +136,7 @@ In the CI run of d7202de every block signed off, with these figures:
 | stage2 | 17,244 | the same, 6.7 to 8.3 | 7.266 | 7.011 | 7.545 | SIGNOFF PASS |
 | stage3 | 19,245 | the same, 7.7 to 9.5 | 8.395 | 7.970 | 8.954 | SIGNOFF PASS |
 | stage4 | 23,992 | the same, 7.7 to 9.5 | 8.392 | 7.948 | 8.994 | SIGNOFF PASS, layout fault caught |
-| bias_core | 250,310 | IB4 at code 3 into 0.85 V, 2.78 to 3.27 mA | 3.000 | 3.111 | 2.923 | SIGNOFF PASS |
+| bias_core | 247,410 | IB4 at code 3 into 0.85 V, 2.78 to 3.27 mA | 3.000 | 3.111 | 2.923 | SIGNOFF PASS |
 
 The drawing prints a current table for every block, each net's section at its narrowest against the kit's DC
 limits (Metal1 1 mA/um, Metal2 to Metal5 2 mA/um, 0.4 mA a Via1 to Via4 cut, from its technology LEF), and fails
