@@ -48,6 +48,7 @@ def main():
         }
         for name, value in found.items():
             print(f"{name} = {value:.4f}")
+        print(f"cpu of this corner: {model.children_cpu():.0f} s", file=sys.stderr)
     except MeasurementError as error:
         print(f"agreement: {error}", file=sys.stderr)
         return 1

@@ -1,5 +1,6 @@
 import math
 import os
+import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict, dataclass
@@ -472,6 +473,12 @@ def setting():
     return vdd, header, netlist, folder, root, osdi
 
 
+def children_cpu():
+    """User and system CPU of every ngspice run that this process has waited for."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def main():
     try:
         vdd, header, netlist, folder, root, osdi = setting()
@@ -492,6 +499,7 @@ def main():
         }
         for name, value in found.items():
             print(f"{name} = {value:.4f}")
+        print(f"cpu of this corner: {children_cpu():.0f} s", file=sys.stderr)
     except MeasurementError as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

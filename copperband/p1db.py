@@ -267,8 +267,15 @@ def first_judged(earliest):
 
 # RUNS
 
+# ngspice's "Total analysis time" runs on the wall clock: two copies of one level sharing one core each read 56 s,
+# twice their 28.6 s of CPU. The CPU of a run is therefore taken from the system when ngspice exits, and written
+# as the last line of its log.
+CPU_LINE = "CPU of the ngspice process, user and system (seconds) = "
+
+
 def simulate(folder, name, record=True):
-    """Run one deck in its folder. Returns the text of its standard output, and raises on any ngspice failure.
+    """Run one deck in its folder. Returns the text of its standard output, with the process's CPU as its last
+    line, and raises on any ngspice failure.
 
     Standard error goes to a file of its own: ngspice buffers its standard output, so a note on standard error
     could land inside a printed figure in one shared file.
@@ -276,11 +283,15 @@ def simulate(folder, name, record=True):
     log = folder / "ngspice.log"
     notes = folder / "ngspice.err"
     with open(log, "w") as stream, open(notes, "w") as errors:
-        done = subprocess.run(["ngspice", "-b", name], cwd=folder, stdout=stream, stderr=errors,
-                              env=os.environ | {"OMP_NUM_THREADS": "1"})
+        process = subprocess.Popen(["ngspice", "-b", name], cwd=folder, stdout=stream, stderr=errors,
+                                   env=os.environ | {"OMP_NUM_THREADS": "1"})
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    with open(log, "a") as stream:
+        stream.write(f"{CPU_LINE}{usage.ru_utime + usage.ru_stime:.2f}\n")
     text = log.read_text(errors="replace")
-    if done.returncode != 0:
-        raise MeasurementError(f"ngspice exited with {done.returncode}; see {log} and {notes}")
+    if process.returncode != 0:
+        raise MeasurementError(f"ngspice exited with {process.returncode}; see {log} and {notes}")
     for path, content in ((log, text), (notes, notes.read_text(errors="replace"))):
         if found := NGSPICE_ERROR.search(content):
             raise MeasurementError(f"ngspice reported '{found[0].strip()}'; see {path}")
@@ -289,8 +300,9 @@ def simulate(folder, name, record=True):
     return text
 
 
-def cpu_seconds(text, counter="analysis"):
-    found = re.findall(rf"Total {counter} time \(seconds\) = (\S+)", text)
+def cpu_seconds(text):
+    """The CPU of a run, from the line that simulate writes under its log."""
+    found = re.findall(rf"{re.escape(CPU_LINE)}(\S+)", text)
     try:
         return float(found[-1])
     except (IndexError, ValueError):
@@ -320,9 +332,8 @@ def read_search(text):
     code = found["trim_code"]
     if code != round(code) or round(code) not in range(8):
         raise BadRecord(f"the trim search chose code {code:g}, not one of 0 to 7")
-    # The search's reset clears the analysis time, so its elapsed time stands in
     return Search(round(code), found["search_temp_c"], found["search_vdd_v"], found["trim_s21_low_db"],
-                  cpu_seconds(text, "elapsed"))
+                  cpu_seconds(text))
 
 
 def run_search(folder, header, netlist, root):

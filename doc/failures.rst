@@ -876,27 +876,33 @@ A CI run of 43 minutes
    The kicks now come 5.1 ns apart from 0.2 ns instead of 6 ns apart from 1 ns, with the same windows after each.
 
 Sparse's ordering on the bias core drawn for the code-5 currents
-   The CI runs of 266fd63 to d177b1b took 12,883 to 15,293 s of user CPU, against 11,570 s for 1fa507f the same
-   day, and the p1db bench's 23 levels at tt, slow and slow_cold, whose decks did not change, cost 5188 to 5413 s
-   there against 3417 s. The tt level at -15.79 dBm of slow's code 6, run by hand on the netlists of both runs,
-   eight copies of each side by side, took 48.1 s of user CPU on the old bias core and 55.1 s on the new one, with
-   the same 27,760 iterations and 8019 time points. Matrix factoring took 8.8 s against 5.1 s: the redrawn core has
-   the same capacitors between the same nets under other names, and Sparse 1.3 orders the matrix with more fill.
-   With KLU the same level took 40.0 s against 54.1 s for Sparse (eight copies of each side by side), and its
-   output fundamental over 3 to 4 ns, collector peak and rail current agreed within 5e-6 dB, 20 nV and 0.1 uA.
-   ``signoff sim`` at tt with KLU printed the tt figures of the CI run of d177b1b for sparam, stage_mu, startup,
-   startup_slow, tone, kick, dc, supply and model, and for p1db within one unit of the fourth decimal (OP1dB 3.3434 dBm,
-   psat 8.1082 against 8.1081 dBm, pae_peak 5.5414 against 5.5413 %).
+   The CI runs of 266fd63 to d177b1b took 12,883 to 15,293 s of user CPU, against 11,570 s for 1fa507f the same day,
+   and the p1db bench's 23 levels at tt, slow and slow_cold, whose decks did not change, printed 5188 to 5413 s of
+   ngspice analysis time there against 3417 s (a time on the wall clock, note CPU time in the ngspice log). The tt
+   level at -15.79 dBm of slow's code 6, run by hand on the netlists of both runs, eight copies of each side by side,
+   took 48.1 s of user CPU on the old bias core and 55.1 s on the new one, with the same 27,760 iterations and 8019
+   time points. Matrix factoring took 8.8 s against 5.1 s: the redrawn core has the same capacitors between the same
+   nets under other names, and Sparse 1.3 orders the matrix with more fill. With KLU the same level took 40.0 s
+   against 54.1 s for Sparse (eight copies of each side by side), and its output fundamental over 3 to 4 ns,
+   collector peak and rail current agreed within 5e-6 dB, 20 nV and 0.1 uA. ``signoff sim`` at tt with KLU printed
+   the tt figures of the CI run of d177b1b for sparam, stage_mu, startup, startup_slow, tone, kick, dc, supply and
+   model, and for p1db within one unit of the fourth decimal (OP1dB 3.3434 dBm, psat 8.1082 against 8.1081 dBm,
+   pae_peak 5.5414 against 5.5413 %).
    With ``klu`` in the configuration's options, for every simulation, the CI run of 21f2233 failed where the tt runs
    had not looked. At slow_cold the startup deck's operating point on code 7 came out with no rail current (singular
    matrix at the MOS devices' noise nodes, gmin stepping failed), so settle_us, startup_vgs_v and the mirror headroom
    were lost. The trim search of the dc, startup and startup_slow decks read 0 V on the rail at slow and slow_cold.
-   The model bench stopped on 6 of its 60 mismatch samples: the chain's deck at slow samples 5, 10 and 29 and fast_hot
-   sample 15, and the output-stage run at fast_hot samples 2 and 29 under all three of its integration settings. The
-   p1db, held, breakdown and agreement levels printed the figures of d177b1b within one unit of the fourth decimal at
-   every corner. Only the p1db command's level decks now take ``klu``. The trim searches, the model's decks and
-   every deck bench stay on Sparse. The CI run of 12e12ed, so set, took 10,288 s of user CPU and 26 min 10 s, with
-   the p1db levels at tt, slow and slow_cold at 3599 s.
+   The model bench stopped on 6 of its 60 mismatch samples: the chain's deck at slow samples 5, 10 and 29 and
+   fast_hot sample 15, and the output-stage run at fast_hot samples 2 and 29 under all three of its integration
+   settings. In that run the rows of the p1db, held and breakdown benches printed the worst figures of the CI run of
+   d7202de (Sparse, bias core before the redraw) within three units of the fourth decimal (OP1dB 3.3434 against
+   3.3432 dBm at tt), and the held row the 3.5157 dBm of the CI run of d177b1b. Only the p1db command's level decks
+   now take ``klu``. The trim searches, the model's decks and every deck bench stay on Sparse. The CI run of 12e12ed,
+   so set, took 10,383 s of CPU (user and system) and 26 min 10 s, with 3599 s of analysis time printed for the p1db
+   levels at tt, slow and slow_cold. The tt small-signal level of the CI run of 5b5a13e, each run alone on its own
+   core, took 26.4 s of user CPU on Sparse and 28.6 s on KLU; with all eight cores busy, four runs of each pinned one
+   to a core, it took 34.0 s on Sparse and 31.1 s on KLU (means). KLU pays only on a loaded machine, as in CI, and by
+   less than the quarter measured first.
 
 Floating nets that held the time step down
    Magic writes the body of each rppd and rsil, the poly under its resistor marker, as a net of its own that only
@@ -1005,7 +1011,13 @@ An operating point does not prove the start-up
    ngspice found the conducting state even with the start-up device removed, with and without a nodeset on the zero-current state, and also when the supply was swept up from 0 V. The bench's operating-point check therefore shows that the core conducts, but not that the start-up is why. To check the start-up, we held XM1's gate at 0 V with a source. XSS then drew 38 to 110 uA from the gate line at tt, slow_cold, fast_hot and fast, so the zero-current state is not a DC solution.
 
 CPU time in the ngspice log
-   ``rusage cputime`` prints nothing in ngspice-45. ``rusage time`` prints the total analysis time, which is what the benches record.
+   ``rusage cputime`` prints nothing in ngspice-45, and its total analysis time runs on the wall clock: two copies of
+   the tt small-signal level of the CI run of 5b5a13e, sharing one core, each read 56.0 s of analysis time against
+   28.6 s of user CPU (``/usr/bin/time``). The p1db, breakdown, held and agreement benches printed that time as their
+   CPU, so their figures grew with the machine's load, and the p1db figures in the notes above are such times.
+   ``copperband.p1db.simulate`` now takes each run's user and system CPU from the system when ngspice exits
+   (``os.wait4``) and writes it as the last line of its log, and the model and agreement benches print the CPU of
+   all their runs for the corner.
 
 Width expressions
    In a scratch deck, ``w={4*5}u`` was read as 20 m instead of 20 um, because the unit after the braces is dropped. The mirror sweeps were wrong until the widths were written out as numbers.
@@ -1025,6 +1037,3 @@ Commands held in variables
 Hand-run decks without PSP
    Decks run by hand outside the sign-off command found no PSP models, because the OSDI loads come from the
    command's own ``.spiceinit``. Copy it beside the deck.
-
-The search's CPU after reset
-   ``reset`` clears the analysis time, so the p1db bench times its search by the clock.

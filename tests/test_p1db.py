@@ -1,4 +1,5 @@
 import math
+import os
 import tomllib
 from pathlib import Path
 
@@ -144,7 +145,8 @@ search_temp_c = 27
 search_vdd_v = 1.2
 trim_s21_low_db = 17.85
 Total analysis time (seconds) = 0
-Total elapsed time (seconds) = 1.5
+Total elapsed time (seconds) = 2.5
+CPU of the ngspice process, user and system (seconds) = 1.5
 """
 
 
@@ -182,7 +184,7 @@ def test_read_search_of_an_empty_log():
 
 def test_measure_power_rail_and_feed(tmp_path):
     write_record(tmp_path, 0.5, feed_ma=24.0, settle_ns=3)
-    found = p1db.measure(tmp_path, -12.0, 1.2, "Total analysis time (seconds) = 12.5\n")
+    found = p1db.measure(tmp_path, -12.0, 1.2, f"Total analysis time (seconds) = 30\n{p1db.CPU_LINE}12.5\n")
     assert found.pout_dbm == pytest.approx(10 * math.log10(0.5 ** 2 / 100 / 1e-3), abs=0.01)
     assert found.pdc_mw == pytest.approx(96.0, rel=1e-6)
     assert found.vce_peak_v == pytest.approx(1.5, abs=1e-3)
@@ -219,7 +221,7 @@ def test_measure_missing_probe(tmp_path, probe):
 
 def test_measure_coarse(tmp_path):
     write_short(tmp_path, 0.25)
-    found = p1db.measure_coarse(tmp_path, -18.0, "Total analysis time (seconds) = 30\n")
+    found = p1db.measure_coarse(tmp_path, -18.0, f"Total analysis time (seconds) = 45\n{p1db.CPU_LINE}30\n")
     assert found.output_dbv == pytest.approx(20 * math.log10(0.25), abs=1e-3)
     assert (found.drive_dbm, found.cpu_s) == (-18.0, 30.0)
 
@@ -236,9 +238,24 @@ def test_measure_coarse_short_or_missing(tmp_path):
 
 
 def test_cpu_seconds():
-    assert p1db.cpu_seconds("Total analysis time (seconds) = 3\nTotal analysis time (seconds) = 41.5\n") == 41.5
+    # ngspice's own times run on the wall clock and are not read
+    assert p1db.cpu_seconds(f"Total analysis time (seconds) = 80\n{p1db.CPU_LINE}41.5\n") == 41.5
+    assert math.isnan(p1db.cpu_seconds("Total analysis time (seconds) = 3\nTotal elapsed time (seconds) = 1.2\n"))
     assert math.isnan(p1db.cpu_seconds("no usage printed"))
-    assert p1db.cpu_seconds("Total analysis time (seconds) = 0\nTotal elapsed time (seconds) = 1.2\n", "elapsed") == 1.2
+
+
+def test_simulate_writes_the_process_cpu_under_its_log(monkeypatch, tmp_path):
+    # a stand-in ngspice that spins for a while on the CPU and prints one line
+    fake = tmp_path / "bin" / "ngspice"
+    fake.parent.mkdir()
+    fake.write_text("#!/usr/bin/env python3\nimport time\nend = time.process_time() + 0.3\n"
+                    "while time.process_time() < end:\n    pass\nprint('done = 1')\n")
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{fake.parent}:{os.environ['PATH']}")
+    text = p1db.simulate(tmp_path, "deck.sp", record=False)
+    assert text.splitlines()[0] == "done = 1" and text.splitlines()[-1].startswith(p1db.CPU_LINE)
+    assert 0.25 <= p1db.cpu_seconds(text) < 5
+    assert (tmp_path / "ngspice.log").read_text() == text
 
 
 # COARSE PASS AND PLACEMENT

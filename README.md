@@ -17,13 +17,13 @@ RFIN ─ M_IN ─ [S1] ─ M_12 ─ [S2] ─ M_23 ─ [S3] ─ M_34 ─ [S4] ─
 ## Results
 
 The table is `spec/table.md` of the CI run of 12e12ed (`bash .ci/run` in a clean clone, empty HOME, 26 min 9.7 s of
-wall time and 10,288 s of user CPU on 8 cores, within the 30 minutes and 11,500 s of the architecture's sign-off
-cost), as signoff printed it. Every transistor figure comes from the extracted view: the four stages and the bias
-core as drawn, extracted by Magic and reduced by `layout/reduce.py`, between the line models of the matches, the
-rail and the emitter returns. The model's figures come from the Verilog-A model, whose parameters each run takes
-from block runs on that extracted view at the same corner, code and mismatch sample (*Datasheet*, Behavioural
-model). The verdict was SIGNOFF OPEN. The replica ratio rows are missed after three attempts, and OP1dB at slow_cold
-(2.76 dBm, project row op1db_cold) is missed on the redrawn stages after three attempts. Both stand in
+wall time and 10,383 s of CPU (user and system) on 8 cores, within the 30 minutes and 11,500 s of the architecture's
+sign-off cost), as signoff printed it. Every transistor figure comes from the extracted view: the four stages and
+the bias core as drawn, extracted by Magic and reduced by `layout/reduce.py`, between the line models of the
+matches, the rail and the emitter returns. The model's figures come from the Verilog-A model, whose parameters each
+run takes from block runs on that extracted view at the same corner, code and mismatch sample (*Datasheet*,
+Behavioural model). The verdict was SIGNOFF OPEN. The replica ratio rows are missed after three attempts, and OP1dB
+at slow_cold (2.76 dBm, project row op1db_cold) is missed on the redrawn stages after three attempts. Both stand in
 `signoff/pending`, and every other row is met at every corner and sample where it runs. The model's OP1dB at
 slow_cold (2.89 dBm) misses 3 dBm on a stretch row, which the specification does not bind there. The back-offs of
 the drivers are lower bounds, since none compresses within the sweep. Both planted circuit faults were caught (the
@@ -230,18 +230,22 @@ bench's sweeps are those that the p1db bench ran at fast_hot before the two were
 the same. It runs 26 ngspice jobs there (the trim search, four coarse levels and seven levels for each of three
 codes), against 12 for the p1db bench on one code, and 13 at tt and slow, where a level for Psat is added.
 
-The held bench reads its levels from 8 ns on, because the output cells' temperature still moves a level after
-three 1 ns windows first agree, and its row has only tenths of a dB of margin. The kick and tone benches pay for
-it. The kicks come 2.1 ns apart and each late swing is read 1 to 2 ns after its kick instead of 4 to 5 ns, which
-holds every ring to a faster decay and shortens the run from 25.6 to 10.7 ns. The tone deck stops at the first
-window that agrees with the two before it (4 ns at tt) instead of running to 6 ns. Run side by side with `signoff
-sim`, the held bench at slow took 504 s of user CPU (449 s of ngspice analysis), the kick bench at tt 205 s before
-the change and 131 s after, and the tone bench 104 s and 87 s, so the two save 455 s over the five corners. The
-machine's CPU figures move by a factor of two to three with its load, so only figures taken side by side compare.
-The level decks of the p1db command (the p1db, breakdown, held and agreement benches) run with KLU, which took a
-quarter less CPU than ngspice's default Sparse solver on a level, with the same figures. Every other simulation
-stays on Sparse, since KLU lost operating points at slow_cold and stopped the model bench on some mismatch samples
-(failure notes, Sparse's ordering on the bias core drawn for the code-5 currents).
+The held bench reads its levels from 8 ns on, because the output cells' temperature still moves a level after three
+1 ns windows first agree, and its row has only tenths of a dB of margin. The kick and tone benches pay for it. The
+kicks come 2.1 ns apart and each late swing is read 1 to 2 ns after its kick instead of 4 to 5 ns, which holds every
+ring to a faster decay and shortens the run from 25.6 to 10.7 ns. The tone deck stops at the first window that
+agrees with the two before it (4 ns at tt) instead of running to 6 ns. Run side by side with `signoff sim`, the held
+bench at slow took 504 s of user CPU (449 s of ngspice analysis), the kick bench at tt 205 s before the change and
+131 s after, and the tone bench 104 s and 87 s, so the two save 455 s over the five corners. The machine's CPU
+figures move with its load (a level pinned to a core took 26.4 s of user CPU alone and 34.0 s with all eight cores
+busy), so only figures taken side by side compare. The level decks of the p1db command (the p1db, breakdown, held
+and agreement benches) run with KLU, which gives their figures within a few units of the fourth decimal. On a level
+pinned to a core it took 9% less CPU than ngspice's default Sparse solver with all eight cores busy, as in CI, and
+8% more on an idle machine. Every other simulation stays on Sparse, since KLU lost operating points at slow_cold and
+stopped the model bench on some mismatch samples (failure notes, Sparse's ordering on the bias core drawn for the
+code-5 currents). Each command bench prints the user and system CPU of its ngspice runs, which it takes from the
+system as each run exits, since ngspice's own analysis time runs on the wall clock (failure notes, CPU time in the
+ngspice log).
 
 Every bench prints its trim code, search_temp_c and search_vdd_v. Every deck feeds VCC from the corner's supply
 through a 1 nH, 0.2 ohm bond wire, drives RFIN from 50 ohm and loads RFOUT with 50 ohm. The measurement code (OP1dB,
