@@ -16,8 +16,8 @@ RFIN ─ M_IN ─ [S1] ─ M_12 ─ [S2] ─ M_23 ─ [S3] ─ M_34 ─ [S4] ─
 
 ## Results
 
-The table is `spec/table.md` of the CI run of 12e12ed (`bash .ci/run` in a clean clone, empty HOME, 26 min 9.7 s of
-wall time and 10,383 s of CPU (user and system) on 8 cores, within the 30 minutes and 11,500 s of the architecture's
+The table is `spec/table.md` of the CI run of d7ffe10 (`bash .ci/run` in a clean clone, empty HOME, 26 min 1.2 s of
+wall time and 10,299 s of CPU, user and system, on 8 cores, within the 30 minutes and 11,500 s of the architecture's
 sign-off cost), as signoff printed it. Every transistor figure comes from the extracted view: the four stages and
 the bias core as drawn, extracted by Magic and reduced by `layout/reduce.py`, between the line models of the
 matches, the rail and the emitter returns. The model's figures come from the Verilog-A model, whose parameters each
@@ -128,7 +128,7 @@ estimates it. Metal1 to TopMetal2 no-fill covers every stage and its plates. The
 rings are left uncontacted. The substrate is tied by the contacted ptap ring on GND round each block, and in the
 bias core also by the tap strip under every row of devices.
 
-In the CI run of 12e12ed every block signed off, with these figures:
+In the CI run of d7ffe10 every block signed off, with these figures:
 
 | Block | Area (um2) | Row | tt | slow | fast | Verdict |
 |---|---|---|---|---|---|---|
@@ -246,6 +246,29 @@ stopped the model bench on some mismatch samples (failure notes, Sparse's orderi
 code-5 currents). Each command bench prints the user and system CPU of its ngspice runs, which it takes from the
 system as each run exits, since ngspice's own analysis time runs on the wall clock (failure notes, CPU time in the
 ngspice log).
+
+The CI run of d7ffe10 took 10,299 s of user and system CPU (`time bash .ci/run`) and 26 min 1.2 s of wall time,
+against the ceiling of 11,500 s and 30 minutes. The command benches' figures are those that they printed in that
+run. The deck benches print no CPU, so their figures come from running again the decks of the CI run of 5b5a13e,
+which are the same, eight at a time under `/usr/bin/time`. The rest of the run (drawing, extraction, unit tests, the
+blocks' configurations and the sign-off's own checks) is the difference.
+
+| Bench | Runs | CPU (s) |
+|---|---|---|
+| model | five corners, 30 samples at fast_hot, 30 at slow | 3330 |
+| p1db | tt, slow, slow_cold | 1459 |
+| breakdown | fast_hot | 1264 |
+| agreement | tt, slow | 913 |
+| sparam | five corners, 30 samples at tt | 509 |
+| kick | five corners | 448 |
+| stage_mu | five corners | 375 |
+| held | slow | 348 |
+| startup | five corners | 246 |
+| startup_slow | five corners | 218 |
+| tone | five corners | 212 |
+| supply | five corners | 137 |
+| dc | five corners | 116 |
+| the rest | | 724 |
 
 Every bench prints its trim code, search_temp_c and search_vdd_v. Every deck feeds VCC from the corner's supply
 through a 1 nH, 0.2 ohm bond wire, drives RFIN from 50 ohm and loads RFOUT with 50 ohm. The measurement code (OP1dB,
